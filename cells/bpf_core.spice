@@ -1,0 +1,67 @@
+.subckt bpf_core IN OUT VCM VREF VFP VFN VBP VBN NB PB VDD VSS
+
+* first integrator, Y on the quiet divider tap
+XA1 VREF X1 Z1 OUT NB PB VDD VSS cfoa
+
+* second integrator, Y senses Z1 so the OUT load stays outside the loop
+XA2 Z1 X2 Z2 W2 NB PB VDD VSS cfoa
+
+* bandwidth resistor R0, IN straight into Z1
+XR0 IN Z1 VBP VBN VCM VDD VSS quad
+
+* R0 floor, 4 Mohm sets about 0.8 kHz with the quad off
+XR0F1 IN r0f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F2 r0f1 r0f2 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F3 r0f2 r0f3 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F4 r0f3 r0f4 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F5 r0f4 r0f5 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F6 r0f5 r0f6 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F7 r0f6 r0f7 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F8 r0f7 r0f8 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F9 r0f8 r0f9 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR0F10 r0f9 Z1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+
+* f0 resistors R1 (W2 to X1) and R2 (X2 to VCM), one control pair
+XR1 W2 X1 VFP VFN VCM VDD VSS quad
+XR2 X2 VCM VFP VFN VCM VDD VSS quad
+
+* R1 and R2 floors, 0.8 Mohm keeps f0 near 4 kHz with the quads off
+XR1F1 W2 r1f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR1F2 r1f1 X1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
+
+* integrating capacitors, ten 5 pF units each, top plate on the signal
+XC1U1 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U2 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U3 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U4 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U5 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U6 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U7 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U8 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U9 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U10 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U1 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U2 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U3 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U4 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U5 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U6 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U7 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U8 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U9 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U10 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wire load estimates
+CW1 X1 VSS 50f
+CW2 X2 VSS 50f
+CW3 Z1 VSS 200f
+CW4 Z2 VSS 200f
+CW5 W2 VSS 50f
+CW6 OUT VSS 50f
+CW7 r0f5 VSS 20f
+CW8 r1f1 VSS 20f
+CW9 r2f1 VSS 20f
+
+.ends bpf_core
