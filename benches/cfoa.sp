@@ -3,11 +3,11 @@ cfoa block bench
 .include ../cells/bias.spice
 
 .param vcm={vdd/2}
+vcm vcm 0 {vcm}
 
 * operating point and headroom, X into 80 kOhm, Z held at Y
 vdut vdut 0 {vdd}
 vbias1 vdd1 0 {vdd}
-vcm vcm 0 {vcm}
 ibias1 vdd1 ibias1 5u
 rbias1 vdd1 ibias1 100Meg
 xbias1 ibias1 nb1 pb1 vdd1 0 bias
@@ -19,7 +19,7 @@ rw w vcm 1Meg
 cw w vcm 10p
 xdut y x z w nb1 pb1 vdut 0 cfoa
 
-* x drive for rx and the current gain, Z held at VCM
+* current into X for rx and the current gain, Z held at VCM
 vbias2 vdd2 0 {vdd}
 ibias2 vdd2 ibias2 5u
 rbias2 vdd2 ibias2 100Meg
@@ -30,7 +30,8 @@ rwac wac vcm 1Meg
 cwac wac vcm 10p
 xac vcm xac zac wac nb2 pb2 vdd2 0 cfoa
 
-* z drive for the Z-port resistance, the W follower and Z noise
+* voltage on Z for the Z-port resistance, the W follower and the Z noise
+* the X load is noiseless so that only the cell's own noise reaches Z
 vbias3 vdd3 0 {vdd}
 ibias3 vdd3 ibias3 5u
 rbias3 vdd3 ibias3 100Meg
@@ -44,6 +45,7 @@ hzn zn 0 vzo 1e12
 
 .control
 set num_threads=1
+let worst = 10
 
 * quiescent point
 op
@@ -59,37 +61,43 @@ echo "w_offset_mv = $&w_offset_mv"
 echo "iz_offset_na = $&iz_offset_na"
 
 * headroom at both ends of the swing
-let worst = 10
 foreach swing -0.1 0.1
   alter vy dc=$swing
   op
-  let margin = vector(26)
+  let margin = vector(33)
   let margin[0] = abs(@m.xdut.xmrn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmrn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let margin[1] = abs(@m.xdut.xmbn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmbn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let margin[2] = abs(@m.xdut.xmrp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmrp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let margin[3] = abs(@m.xdut.xmbp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmbp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let margin[4] = abs(@m.xdut.xmsa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let margin[5] = abs(@m.xdut.xmfa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[6] = abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[7] = abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[8] = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[9] = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[10] = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[11] = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[12] = abs(@m.xdut.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[13] = abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[14] = abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[15] = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[16] = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[17] = abs(@m.xdut.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[18] = abs(@m.xdut.xmnf.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnf.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[19] = abs(@m.xdut.xmnb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[20] = abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[21] = abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[22] = abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[23] = abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[24] = abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[25] = abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[6] = abs(@m.xdut.xmca.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmca.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[7] = abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[8] = abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[9] = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[10] = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[11] = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[12] = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[13] = abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[14] = abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[15] = abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[16] = abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[17] = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[18] = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[19] = abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[20] = abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[21] = abs(@m.xdut.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[22] = abs(@m.xdut.xmns.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmns.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[23] = abs(@m.xdut.xmno.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmno.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[24] = abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[25] = abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[26] = abs(@m.xdut.xmcaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmcaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[27] = abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[28] = abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[29] = abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[30] = abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[31] = abs(@m.xdut.xmwnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[32] = abs(@m.xdut.xmwpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let low = vecmin(margin)
   if low < const.worst
     let const.worst = low
@@ -97,7 +105,7 @@ foreach swing -0.1 0.1
   let follow_x_mv = 1000*(v(x) - v(y))
   let follow_w_mv = 1000*(v(w) - v(z))
   let iz_error_pct = 100*(i(vz)/i(vx) - 1)
-  echo "swing $swing: x-y $&follow_x_mv mV, w-z $&follow_w_mv mV, iz/ix-1 $&iz_error_pct %, margin $&low V"
+  echo "swing $swing V: x-y $&follow_x_mv mV, w-z $&follow_w_mv mV, iz/ix-1 $&iz_error_pct %, margin $&low V"
 end
 let headroom_mv = 1000*const.worst
 echo "headroom_mv = $&headroom_mv"
@@ -108,21 +116,23 @@ let izix = -i(vzac)
 let yz = -i(vzo)/v(zo)
 meas ac rx_ohm find vm(xac) at=20k
 meas ac iz_over_ix find vm(izix) at=20k
-meas ac phase_xz_deg find vp(izix) at=40k
+meas ac phase_xz find vp(izix) at=40k
+meas ac izix_peak_db max vdb(izix) from=100k to=100Meg
 meas ac gz_real find vr(yz) at=20k
 meas ac wz_peak_db max vdb(wzo) from=1Meg to=100Meg
 let z_mohm = 1e-6/gz_real
-let phase_xz_deg = phase_xz_deg*180/pi
+let phase_xz_deg = phase_xz*180/pi
 echo "rx_ohm = $&rx_ohm"
 echo "iz_over_ix = $&iz_over_ix"
 echo "phase_xz_deg = $&phase_xz_deg"
+echo "izix_peak_db = $&izix_peak_db"
 echo "z_mohm = $&z_mohm"
 echo "wz_peak_db = $&wz_peak_db"
 
 * z-port noise current, 1 V on zn per pA
-noise v(zn) vzo dec 20 1k 100k
+noise v(zn) vzo lin 3 10k 30k
 setplot previous
-meas noise zout_noise_pa find onoise_spectrum at=20k
+let zout_noise_pa = onoise_spectrum[1]
 echo "zout_noise_pa = $&zout_noise_pa"
 .endc
 .end

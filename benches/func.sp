@@ -8,7 +8,7 @@ func: power-up, then a tone at f0 and one at f0/10
 .csparam vddc={vdd}
 
 * nominal controls, 20 kHz and 4 kHz at tt
-.param vcnom=1.24 vc0nom=0.96
+.param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

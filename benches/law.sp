@@ -9,7 +9,7 @@ law: f0 and bandwidth against the quad laws
 .csparam nominal={vcnom}
 
 * nominal controls, 20 kHz and 4 kHz at tt
-.param vcnom=1.24 vc0nom=0.96
+.param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
 vdd vdd 0 {vdd}
@@ -53,7 +53,7 @@ xr1f2 r1m copy 0 sky130_fd_pr__res_high_po w=0.35 l=400
 
 * R0 quad with its floor
 vr0 r0a copy dc 0 ac 1
-xr0 r0a copy vbp vbn copy vdd 0 quad
+xr0 r0a copy vbp vbn copy vdd 0 quad_narrow
 xr0f1 r0a r0m1 0 sky130_fd_pr__res_high_po w=0.35 l=400
 xr0f2 r0m1 r0m2 0 sky130_fd_pr__res_high_po w=0.35 l=400
 xr0f3 r0m2 r0m3 0 sky130_fd_pr__res_high_po w=0.35 l=400

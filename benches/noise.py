@@ -23,7 +23,7 @@ def main():
     devices = {
         name[len("onoise."):]: plot[name]
         for name in plot.variables
-        if name.startswith("onoise.") and not COMPONENT.search(name)
+        if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum" and not COMPONENT.search(name)
     }
     shares = noise.shares(devices, frequency, 1e3, 100e3)
 

@@ -8,7 +8,7 @@ noise: output noise at f0 = 20 kHz and 4 kHz bandwidth
 .csparam vddc={vdd}
 
 * nominal controls, 20 kHz and 4 kHz at tt
-.param vcnom=1.24 vc0nom=0.96
+.param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
 vdd vdd 0 {vdd}

@@ -8,7 +8,7 @@ tune: f0 over the control range
 .csparam vddc={vdd}
 
 * nominal controls, 20 kHz and 4 kHz at tt
-.param vcnom=1.24 vc0nom=0.96
+.param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
 vdd vdd 0 {vdd}
@@ -49,7 +49,7 @@ while index <= steps
   let vcneg = -vc
   alter vfp dc = $&vc
   alter vfn dc = $&vcneg
-  ac dec 50 1 10meg
+  ac dec 200 1 10meg
   write tune_{$&index}.raw v(out)
   echo "$&index $&vc" >> tune.txt
   setplot const

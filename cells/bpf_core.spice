@@ -7,7 +7,7 @@ XA1 VREF X1 Z1 OUT NB PB VDD VSS cfoa
 XA2 Z1 X2 Z2 W2 NB PB VDD VSS cfoa
 
 * bandwidth resistor R0, IN straight into Z1
-XR0 IN Z1 VBP VBN VCM VDD VSS quad
+XR0 IN Z1 VBP VBN VCM VDD VSS quad_narrow
 
 * R0 floor, 4 Mohm sets about 0.8 kHz with the quad off
 XR0F1 IN r0f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
@@ -31,27 +31,32 @@ XR1F2 r1f1 X1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
+* phase-lead resistors in series with C1 and C2
+* Their zero at about 3 MHz cancels the CFOAs' excess phase, which grows with f like the lead does.
+XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=0.69 l=1
+XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=0.69 l=1
+
 * integrating capacitors, ten 5 pF units each, top plate on the signal
-XC1U1 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U2 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U3 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U4 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U5 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U6 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U7 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U8 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U9 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U10 Z1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U1 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U2 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U3 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U4 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U5 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U6 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U7 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U8 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U9 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U10 Z2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U2 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U3 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U4 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U5 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U6 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U7 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U8 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U9 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC1U10 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U1 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U3 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U4 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U5 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U6 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U7 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U8 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U9 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2U10 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire load estimates
 CW1 X1 VSS 50f
@@ -63,5 +68,7 @@ CW6 OUT VSS 50f
 CW7 r0f5 VSS 20f
 CW8 r1f1 VSS 20f
 CW9 r2f1 VSS 20f
+CW10 c1 VSS 100f
+CW11 c2 VSS 100f
 
 .ends bpf_core

@@ -1,0 +1,94 @@
+.subckt cfoa Y X Z W NB PB VDD VSS
+
+* replica of the x-stage nmos at its current density, 0.9 uA
+XMRN VDD VDD vn vn sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBN vn NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica of the x-stage pmos at its current density, 1.15 uA
+XMRP VSS VSS vp vp sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBP vp PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* y level shift up, the source copies the follower so its vsg equals the x-stage nmos vgs
+XMSA a vn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMFA q Y a a sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* cascode with its gate on b, so the follower sees about the vsd of its source copy
+XMCA VSS b q q sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+
+* y level shift down, same scheme against the x-stage pmos
+XMFB VDD Y b b sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSB b vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* x stage, 5x and 3.75x the replicas, weak inversion for rx
+XMXN d a X X sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMXP e b X X sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
+
+* upper mirror, 0.45 V overdrive and 0.3 V of poly degeneration for noise
+XRP1 VDD r1 VSS sky130_fd_pr__res_high_po w=1 l=220
+XRP2 VDD r2 VSS sky130_fd_pr__res_high_po w=1 l=220
+XMP1 s1 g r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=7 l=6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMP2 s2 g r2 r2 sky130_fd_pr__pfet_g5v0d10v5 w=7 l=6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* cascodes on the mirror gate, wide so their vsg leaves the mirror about 0.15 V of margin
+XMPC1 d g s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMPC2 Z g s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* level-shifted gate drive, holds d about 0.8 V below VDD
+XMPF VDD d g g sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPB g NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lower mirror, 0.45 V overdrive and 0.35 V of poly degeneration for noise
+XRN1 u1 VSS VSS sky130_fd_pr__res_high_po w=1 l=240
+XRN2 u2 VSS VSS sky130_fd_pr__res_high_po w=1 l=240
+XMN1 t1 h u1 u1 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2 t2 h u2 u2 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNC1 e h t1 t1 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMNC2 Z h t2 t2 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* level-shift diode deep in weak inversion, e sits about 0.2 V above the cascode sources
+XMND h h e e sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMNS h PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* returns the diode current at the output cascode source, so Z carries only the x current
+XMNO t2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* z level shift up
+XMSAW aw vn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMFAW qw Z aw aw sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMCAW VSS bw qw qw sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+
+* z level shift down
+XMFBW VDD Z bw bw sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSBW bw vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* w stage, 5x and 3.8x the replicas for a lower output resistance
+XMWN k aw W W sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMWP kp bw W W sky130_fd_pr__pfet_g5v0d10v5 w=152 l=0.5 ad=44.08 as=44.08 pd=304.58 ps=304.58
+* cascodes on the rails hold the w-stage drains near the replica vds, since drain-induced shifts at short l would offset W
+XMWNC VDD VDD k k sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMWPC VSS VSS kp kp sky130_fd_pr__pfet_g5v0d10v5 w=152 l=0.5 ad=44.08 as=44.08 pd=304.58 ps=304.58
+
+* mirror loop compensation
+XCD VDD d sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCE e VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* wire load estimates
+C1 vn VSS 20f
+C2 vp VSS 20f
+C3 a VSS 20f
+C4 b VSS 20f
+C5 q VSS 10f
+C6 d VSS 20f
+C7 e VSS 20f
+C8 g VSS 20f
+C9 h VSS 20f
+C10 s1 VSS 10f
+C11 s2 VSS 10f
+C12 t1 VSS 10f
+C13 t2 VSS 10f
+C17 r1 VSS 10f
+C18 r2 VSS 10f
+C19 u1 VSS 10f
+C20 u2 VSS 10f
+C21 k VSS 10f
+C22 kp VSS 10f
+C14 aw VSS 20f
+C15 bw VSS 20f
+C16 qw VSS 10f
+
+.ends cfoa

@@ -1,0 +1,47 @@
+.subckt vcmgen VCM VREF NB PB VDD VSS
+
+* mid-rail divider
+* Each half is 66 kOhm, so the tap stays under 30 nV/rtHz at 105 C with resistors high.
+XRTOP VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=202
+XRBOT VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=202
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* replica of VREF for the n output, p follower then p diode at equal current
+XMPA VSS VREF X X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPB Y Y X X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSX X PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* n diode one Vgs above the replica drives the n output
+XMND G3 G3 Y Y sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSG G3 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKY Y NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* replica of VREF for the p output, n follower then n diode at equal current
+XMNC VDD VREF XN XN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNDB YN YN XN XN sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKX XN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* p diode one Vsg below the replica drives the p output
+XMPD G4 G4 YN YN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSY YN PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK4 G4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* class-AB output, ten times the diodes for 5 kOhm at ss_hot
+XMOUTN VDD G3 VCM VCM sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMOUTP VSS G4 VCM VCM sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+
+* output gate decoupling
+* Each output gate sits behind a 50 kOhm diode, so 3 pF holds it still above the
+* load pole and the 10 pF load sees a plain 1/gm instead of an inductive rise.
+XCG3 G3 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCG4 G4 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* wire load estimates
+C1 X VSS 20f
+C2 Y VSS 20f
+C3 G3 VSS 20f
+C4 XN VSS 20f
+C5 YN VSS 20f
+C6 G4 VSS 20f
+
+.ends vcmgen
