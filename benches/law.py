@@ -43,6 +43,7 @@ def main():
             measured = peak.bandwidth
         error = 100 * abs(measured / law - 1)
         errors[kind].append(error)
+        emit(f"{kind}_{index}_r1_ohm" if kind == "f0" else f"{kind}_{index}_r0_ohm", quad if kind == "f0" else bandwidth_quad)
         emit(f"{kind}_{index}_measured_hz", measured)
         emit(f"{kind}_{index}_law_hz", law)
 

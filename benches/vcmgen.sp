@@ -43,6 +43,12 @@ setplot noise3
 let vcm_noise_nv = 1e9*onoise_spectrum[1]
 print vcm_noise_nv
 
+* VCM noise over the 1 to 100 kHz band
+noise v(vcm) ITEST dec 20 1k 100k
+setplot noise6
+let vcm_noise_uv = 1e6*onoise_total
+print vcm_noise_uv
+
 * a 2 uA step into VCM, overshoot against the settled change
 tran 5n 60u 15u 5n
 meas tran vcm_before find v(vcm) at=19.9u
