@@ -5,13 +5,13 @@ cfoa block bench
 .param vcm={vdd/2}
 vcm vcm 0 {vcm}
 
-* operating point and headroom, X into 80 kOhm, Z held at Y
+* operating point, headroom and the X follower, X into 80 kOhm, Z held at Y
 vdut vdut 0 {vdd}
 vbias1 vdd1 0 {vdd}
 ibias1 vdd1 ibias1 5u
 rbias1 vdd1 ibias1 100Meg
 xbias1 ibias1 nb1 pb1 vdd1 0 bias
-vy y vcm dc 0
+vy y vcm dc 0 ac 1
 vx x xr dc 0
 rx xr vcm 80k
 vz z y dc 0
@@ -46,6 +46,12 @@ hzn zn 0 vzo 1e12
 .control
 set num_threads=1
 let worst = 10
+let x_low = 0
+let x_high = 0
+let ix_low = 0
+let ix_high = 0
+let w_low = 0
+let w_high = 0
 
 * quiescent point
 op
@@ -60,47 +66,65 @@ echo "x_offset_mv = $&x_offset_mv"
 echo "w_offset_mv = $&w_offset_mv"
 echo "iz_offset_na = $&iz_offset_na"
 
-* headroom at both ends of the swing
+* headroom and follower slopes at both ends of the swing
 foreach swing -0.1 0.1
   alter vy dc=$swing
   op
-  let margin = vector(33)
+  let margin = vector(42)
   let margin[0] = abs(@m.xdut.xmrn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmrn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let margin[1] = abs(@m.xdut.xmbn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmbn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let margin[2] = abs(@m.xdut.xmrp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmrp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[3] = abs(@m.xdut.xmbp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmbp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[4] = abs(@m.xdut.xmsa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[5] = abs(@m.xdut.xmfa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[6] = abs(@m.xdut.xmca.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmca.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[7] = abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[8] = abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[9] = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[10] = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[11] = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[12] = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[13] = abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[14] = abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[15] = abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[16] = abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[17] = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[18] = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[19] = abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[20] = abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[21] = abs(@m.xdut.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[22] = abs(@m.xdut.xmns.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmns.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[23] = abs(@m.xdut.xmno.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmno.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[24] = abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[25] = abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[26] = abs(@m.xdut.xmcaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmcaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[27] = abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[28] = abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[29] = abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[30] = abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let margin[31] = abs(@m.xdut.xmwnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-  let margin[32] = abs(@m.xdut.xmwpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[3] = abs(@m.xdut.xmrpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmrpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[4] = abs(@m.xdut.xmbp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmbp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[5] = abs(@m.xdut.xmfk.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfk.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[6] = abs(@m.xdut.xmsk.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsk.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[7] = abs(@m.xdut.xmra.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmra.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[8] = abs(@m.xdut.xmkr.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmkr.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[9] = abs(@m.xdut.xmna.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmna.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[10] = abs(@m.xdut.xmnm.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnm.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[11] = abs(@m.xdut.xmpa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[12] = abs(@m.xdut.xmsa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[13] = abs(@m.xdut.xmfa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[14] = abs(@m.xdut.xmca.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmca.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[15] = abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[16] = abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[17] = abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[18] = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[19] = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[20] = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[21] = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[22] = abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[23] = abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[24] = abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpf.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[25] = abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpb.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[26] = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[27] = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[28] = abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[29] = abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[30] = abs(@m.xdut.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[31] = abs(@m.xdut.xmns.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmns.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[32] = abs(@m.xdut.xmno.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmno.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[33] = abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[34] = abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[35] = abs(@m.xdut.xmcaw.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmcaw.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[36] = abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmfbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[37] = abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmsbw.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[38] = abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[39] = abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin[40] = abs(@m.xdut.xmwnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin[41] = abs(@m.xdut.xmwpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmwpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let low = vecmin(margin)
   if low < const.worst
     let const.worst = low
+  end
+  if $swing < 0
+    let const.x_low = v(x)
+    let const.ix_low = i(vx)
+    let const.w_low = v(w)
+  else
+    let const.x_high = v(x)
+    let const.ix_high = i(vx)
+    let const.w_high = v(w)
   end
   let follow_x_mv = 1000*(v(x) - v(y))
   let follow_w_mv = 1000*(v(w) - v(z))
@@ -120,14 +144,31 @@ meas ac phase_xz find vp(izix) at=40k
 meas ac izix_peak_db max vdb(izix) from=100k to=100Meg
 meas ac gz_real find vr(yz) at=20k
 meas ac wz_peak_db max vdb(wzo) from=1Meg to=100Meg
+meas ac phase_zw find vp(wzo) at=40k
 let z_mohm = 1e-6/gz_real
 let phase_xz_deg = phase_xz*180/pi
+let phase_zw_deg = phase_zw*180/pi
+let phase_lag_deg = -phase_xz_deg - phase_zw_deg
 echo "rx_ohm = $&rx_ohm"
 echo "iz_over_ix = $&iz_over_ix"
 echo "phase_xz_deg = $&phase_xz_deg"
 echo "izix_peak_db = $&izix_peak_db"
 echo "z_mohm = $&z_mohm"
 echo "wz_peak_db = $&wz_peak_db"
+echo "phase_zw_deg = $&phase_zw_deg"
+echo "phase_lag_deg = $&phase_lag_deg"
+
+* follower gains into their loads
+* The channel's laws carry rx as a series resistance, so the X gain adds back the rx drop of the 80 kOhm load current.
+let x_thevenin = (v(x) + v(xac)*i(vx))/v(y)
+meas ac x_gain find vm(x_thevenin) at=20k
+meas ac w_gain find vm(wzo) at=20k
+let x_gain_swing = (const.x_high - const.x_low + rx_ohm*(const.ix_high - const.ix_low))/0.2
+let w_gain_swing = (const.w_high - const.w_low)/0.2
+echo "x_gain = $&x_gain"
+echo "w_gain = $&w_gain"
+echo "x_gain_swing = $&x_gain_swing"
+echo "w_gain_swing = $&w_gain_swing"
 
 * z-port noise current, 1 V on zn per pA
 noise v(zn) vzo lin 3 10k 30k

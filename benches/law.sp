@@ -54,16 +54,16 @@ xr1f2 r1m copy 0 sky130_fd_pr__res_high_po w=0.35 l=400
 * R0 quad with its floor
 vr0 r0a copy dc 0 ac 1
 xr0 r0a copy vbp vbn copy vdd 0 quad_narrow
-xr0f1 r0a r0m1 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f2 r0m1 r0m2 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f3 r0m2 r0m3 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f4 r0m3 r0m4 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f5 r0m4 r0m5 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f6 r0m5 r0m6 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f7 r0m6 r0m7 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f8 r0m7 r0m8 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f9 r0m8 r0m9 0 sky130_fd_pr__res_high_po w=0.35 l=400
-xr0f10 r0m9 copy 0 sky130_fd_pr__res_high_po w=0.35 l=400
+xr0f1 r0a r0m1 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f2 r0m1 r0m2 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f3 r0m2 r0m3 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f4 r0m3 r0m4 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f5 r0m4 r0m5 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f6 r0m5 r0m6 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f7 r0m6 r0m7 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f8 r0m7 r0m8 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f9 r0m8 r0m9 0 sky130_fd_pr__res_high_po w=0.35 l=348
+xr0f10 r0m9 copy 0 sky130_fd_pr__res_high_po w=0.35 l=348
 
 * one integrating capacitor, ten units
 vc1 c1a 0 dc 0 ac 1

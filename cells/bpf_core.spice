@@ -9,17 +9,17 @@ XA2 Z1 X2 Z2 W2 NB PB VDD VSS cfoa
 * bandwidth resistor R0, IN straight into Z1
 XR0 IN Z1 VBP VBN VCM VDD VSS quad_narrow
 
-* R0 floor, 4 Mohm sets about 0.8 kHz with the quad off
-XR0F1 IN r0f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F2 r0f1 r0f2 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F3 r0f2 r0f3 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F4 r0f3 r0f4 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F5 r0f4 r0f5 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F6 r0f5 r0f6 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F7 r0f6 r0f7 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F8 r0f7 r0f8 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F9 r0f8 r0f9 VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XR0F10 r0f9 Z1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
+* R0 floor, 3.5 Mohm sets about 0.9 kHz with the quad off
+XR0F1 IN r0f1 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F2 r0f1 r0f2 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F3 r0f2 r0f3 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F4 r0f3 r0f4 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F5 r0f4 r0f5 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F6 r0f5 r0f6 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F7 r0f6 r0f7 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F8 r0f7 r0f8 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F9 r0f8 r0f9 VSS sky130_fd_pr__res_high_po w=0.35 l=348
+XR0F10 r0f9 Z1 VSS sky130_fd_pr__res_high_po w=0.35 l=348
 
 * f0 resistors R1 (W2 to X1) and R2 (X2 to VCM), one control pair
 XR1 W2 X1 VFP VFN VCM VDD VSS quad
@@ -32,9 +32,9 @@ XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
 * phase-lead resistors in series with C1 and C2
-* Their zero at about 3 MHz cancels the CFOAs' excess phase, which grows with f like the lead does.
-XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=0.69 l=1
-XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=0.69 l=1
+* Their 1 kOhm zero at about 3.2 MHz cancels the CFOAs' excess phase, which grows with f like the lead does.
+XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.04
+XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.04
 
 * integrating capacitors, ten 5 pF units each, top plate on the signal
 XC1U1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -5,22 +5,38 @@ XMRN VDD VDD vn vn sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 XMBN vn NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica of the x-stage pmos at its current density, 1.15 uA
-XMRP VSS VSS vp vp sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* l=1 since the pmos at l=0.5 has too little intrinsic gain for a 0.995 follower
+XMRP vc VSS vp vp sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* cascode gated at VSS, wide so the replica keeps about 0.15 V, the same vsd as the x and w stages
+XMRPC VSS VSS vc vc sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMBP vp PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* y level shift up, the source copies the follower so its vsg equals the x-stage nmos vgs
-XMSA a vn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* cascode gate one fb drop below vn, fb density at a quarter of the width
+XMFK VDD vn vk vk sky130_fd_pr__nfet_g5v0d10v5 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSK vk vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* source copy of the follower, its cascode gives it the vsd the follower sees
+XMRA ra vn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XMKR na vk ra ra sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* long-l mirror that hands the copied current to the followers
+XMNA na na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNM pa na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPA pa pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* y level shift up, long-l source so the follower current does not move with Y
+XMSA a pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMFA q Y a a sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* cascode with its gate on b, so the follower sees about the vsd of its source copy
+* cascode with its gate on b, so the follower keeps about the vsd of its source copy
 XMCA VSS b q q sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* y level shift down, same scheme against the x-stage pmos
-XMFB VDD Y b b sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSB b vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* y level shift down, l=16 so the sink holds its current while b swings
+XMFB VDD Y b b sky130_fd_pr__nfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSB b vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* x stage, 5x and 3.75x the replicas, weak inversion for rx
+* x stage, 5x and 3.75x the replicas
 XMXN d a X X sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMXP e b X X sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XMXP ex b X X sky130_fd_pr__pfet_g5v0d10v5 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* cascode on b at the replica cascode density, keeps the pmos vsd constant as X moves
+XMXPC e b ex ex sky130_fd_pr__pfet_g5v0d10v5 w=225 l=0.5 ad=65.25 as=65.25 pd=450.58 ps=450.58
 
 * upper mirror, 0.45 V overdrive and 0.3 V of poly degeneration for noise
 XRP1 VDD r1 VSS sky130_fd_pr__res_high_po w=1 l=220
@@ -47,26 +63,26 @@ XMNS h PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 * returns the diode current at the output cascode source, so Z carries only the x current
 XMNO t2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* z level shift up
-XMSAW aw vn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* z level shift up, same scheme as the y level shift
+XMSAW aw pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMFAW qw Z aw aw sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMCAW VSS bw qw qw sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
 * z level shift down
-XMFBW VDD Z bw bw sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSBW bw vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFBW VDD Z bw bw sky130_fd_pr__nfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSBW bw vp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* w stage, 5x and 3.8x the replicas for a lower output resistance
-XMWN k aw W W sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMWP kp bw W W sky130_fd_pr__pfet_g5v0d10v5 w=152 l=0.5 ad=44.08 as=44.08 pd=304.58 ps=304.58
-* cascodes on the rails hold the w-stage drains near the replica vds, since drain-induced shifts at short l would offset W
-XMWNC VDD VDD k k sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMWPC VSS VSS kp kp sky130_fd_pr__pfet_g5v0d10v5 w=152 l=0.5 ad=44.08 as=44.08 pd=304.58 ps=304.58
+* w stage, 12.5x and 9.5x the replicas, about 2.5 kOhm so 1 MOhm costs under 0.3%
+XMWN k aw W W sky130_fd_pr__nfet_g5v0d10v5 w=125 l=2 ad=36.25 as=36.25 pd=250.58 ps=250.58
+XMWP kp bw W W sky130_fd_pr__pfet_g5v0d10v5 w=380 l=1 ad=110.2 as=110.2 pd=760.58 ps=760.58
+* holds the nmos drain near the replica vds
+XMWNC VDD VDD k k sky130_fd_pr__nfet_g5v0d10v5 w=125 l=2 ad=36.25 as=36.25 pd=250.58 ps=250.58
+* cascode on bw, replica cascode density, keeps the pmos vsd constant as W moves
+XMWPC VSS bw kp kp sky130_fd_pr__pfet_g5v0d10v5 w=570 l=0.5 ad=165.3 as=165.3 pd=1140.58 ps=1140.58
 
 * mirror loop compensation
 XCD VDD d sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCE e VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 * wire load estimates
 C1 vn VSS 20f
 C2 vp VSS 20f
@@ -90,5 +106,11 @@ C22 kp VSS 10f
 C14 aw VSS 20f
 C15 bw VSS 20f
 C16 qw VSS 10f
+C23 vc VSS 10f
+C24 vk VSS 10f
+C25 ra VSS 10f
+C27 na VSS 10f
+C28 pa VSS 20f
+C26 ex VSS 10f
 
 .ends cfoa

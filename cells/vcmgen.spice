@@ -46,10 +46,11 @@ XCF4A G4F VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCF4B G4F VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCF4C G4F VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* class-AB output, ten times the diodes for 5 kOhm at ss_hot
+* class-AB output, twenty times the diodes
+* About 2 kOhm keeps the signal that R2 returns to VCM, and so into IN and the wells, near 1%.
 * The n output and its diode are 2 um long, since its flicker noise led once the gates were filtered.
-XMOUTN VDD G3F VCM VCM sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
-XMOUTP VSS G4F VCM VCM sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMOUTN VDD G3F VCM VCM sky130_fd_pr__nfet_g5v0d10v5 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+XMOUTP VSS G4F VCM VCM sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 
 * wire load estimates
 C1 X VSS 20f
