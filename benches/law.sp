@@ -1,6 +1,7 @@
 law: f0 and bandwidth against the quad laws
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice
 .include ../cells/bpf_core.spice
@@ -47,7 +48,10 @@ xbias2 ibias2 nb2 pb2 vdd 0 bias
 
 * R1 and R2 quad with its floor, as drawn in bpf_core
 vr1 r1a copy dc 0 ac 1
-xr1 r1a copy vfp vfn copy vdd 0 quad
+xr1 r1a copy vfp pgate2 copy vdd 0 quad
+vfn2 dacfn2 vcm dc {-vcnom}
+rfn2 dacfn2 vfn2 10k
+xshift2 vfn2 pgate2 pb2 vdd 0 gateshift
 xr1f1 r1a r1m 0 sky130_fd_pr__res_high_po w=0.35 l=400
 xr1f2 r1m copy 0 sky130_fd_pr__res_high_po w=0.35 l=400
 
@@ -100,6 +104,7 @@ foreach vc $vclist
   alter vfp dc = $vc
   let vcneg = -$vc
   alter vfn dc = $&vcneg
+  alter vfn2 dc = $&vcneg
   ac dec 200 1k 1meg
   write law_f0_{$&index}.raw v(out) i(vr1) i(vr0) i(vc1) v(xport) v(wport)
   echo "f0 $&index $vc" >> law.txt
@@ -110,6 +115,7 @@ end
 let nominalneg = -nominal
 alter vfp dc = $&nominal
 alter vfn dc = $&nominalneg
+alter vfn2 dc = $&nominalneg
 
 * bandwidth at three VC0 settings
 let index = 0

@@ -22,8 +22,11 @@ XR0F9 r0f8 r0f9 VSS sky130_fd_pr__res_high_po w=0.35 l=348
 XR0F10 r0f9 Z1 VSS sky130_fd_pr__res_high_po w=0.35 l=348
 
 * f0 resistors R1 (W2 to X1) and R2 (X2 to VCM), one control pair
-XR1 W2 X1 VFP VFN VCM VDD VSS quad
-XR2 X2 VCM VFP VFN VCM VDD VSS quad
+XR1 W2 X1 VFP PGATE VCM VDD VSS quad
+XR2 X2 VCM VFP PGATE VCM VDD VSS quad
+
+* pMOS gate line of R1 and R2, VFN lowered by the replica gap
+XSHIFT VFN PGATE PB VDD VSS gateshift
 
 * R1 and R2 floors, 0.8 Mohm keeps f0 near 4 kHz with the quads off
 XR1F1 W2 r1f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
@@ -70,5 +73,6 @@ CW8 r1f1 VSS 20f
 CW9 r2f1 VSS 20f
 CW10 c1 VSS 100f
 CW11 c2 VSS 100f
+CW12 PGATE VSS 30f
 
 .ends bpf_core

@@ -54,6 +54,49 @@ is the bias line NB's noise, copied into the follower's gate drives.
 
 The quads are sized for 40 kHz at the slowest corner, so at 10 kHz the overdrive 2VC - VT is only
 0.13 to 0.2 V, and the pMOS, whose threshold is 0.04 to 0.17 V above the nMOS's, barely conducts.
-The nMOS alone then sees a 100 mV swing of the order of its overdrive. THD at f0 = 10 kHz is
--29.5 dB at tt and -21.8 dB at ss_cold, while 20 kHz and 40 kHz meet -40 dB at tt. This is open
-and listed in `signoff/pending`.
+The nMOS alone then sees a 100 mV swing of the order of its overdrive. With the first CFOA, THD at
+f0 = 10 kHz was -29.5 dB at tt, -21.8 dB at ss_cold and -37.0 dB at ff_hot, while 20 kHz and 40 kHz
+met -40 dB at tt.
+
+Three attempts were run on the whole channel with the thd bench (`--samples 0`), each giving
+THD at 10, 20 and 40 kHz.
+
+| Attempt | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| 1. pMOS gate line PGATE from a replica of the threshold gap (cell `gateshift`) | -39.9 / -43.0 / -58.1 | -33.0 / -47.5 / -54.0 | -35.8 / -38.6 / -50.8 |
+| 2. as 1, with the quad pMOS length 3.05 um raised to 3.45 um | -40.2 / -50.5 / -54.7 | -32.6 / -44.9 / -50.3 | -36.4 / -43.3 / -62.1 |
+| 3. as 1, with the top-end clamp of PGATE doubled | -39.9 / -43.0 / -58.1 | -33.0 / -47.5 / -53.3 | -35.8 / -38.6 / -50.9 |
+
+The gate line removes the even-order cause (HD2 of -64 dB at tt and 10 kHz), and third-order
+distortion of the quad current is then the floor. A quad-only bench showed that HD3 does not move
+with the gate offset, the floor share, the split of VC between the gates, or two quads in series.
+It falls only with a lower k or a smaller swing across R1 and R2, and replacing the quads with linear
+resistors gives -60 to -71 dB, so the CFOAs are not the source. Attempt 2 costs 5% of f0 at
+VC = VDD/2, which ss_hot cannot spare, so the design carries attempt 1 with the first clamp.
+Closing the row needs a change of architecture, such as gates and wells that follow the midpoint
+of each quad's terminals, or a lower k with a separate element for the top of the range. The row
+stays listed in `signoff/pending` with its best figures.
+
+## Mid-rail start-up
+
+Filtering the vcmgen output gates (8 MOhm into 15 pF) takes VCM 1.1 ms to settle within 1 mV after
+a 10 us supply ramp at ss_cold, against about 15 us before. The func bench, which powers the
+channel up and measures after 1.3 ms, gave the same tone gain and rejection as before within
+0.1 dB at tt and ss_cold.
+
+## Mid-rail output resistance
+
+VCM's 3.4 kOhm carried R2's return current back into IN (through the front end's reference) and
+into the wells, which took about 2.4% off the bandwidth against its law and pushed law_bw_tt to
+6.3%. The follower's output devices are twice as wide, which gives 1.8 kOhm at tt for 8 uA more
+supply current.
+
+## Phase lead against corners
+
+With the second CFOA (longer p devices, stronger W stage), the 1.15 kOhm lead resistors that
+kept the ring ratio at 0.06 at ss_cold put 6.3% on law_bw_tt, because the lead grows as f while the
+CFOAs' lag grows faster and differs by corner. The lead resistors are 1 kOhm, and the R0 floor is
+3.5 MOhm instead of 4 MOhm, so the floor-set bandwidth is larger against the remaining offset.
+law_bw_tt is then 3.2% and the ring ratio 0.12 at ss_cold, but 0.70 at ff_hot, where f0 reaches
+70 kHz and the X and W ports are inductive (206 Ohm and 89 Ohm reactance at 50 kHz). This is open
+and listed.
