@@ -43,6 +43,40 @@ cwzo wzo vcm 10p
 xzo vcm xzo zo wzo nb3 pb3 vdd3 0 cfoa
 hzn zn 0 vzo 1e12
 
+* excess phase at the top of the tuning range, where R1 and R2 fall to about 50 kOhm
+* X driven through 50 kOhm with Z held at VCM gives the current phase and the X-port impedance
+vbias4 vdd4 0 {vdd}
+ibias4 vdd4 ibias4 5u
+rbias4 vdd4 ibias4 100Meg
+xbias4 ibias4 nb4 pb4 vdd4 0 bias
+vsx sx vcm dc 0 ac 1
+rsx sx xl 50k
+vzl zl vcm dc 0
+rwl wl vcm 1Meg
+cwl wl vcm 10p
+xlx vcm xl zl wl nb4 pb4 vdd4 0 cfoa
+
+* Z driven with W into 50 kOhm and 10 pF
+vbias5 vdd5 0 {vdd}
+ibias5 vdd5 ibias5 5u
+rbias5 vdd5 ibias5 100Meg
+xbias5 ibias5 nb5 pb5 vdd5 0 bias
+rxw xw vcm 50k
+vzw zw vcm dc 0 ac 1
+rww ww vcm 50k
+cww ww vcm 10p
+xlw vcm xw zw ww nb5 pb5 vdd5 0 cfoa
+
+* current into W with Z held at VCM for the W-port impedance
+vbias6 vdd6 0 {vdd}
+ibias6 vdd6 ibias6 5u
+rbias6 vdd6 ibias6 100Meg
+xbias6 ibias6 nb6 pb6 vdd6 0 bias
+rxp xp vcm 50k
+vzp zp vcm dc 0
+iwp vcm wp dc 0 ac 1
+xlp vcm xp zp wp nb6 pb6 vdd6 0 cfoa
+
 .control
 set num_threads=1
 let worst = 10
@@ -169,6 +203,27 @@ echo "x_gain = $&x_gain"
 echo "w_gain = $&w_gain"
 echo "x_gain_swing = $&x_gain_swing"
 echo "w_gain_swing = $&w_gain_swing"
+
+* excess phase the filter sees at 70 kHz, the port terms as Im(Z)/50 kOhm
+let ixl = (v(sx) - v(xl))/50k
+let izxl = -i(vzl)/ixl
+let zxl = v(xl)/ixl
+meas ac lag_xz find vp(izxl) at=70k
+meas ac lag_zw find vp(ww) at=70k
+let zx_reactance = imag(zxl)
+let zw_reactance = imag(v(wp))
+meas ac zx_imag find zx_reactance at=70k
+meas ac zw_imag find zw_reactance at=70k
+let lag_xz_deg = -lag_xz*180/pi
+let lag_zw_deg = -lag_zw*180/pi
+let lag_zx_deg = zx_imag/50k*180/pi
+let lag_zw_port_deg = zw_imag/50k*180/pi
+let lag_total_deg = lag_xz_deg + lag_zw_deg + lag_zx_deg + lag_zw_port_deg
+echo "lag_xz_deg = $&lag_xz_deg"
+echo "lag_zw_deg = $&lag_zw_deg"
+echo "lag_zx_deg = $&lag_zx_deg"
+echo "lag_zw_port_deg = $&lag_zw_port_deg"
+echo "lag_total_deg = $&lag_total_deg"
 
 * z-port noise current, 1 V on zn per pA
 noise v(zn) vzo lin 3 10k 30k

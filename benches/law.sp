@@ -9,7 +9,7 @@ law: f0 and bandwidth against the quad laws
 .csparam vddc={vdd}
 .csparam nominal={vcnom}
 
-* nominal controls, 20 kHz and 4 kHz at tt
+* nominal controls, about 20 kHz and 4 kHz at tt
 .param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
@@ -37,7 +37,6 @@ cload out 0 10p
 rload out vcm 1meg
 
 xdut in out vcm vfp vfn vbp vbn ibias vdd 0 bpf
-
 
 * replicas held at the controls and at a copy of VCM, so they draw nothing from the channel
 ecopy copy 0 vcm 0 1

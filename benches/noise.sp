@@ -8,7 +8,7 @@ noise: output noise at f0 = 20 kHz and 4 kHz bandwidth
 .include ../cells/bpf.spice
 .csparam vddc={vdd}
 
-* nominal controls, 20 kHz and 4 kHz at tt
+* nominal controls, about 20 kHz and 4 kHz at tt
 .param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail

@@ -8,7 +8,7 @@ tune: f0 over the control range
 .include ../cells/bpf.spice
 .csparam vddc={vdd}
 
-* nominal controls, 20 kHz and 4 kHz at tt
+* nominal controls, about 20 kHz and 4 kHz at tt
 .param vcnom=1.04 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
@@ -36,7 +36,6 @@ cload out 0 10p
 rload out vcm 1meg
 
 xdut in out vcm vfp vfn vbp vbn ibias vdd 0 bpf
-
 
 .control
 set num_threads=1

@@ -35,9 +35,9 @@ XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
 * phase-lead resistors in series with C1 and C2
-* Their 1 kOhm zero at about 3.2 MHz cancels the CFOAs' excess phase, which grows with f like the lead does.
-XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.04
-XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.04
+* Their 0.74 kOhm zero at about 4.3 MHz cancels most of the CFOAs' excess phase, which grows with f as the lead does.
+XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=2
+XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=2
 
 * integrating capacitors, ten 5 pF units each, top plate on the signal
 XC1U1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50

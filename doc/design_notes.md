@@ -12,9 +12,8 @@ grows with f0. A 1 kOhm res_high_po in series with each of C1 and C2 puts a zero
 phase lead also grows with f, and the bandwidth then stays within 4.6% of its low-f0 value from
 4 kHz to 58 kHz at tt.
 
-At ss_cold the lag is larger than at tt, and the same resistor leaves the bandwidth at the nominal
-VC0 falling from 1.97 kHz to 1.27 kHz at 51 kHz. With VC0 = 0.7 V the ring-down ratio is then 0.73
-against 0.3. This is still open and listed in `signoff/pending`.
+The resistor was retuned twice as the CFOA changed, to 1 kOhm and then to 0.74 kOhm. The section
+on phase lead against corners below gives the reason.
 
 ## Sweep too coarse for a narrow peak
 
@@ -46,9 +45,13 @@ divider is 2 x 66 kOhm with 3.9 pF of MIM on VREF.
 
 ## Mid-rail noise
 
-The vcmgen follower's output noise, 155 to 203 nV/rtHz at 20 kHz, enters in series with R2 and
-was the largest share of the channel's output noise (121 uV at tt, 150.5 uV at ff_hot). Most of it
-is the bias line NB's noise, copied into the follower's gate drives.
+The first vcmgen follower had 155 to 203 nV/rtHz of output noise at 20 kHz. VCM is the far end of
+R2, so this noise enters as R2's own does (about 51 nV/rtHz), and it was the largest share of the
+channel's output noise, 121 uV at tt and 150.5 uV at ff_hot. Most of it was the NB line's noise,
+copied into the follower's gate drives. Each output gate now takes its diode voltage through
+8 MOhm of res_high_po into 15 pF of MIM, a pole near 1.3 kHz, and the n output device is 2 um long
+for its flicker noise. VCM noise is 17 to 29 nV/rtHz over the corners, and the channel's output
+noise is 95 uV at tt and 120 uV at ff_hot.
 
 ## Distortion at the bottom of the tuning range
 
@@ -93,10 +96,13 @@ supply current.
 
 ## Phase lead against corners
 
-With the second CFOA (longer p devices, stronger W stage), the 1.15 kOhm lead resistors that
-kept the ring ratio at 0.06 at ss_cold put 6.3% on law_bw_tt, because the lead grows as f while the
-CFOAs' lag grows faster and differs by corner. The lead resistors are 1 kOhm, and the R0 floor is
-3.5 MOhm instead of 4 MOhm, so the floor-set bandwidth is larger against the remaining offset.
-law_bw_tt is then 3.2% and the ring ratio 0.12 at ss_cold, but 0.70 at ff_hot, where f0 reaches
-70 kHz and the X and W ports are inductive (206 Ohm and 89 Ohm reactance at 50 kHz). This is open
-and listed.
+With the second CFOA (longer p devices, stronger W stage), 1.15 kOhm lead resistors kept the ring
+ratio at 0.06 at ss_cold but put 6.3% on law_bw_tt, because the lead grows as f while the CFOAs'
+lag grows faster and differs by corner. With 1 kOhm and the R0 floor at 3.5 MOhm instead of
+4 MOhm, law_bw_tt was 3.2% and the ring ratio 0.12 at ss_cold, but 0.70 at ff_hot, where f0
+reaches 70 kHz and the X and W ports were inductive (206 Ohm and 89 Ohm of reactance at 50 kHz).
+The third CFOA doubles the level-shift currents, which halves the gate-drive resistance of the X
+and W stages and so their reactance, and strengthens the W stage. Its lag at 70 kHz, X to Z, Z to
+W and both port reactances against 50 kOhm, is 1.37 degree at tt and 1.83 degree at ff_hot, about
+30% less than before. With 0.74 kOhm lead resistors the ring ratio is 0.072 at ff_hot and law_bw_tt
+is 3.5% (block and filter runs with `--samples 0`).
