@@ -25,7 +25,31 @@ k (2 VC - Vthn - |Vthp|).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, in the spec check of `signoff run signoff/bpf.toml` as CI
+runs it (corners tt, ss_cold and ff_hot, with 20 mismatch samples at tt). The tt column is the
+typical corner at 3.3 V and 27 C, and the margin is that of the tt figure against its limit. The
+worst column is the worst of the three corners. No figure comes from an extracted layout or from
+the model yet.
+
+| Figure | Limit | tt | Margin at tt | Worst, corner |
+|---|---|---|---|---|
+| f0 at VC = 0.7 V | at most 10 kHz | 4.36 kHz | 5.64 kHz | 7.86 kHz, ff_hot |
+| f0 at VC = VDD/2 | at least 40 kHz | 64.2 kHz | 24.2 kHz | 56.5 kHz, ss_cold |
+| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1034 Hz | 966 Hz | 1747 Hz, ff_hot |
+| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.4 kHz | 7.4 kHz | 13.0 kHz, ss_cold |
+| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.22 dB | 0.78 dB | -0.23 dB, ss_cold |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 92.6 uV | 57.4 uV | 115.7 uV, ff_hot |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -38.3 dB | missed by 1.7 dB | -33.2 dB, ss_cold |
+| supply current at idle | at most 200 uA | 138 uA | 62 uA | tt only |
+| ring ratio after a kick | at most 0.3 | 0.021 | 0.279 | 0.070, ff_hot |
+| largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.7 dB | 41.7 dB | -56.3 dB, ff_hot |
+| f0 against its law | at most 5% | 1.46% | 3.54% | tt only |
+| bandwidth against its law | at most 5% | 4.44% | 0.56% | tt only |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.26 dB | 0.74 dB | -0.99 dB, ss_cold |
+
+THD is still missed, at 10 kHz, and stands on the pending list with the model rows. The project's
+own configuration `signoff/crossings.toml` adds the slow, hot, low-supply corner ss_hot, where f0
+at VC = VDD/2 is 40.9 kHz and the narrowest and widest bandwidths are 993 Hz and 9.48 kHz.
 
 ## Ports
 

@@ -106,3 +106,14 @@ and W stages and so their reactance, and strengthens the W stage. Its lag at 70 
 W and both port reactances against 50 kOhm, is 1.37 degree at tt and 1.83 degree at ff_hot, about
 30% less than before. With 0.74 kOhm lead resistors the ring ratio is 0.072 at ff_hot and law_bw_tt
 is 3.5% (block and filter runs with `--samples 0`).
+
+## Tone gain at the slow, cold corner
+
+The func bench passes a 50 mV tone at the small-signal f0 with a second 50 mV tone at f0/10, and
+at ss_cold its tone gain is -0.99 dB against the limit of -1 dB (`signoff run signoff/bpf.toml`,
+where tt gives -0.26 dB). At ss_cold the nominal controls put f0 at 14.8 kHz, where the quad
+overdrive is small. The same run with both tones at 20 mV gives -0.32 dB
+(`signoff sim signoff/bpf.toml func --corner ss_cold` on a copy of the bench), so the loss grows
+with amplitude. The quad conductance compresses under the swing, which moves the large-signal peak
+away from the small-signal f0. This is the same quad nonlinearity that holds THD at 10 kHz above
+-40 dB, and the row has almost no margin until that is fixed.
