@@ -92,6 +92,6 @@ reason and best figure, and every part not built yet.
 | `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit |
 | `signoff/` | `bpf.toml` (the specification's rows), `bpf.limits.toml` (locked copy of the limits), `crossings.toml` (the project's own crossing corner), `pending` |
-| `tests/` | pytest cases; `cases/` holds the decks and raw files written for them, `faults/` the planted faults |
+| `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
 | `tools/` | the main job's script |
 | `doc/` | design review table, design notes, plots |
