@@ -3,6 +3,8 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from piri.arrays import paired
+
 # uniform samples per period of the highest harmonic
 _OVERSAMPLE = 32
 
@@ -13,16 +15,11 @@ _STEPS_PER_PERIOD = 32
 
 
 def _harmonics(time, signal, frequency: float, periods: int, harmonics: int) -> np.ndarray:
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise ValueError(f"time {time.shape} and signal {signal.shape} must be matching 1-D arrays")
+    time, signal = paired(time, signal, ("time", "signal"))
     if not (math.isfinite(frequency) and frequency > 0.0):
         raise ValueError(f"frequency must be positive, got {frequency}")
     if int(periods) != periods or periods < 1 or int(harmonics) != harmonics or harmonics < 1:
         raise ValueError(f"periods and harmonics must be positive integers, got {periods} and {harmonics}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time and signal must be finite")
     if time.size < 4 or np.any(np.diff(time) <= 0.0):
         raise ValueError("time must hold at least 4 strictly increasing samples")
 

@@ -1,15 +1,12 @@
 import numpy as np
 
+from piri.arrays import paired
+
 
 def line_error_pct(x, y) -> float:
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape:
-        raise ValueError(f"x {x.shape} and y {y.shape} must be matching 1-D arrays")
+    x, y = paired(x, y, ("x", "y"))
     if x.size < 3:
         raise ValueError(f"a line error needs at least 3 points, got {x.size}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("x and y must be finite")
     if np.ptp(x) == 0.0:
         raise ValueError("x must not be constant")
 

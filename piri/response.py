@@ -4,6 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from piri.arrays import paired
+
 HALF_POWER_DB = 10.0 * math.log10(2.0)
 
 
@@ -47,14 +49,9 @@ class Resonance:
 
 
 def _sweep(frequency, response) -> tuple[np.ndarray, np.ndarray]:
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape:
-        raise ValueError(f"frequency {frequency.shape} and response {magnitude.shape} must be matching 1-D arrays")
+    frequency, magnitude = paired(frequency, np.abs(np.asarray(response)), ("frequency", "response"))
     if frequency.size < 3:
         raise ValueError(f"a sweep needs at least 3 points, got {frequency.size}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
-        raise ValueError("frequency and response must be finite")
     if frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
         raise ValueError("frequency must be positive and strictly increasing")
     if np.any(magnitude <= 0.0):
