@@ -1,6 +1,7 @@
 bw: bandwidth range and gain at f0 = 20 kHz
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/quad_narrow.spice
 .include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice

@@ -1,6 +1,7 @@
 func: power-up, then a tone at f0 and one at f0/10
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/quad_narrow.spice
 .include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice

@@ -1,6 +1,7 @@
 law: f0 and bandwidth against the quad laws
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/quad_narrow.spice
 .include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice

@@ -1,6 +1,7 @@
 noise: output noise at f0 = 20 kHz and 4 kHz bandwidth
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/quad_narrow.spice
 .include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice

@@ -1,6 +1,7 @@
 stab: ring-down and high-frequency peaking at the narrowest, highest setting
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/quad_narrow.spice
 .include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice

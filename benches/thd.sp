@@ -1,6 +1,7 @@
 thd: distortion at 100 mV peak at f0 = 10, 20 and 40 kHz
 .include ../cells/bias.spice
 .include ../cells/quad.spice
+.include ../cells/quad_narrow.spice
 .include ../cells/gateshift.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice
