@@ -69,18 +69,48 @@ xr0f8 r0m7 r0m8 0 sky130_fd_pr__res_high_po w=0.35 l=348
 xr0f9 r0m8 r0m9 0 sky130_fd_pr__res_high_po w=0.35 l=348
 xr0f10 r0m9 copy 0 sky130_fd_pr__res_high_po w=0.35 l=348
 
-* one integrating capacitor, ten units
+* one integrating capacitor, forty units
 vc1 c1a 0 dc 0 ac 1
-xc1u1 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u2 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u3 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u4 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u5 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u6 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u7 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u8 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u9 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc1u10 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc1u1 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u2 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u3 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u4 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u5 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u6 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u7 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u8 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u9 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u10 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u11 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u12 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u13 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u14 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u15 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u16 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u17 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u18 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u19 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u20 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u21 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u22 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u23 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u24 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u25 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u26 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u27 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u28 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u29 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u30 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u31 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u32 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u33 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u34 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u35 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u36 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u37 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u38 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u39 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1u40 c1a 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * CFOA ports: X and W driven by test currents, Z held at VCM
 ehold hold 0 vcm 0 1

@@ -39,27 +39,88 @@ XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=2
 XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=2
 
-* integrating capacitors, ten 5 pF units each, top plate on the signal
-XC1U1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U2 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U3 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U4 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U5 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U6 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U7 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U8 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U9 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC1U10 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U1 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U3 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U4 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U5 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U6 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U7 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U8 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U9 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2U10 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* integrating capacitors, forty 25 um units each, top plate on the signal
+* The unit is a quarter of the earlier 50 um one so that smaller capacitors can share its array.
+XC1U1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U2 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U3 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U4 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U5 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U6 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U7 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U8 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U9 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U10 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U11 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U12 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U13 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U14 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U15 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U16 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U17 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U18 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U19 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U20 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U21 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U22 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U23 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U24 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U25 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U26 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U27 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U28 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U29 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U30 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U31 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U32 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U33 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U34 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U35 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U36 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U37 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U38 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U39 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U40 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U1 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U3 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U4 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U5 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U6 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U7 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U8 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U9 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U10 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U11 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U12 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U13 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U14 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U15 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U16 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U17 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U18 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U19 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U20 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U21 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U22 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U23 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U24 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U25 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U26 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U27 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U28 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U29 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U30 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U31 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U32 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U33 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U34 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U35 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U36 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U37 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U38 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U39 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U40 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * wire load estimates
 CW1 X1 VSS 50f
