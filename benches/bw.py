@@ -1,9 +1,16 @@
 from piri import fit
-from benches.common import emit, read_table, resonance_of, run_folder
+from benches.common import emit, read_table, resonance_of, run_folder, trimmed
+
+TARGETS = (2000, 4000, 8000)
 
 
 def main():
     folder = run_folder()
+
+    # every search checked before any figure
+    trimmed(folder / "bw_trim.raw", f0=20e3)
+    settings = {target: trimmed(folder / f"bw_{target}.raw", bandwidth=target) for target in TARGETS}
+
     for name, value in read_table(folder / "bw.txt"):
         emit(f"{name}_v", float(value))
 
@@ -12,7 +19,6 @@ def main():
     emit("bw_hi_hz", resonance_of(folder / "bw_hi.raw").bandwidth)
 
     # the three searched settings
-    settings = {target: resonance_of(folder / f"bw_{target}.raw") for target in (2000, 4000, 8000)}
     for target, peak in settings.items():
         emit(f"f0_at_{target}_hz", peak.f0)
         emit(f"bw_at_{target}_hz", peak.bandwidth)

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from piri import raw, response
+from piri import raw, response, trim
 
 
 def run_folder():
@@ -34,3 +34,11 @@ def ac_response(path, node="v(out)"):
 def resonance_of(path, node="v(out)"):
     frequency, values = ac_response(path, node)
     return response.resonance(frequency, values)
+
+
+def trimmed(path, f0=None, bandwidth=None):
+    peak = resonance_of(path)
+    try:
+        return trim.check(peak, f0=f0, bandwidth=bandwidth)
+    except trim.TrimError as error:
+        sys.exit(f"{Path(path).name}: the trim missed its target: {error}")

@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from piri import noise, raw
-from benches.common import emit, resonance_of, run_folder
+from benches.common import emit, run_folder, trimmed
 
 # a device's own total is the entry without a component suffix
 COMPONENT = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(1overf|thermal))$")
@@ -11,7 +11,7 @@ COMPONENT = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|r
 
 def main():
     folder = run_folder()
-    peak = resonance_of(folder / "noise_ac.raw")
+    peak = trimmed(folder / "noise_ac.raw", f0=20e3, bandwidth=4e3)
     emit("f0_hz", peak.f0)
     emit("bw_hz", peak.bandwidth)
 

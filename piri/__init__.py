@@ -3,6 +3,7 @@ from piri.fit import line_error_pct, worst
 from piri.noise import NoiseShareError, integrated, shares
 from piri.raw import Plot, RawFileError, read, read_plot
 from piri.response import Band, NoResonanceError, Resonance, gain_at, resonance
+from piri.trim import TrimError
 
 __all__ = [
     "Band",
@@ -11,6 +12,7 @@ __all__ = [
     "Plot",
     "RawFileError",
     "Resonance",
+    "TrimError",
     "amplitude",
     "gain_at",
     "integrated",
