@@ -1,58 +1,40 @@
 tune: f0 over the control range
-.include ../cells/bias.spice
-.include ../cells/quad.spice
-.include ../cells/quad_narrow.spice
-.include ../cells/gateshift.spice
-.include ../cells/cfoa.spice
-.include ../cells/vcmgen.spice
-.include ../cells/bpf_core.spice
-.include ../cells/bpf.spice
-.csparam vddc={vdd}
-
-* nominal controls, about 20 kHz and 4 kHz at tt
-.param vcnom=1.04 vc0nom=1.03
-
-* supply, and the 5 uA bias from its own bench rail
-vdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-ibias bench ibias 5u
-rbias bench ibias 100meg
-
-* front end, 1 kohm
-vin src vcm dc 0 ac 1
-rin src in 1k
-
-* control DACs about VCM, 10 kohm each
-vfp dacfp vcm dc {vcnom}
-rfp dacfp vfp 10k
-vfn dacfn vcm dc {-vcnom}
-rfn dacfn vfn 10k
-vbp dacbp vcm dc {vc0nom}
-rbp dacbp vbp 10k
-vbn dacbn vcm dc {-vc0nom}
-rbn dacbn vbn 10k
-
-* next stage
-cload out 0 10p
-rload out vcm 1meg
-
-xdut in out vcm vfp vfn vbp vbn ibias vdd 0 bpf
+.include fixture.sp
 
 .control
 set num_threads=1
 shell rm -f tune.txt
+let half = vddc/2
 
-* VC from 0.7 V to VDD/2 in twelve steps, first and last are the rows
-let steps = 12
+* VC of the span ends, 10 kHz and 40 kHz
+set f0target = 10000
+.include trim.sp
+let spanlow = $vcvalue
+set f0target = 40000
+.include trim.sp
+let spanhigh = $vcvalue
+unset f0target
+
+* VC = 0.7 V and VDD/2 for the rows, and eight points across the span for the line
+let points = 8
 let index = 0
-while index <= steps
-  let vc = 0.7 + (vddc/2 - 0.7)*index/steps
+while index <= points + 1
+  set kind = span
+  let vc = spanlow + (spanhigh - spanlow)*(index - 1)/(points - 1)
+  if index eq 0
+    set kind = end
+    let vc = 0.7
+  end
+  if index eq points + 1
+    set kind = end
+    let vc = half
+  end
   let vcneg = -vc
   alter vfp dc = $&vc
   alter vfn dc = $&vcneg
   ac dec 200 1 10meg
   write tune_{$&index}.raw v(out)
-  echo "$&index $&vc" >> tune.txt
+  echo "$&index $&vc $kind" >> tune.txt
   setplot const
   destroy all
   let index = index + 1
