@@ -1,48 +1,21 @@
-idd: idle supply current
-.include ../cells/bias.spice
-.include ../cells/quad.spice
-.include ../cells/quad_narrow.spice
-.include ../cells/gateshift.spice
-.include ../cells/cfoa.spice
-.include ../cells/vcmgen.spice
-.include ../cells/bpf_core.spice
-.include ../cells/bpf.spice
-.csparam vddc={vdd}
-
-* nominal controls, about 20 kHz and 4 kHz at tt
-.param vcnom=1.04 vc0nom=1.03
-
-* supply, and the 5 uA bias from its own bench rail
-vdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-ibias bench ibias 5u
-rbias bench ibias 100meg
-
-* front end, 1 kohm
-vin src vcm dc 0 ac 1
-rin src in 1k
-
-* control DACs about VCM, 10 kohm each
-vfp dacfp vcm dc {vcnom}
-rfp dacfp vfp 10k
-vfn dacfn vcm dc {-vcnom}
-rfn dacfn vfn 10k
-vbp dacbp vcm dc {vc0nom}
-rbp dacbp vbp 10k
-vbn dacbn vcm dc {-vc0nom}
-rbn dacbn vbn 10k
-
-* next stage
-cload out 0 10p
-rload out vcm 1meg
-
-xdut in out vcm vfp vfn vbp vbn ibias vdd 0 bpf
+idd: idle supply current and each block's share
+.include fixture.sp
+.options savecurrents
 
 .control
 set num_threads=1
-tran 1u 400u
-meas tran supply avg i(vdd) from=200u to=400u
-let idd = -supply*1e6
+shell rm -f idd.txt
+
+* power-up, then two windows after VCM has settled
+.include powerup.sp
+tran 2u 3m 0 2u
+meas tran supply_early avg i(vdd) from=2m to=2.5m
+meas tran supply_late avg i(vdd) from=2.5m to=3m
+let idd = -supply_late*1e6
+let idd_early = -supply_early*1e6
+echo "idd_early_ua $&idd_early" >> idd.txt
+echo "idd_ua $&idd" >> idd.txt
 echo "idd_ua = $&idd"
+write idd.raw
 .endc
 .end
