@@ -36,6 +36,7 @@ def instantaneous_f0(time, output, frequency, other, q, start, stop):
         (in_phase, quadrature, *_), *_ = np.linalg.lstsq(np.column_stack(columns), y, rcond=None)
         ratio = math.tan(math.atan2(quadrature, in_phase)) / q
         estimates.append(frequency * (ratio + math.sqrt(ratio * ratio + 4.0)) / 2.0)
+        # a window counts at its end, so a settling time reads up to one window long
         ends.append(t[-1])
     if len(ends) < 2:
         raise SystemExit(f"the segment from {start:.4g} s holds no whole demodulation window")

@@ -48,8 +48,9 @@ the model yet.
 | tone at f0 after power-up | -1 dB to +1 dB | -0.26 dB | 0.74 dB | -0.99 dB, ss_cold |
 
 THD is still missed, at 10 kHz, and stands on the pending list with the model rows. The project's
-own configuration `signoff/crossings.toml` adds the slow, hot, low-supply corner ss_hot, where f0
-at VC = VDD/2 is 40.9 kHz and the narrowest and widest bandwidths are 993 Hz and 9.48 kHz.
+own configuration `signoff/crossings.toml` adds five crossings of the specification's ranges
+(ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows that it threatens.
+The design notes give every channel figure at each crossing, under Crossings.
 
 ## Ports
 
@@ -75,7 +76,7 @@ pytest, pinned in `requirements.txt`) are installed by make into `build/venv`.
 | `make response` | sets up and runs the main job, the typical-corner response of the channel at three VC settings, written to `doc/response_tt.png` |
 | `make test` | sets up and runs the tests of the measurement package |
 | `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch |
-| `make crossings` | `signoff run signoff/crossings.toml`, the slow, hot, low-supply crossing |
+| `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
 | `bash .ci/run` | everything above, as CI runs it, and prints `signoff/pending` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
@@ -89,9 +90,9 @@ reason and best figure, and every part not built yet.
 | Path | Holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `quad`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
-| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files |
+| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files, the shared fixture and the trim search |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit |
-| `signoff/` | `bpf.toml` (the specification's rows), `bpf.limits.toml` (locked copy of the limits), `crossings.toml` (the project's own crossing corner), `pending` |
+| `signoff/` | `bpf.toml` (the specification's rows), `bpf.limits.toml` (locked copy of the limits), `crossings.toml` (the project's own crossings), `pending` |
 | `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
 | `tools/` | the main job's script |
 | `doc/` | design review table, design notes, plots |

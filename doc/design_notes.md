@@ -117,3 +117,97 @@ overdrive is small. The same run with both tones at 20 mV gives -0.32 dB
 with amplitude. The quad conductance compresses under the swing, which moves the large-signal peak
 away from the small-signal f0. This is the same quad nonlinearity that holds THD at 10 kHz above
 -40 dB, and the row has almost no margin until that is fixed.
+
+## Tuning points outside the span
+
+The tune bench stepped VC from 0.7 V to VDD/2 in twelve equal steps and fitted the line over the
+points that fell between 10 and 40 kHz. At the ff_cold crossing f0 runs from 5.2 to 106 kHz, so
+only two points fell in the span and the post exited with no figure. The bench now searches VC
+for 10 kHz and for 40 kHz and fits the line over eight points between them. At ff_cold the two
+searches end at 9.999 kHz and 39.97 kHz with all eight points in the span. Both decks were run
+with `signoff sim signoff/crossings.toml tune --corner ff_cold` on the schematic.
+
+## Line error over the whole span
+
+With the span's ends searched, the line fit reaches down to 10 kHz, which the twelve-step grid
+never did (its lowest point in the span was near 13 kHz at tt). The error against the best-fit
+line rose from 0.55% to 3.98% at tt, and reads 2.14% at ss_cold and 7.60% at ff_hot, so the
+stretch row of 5% is now missed at ff_hot (`signoff sim signoff/bpf.toml tune --corner C`,
+schematic). The largest error is at the 10 kHz point at every corner and crossing but ss_cold.
+At the typical and fast corners it lies 4% to 14% above the line, because the R1 and R2 floors
+(0.8 MOhm each) still carry a large share of the conductance there. At ss_hot it lies 5.6% below
+the line, where the quads are close to threshold at 10 kHz. The quad drive's change of k is
+expected to move this point, and the figure stays printed until then.
+
+## Phase demodulation in the settle bench
+
+The settle bench takes f0 from the output's phase against a tone at the final f0, since
+tan(phase) = Q (f0/f - f/f0) near resonance. A first cut fitted the tone together with an offset
+and a drift over a window of one period, and at VC = 0.7 V, where Q is only 1.1, its f0 estimate
+swung by more than the 1% band from window to window on a settled output. A drift term over one period
+is nearly collinear with the tone's own sine, which amplifies the simulator's small errors. Over
+two periods, with the other tone fitted beside it, the phase at tt scatters by 0.02 degree at
+VC = 0.7 V and 0.1 degree at VDD/2, both under 0.03% of f0.
+
+Each time below is the end of the last two-period window whose f0 lies more than 1% from the
+final value, so it can read up to two periods of the tone long, 0.45 ms at the low end at tt. The
+budget is 5 ms (`signoff sim signoff/bpf.toml settle --corner C`, schematic).
+
+| Event | tt (ms) | ss_cold (ms) | ff_hot (ms) |
+|---|---|---|---|
+| power-up, VC = 0.7 V, DAC pins ramping with VDD | 1.01 | 1.39 | 0.69 |
+| VC from 0.7 V to VDD/2 | 0.08 | 0.05 | 0.08 |
+| VC from VDD/2 to 0.7 V | 0.58 | 0.84 | 0.25 |
+
+## Crossings
+
+Every channel bench was run once at each crossing of `signoff/crossings.toml` with
+`signoff sim signoff/crossings.toml BENCH --corner C --samples 0`, on the schematic. Figures
+past the specification's limit are in bold.
+
+| Figure | Limit | ss_hot | ff_cold | ff_hot_lv | ss_cold_hv | ss_hot_low |
+|---|---|---|---|---|---|---|
+| f0 at VC = 0.7 V | at most 10 kHz | 4.22 kHz | 5.21 kHz | 7.81 kHz | 3.24 kHz | 6.60 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 40.53 kHz | 105.5 kHz | 62.37 kHz | 67.95 kHz | 52.43 kHz |
+| f0 against its best-fit line (stretch) | at most 5% | **5.63%** | **14.4%** | **7.46%** | 2.84% | **5.08%** |
+| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 986 Hz | 1243 Hz | 1741 Hz | 825 Hz | 1454 Hz |
+| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 9.39 kHz | 26.5 kHz | 15.3 kHz | 16.0 kHz | 12.2 kHz |
+| f0 shift with VC0 | at most 5% | 0.33% | 0.07% | 0.11% | 0.27% | 0.24% |
+| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.19 dB | -0.32 dB | +0.13 dB | -0.27 dB | +0.10 dB |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 91.5 uV | 96.7 uV | 115.2 uV | 86.0 uV | 114.0 uV |
+| THD at f0 = 10 kHz | at most -40 dB | -45.1 dB | **-30.1 dB** | **-39.6 dB** | **-33.7 dB** | **-34.6 dB** |
+| THD at f0 = 20 kHz | at most -40 dB | -43.2 dB | **-35.3 dB** | **-39.0 dB** | -45.5 dB | -42.1 dB |
+| THD at f0 = 40 kHz | at most -40 dB | -52.6 dB | -44.5 dB | -47.6 dB | -56.4 dB | -49.5 dB |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.16 dB | -0.46 dB | +0.19 dB | **-1.02 dB** | +0.03 dB |
+| rejection of a tone at f0/10 | at least 20 dB | 33.5 dB | 36.8 dB | 33.4 dB | 38.6 dB | 34.0 dB |
+| ring ratio after a kick | at most 0.3 | 0.034 | 0.014 | 0.037 | 0.032 | 0.029 |
+| largest gain from 1 MHz to 100 MHz | at most -20 dB | -62.8 dB | -58.8 dB | -56.3 dB | -63.2 dB | -58.5 dB |
+| supply current at idle (limit at tt only) | at most 200 uA | 139.8 uA | 147.4 uA | 194.2 uA | 139.0 uA | 146.7 uA |
+
+With 10 mismatch samples at ss_hot, f0 at VC = VDD/2 runs from 40.23 kHz to 40.83 kHz
+(`signoff sim signoff/crossings.toml tune --corner ss_hot --samples 10`), so the worst sample
+keeps 0.6% of margin.
+
+THD misses at four of the five crossings, worst at ff_cold, where k is highest and the quad
+overdrive at 10 kHz smallest. The tone gain misses at ss_cold_hv by 0.02 dB. The func deck as
+it was before its DAC pins ramped with VDD gives the same -1.02 dB there, so the ramp does not
+cause it. Both come from the
+quad nonlinearity described under distortion at the bottom of the tuning range and tone gain at
+the slow, cold corner, and both wait for the new quad gate drive.
+
+A figure that is past its limit at a crossing, or closer to it there than at every corner of
+`signoff/bpf.toml`, is a row of `signoff/crossings.toml` at that crossing. So are f0 at
+VC = 0.7 V at ff_hot_lv and ss_hot_low, which the plan lists, and f0 at VC = VDD/2 at ss_hot
+with 10 mismatch samples. The rejection at ff_hot_lv (33.45 dB against 33.49 dB at ff_hot) and
+the f0 shift at ss_hot (0.33% against 0.28% at ss_cold) are rows for that reason only.
+
+The idd bench sums each block's supply-side device currents, which add up to the supply current
+within 0.01 uA at every corner.
+
+| Block | tt | ss_cold | ff_hot | ff_hot_lv |
+|---|---|---|---|---|
+| each CFOA | 39.6 uA | 41.0 uA | 66.8 uA | 65.9 uA |
+| vcmgen | 47.5 uA | 41.8 uA | 53.9 uA | 51.1 uA |
+| bias | 10.2 uA | 10.1 uA | 10.2 uA | 10.2 uA |
+| gateshift | 1.0 uA | 1.0 uA | 1.0 uA | 1.0 uA |
+| total | 138.0 uA | 134.9 uA | 198.8 uA | 194.2 uA |
