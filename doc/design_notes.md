@@ -211,3 +211,16 @@ within 0.01 uA at every corner.
 | bias | 10.2 uA | 10.1 uA | 10.2 uA | 10.2 uA |
 | gateshift | 1.0 uA | 1.0 uA | 1.0 uA | 1.0 uA |
 | total | 138.0 uA | 134.9 uA | 198.8 uA | 194.2 uA |
+
+The block benches of the CFOA and the mid-rail generator were run at the same five crossings
+(`signoff sim` on a copy of `signoff/crossings.toml` that adds the benches cfoa and vcmgen,
+`--samples 0`, schematic). Each stays inside its budget of the plan's operating-point table.
+
+| Figure | Budget | ss_hot | ff_cold | ff_hot_lv | ss_cold_hv | ss_hot_low |
+|---|---|---|---|---|---|---|
+| CFOA follower headroom, Y at VCM +/- 0.1 V | above 0 mV | 56 mV | 61 mV | 56 mV | 56 mV | 62 mV |
+| CFOA X-port resistance | at most 12 kOhm | 8.23 kOhm | 4.91 kOhm | 7.62 kOhm | 5.38 kOhm | 8.15 kOhm |
+| CFOA Z-node resistance | at least 100 MOhm | 294 MOhm | 324 MOhm | 285 MOhm | 346 MOhm | 278 MOhm |
+| CFOA X quiescent current | about 4 uA | 4.10 uA | 4.36 uA | 4.44 uA | 3.94 uA | 4.11 uA |
+| VCM output resistance | at most 5 kOhm | 2.18 kOhm | 1.42 kOhm | 1.96 kOhm | 1.59 kOhm | 2.21 kOhm |
+| VREF noise at 20 kHz | at most 30 nV/rtHz | 28.5 nV | 18.9 nV | 24.9 nV | 21.6 nV | 24.7 nV |
