@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response signoff crossings ci clean
+.PHONY: all venv test response signoff crossings thd-sweep ci clean
 
 all: venv
 
@@ -25,6 +25,12 @@ signoff: venv
 
 crossings: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/crossings.toml
+
+thd-sweep: venv
+	for corner in ff_cold ss_cold; do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/thd_sweep.toml thd_sweep --corner $$corner -j 1 --samples 0 --out build/thd-sweep-$$corner || exit 1; \
+	  cat build/thd-sweep-$$corner/spec/thd_sweep/$$corner/post.log; \
+	done
 
 ci:
 	bash .ci/run

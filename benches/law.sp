@@ -2,7 +2,7 @@ law: f0 and bandwidth against the quad laws
 .include ../cells/bias.spice
 .include ../cells/quad.spice
 .include ../cells/quad_narrow.spice
-.include ../cells/gateshift.spice
+.include ../cells/gatedrive.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice
 .include ../cells/bpf_core.spice
@@ -11,7 +11,7 @@ law: f0 and bandwidth against the quad laws
 .csparam nominal={vcnom}
 
 * nominal controls, about 20 kHz and 4 kHz at tt
-.param vcnom=1.04 vc0nom=1.03
+.param vcnom=1.10 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
 vdd vdd 0 {vdd}
@@ -47,11 +47,10 @@ rbias2 bench2 ibias2 100meg
 xbias2 ibias2 nb2 pb2 vdd 0 bias
 
 * R1 and R2 quad with its floor, as drawn in bpf_core
+* Its gates sit on the control lines without the gate drive. At zero drain-source voltage the
+* gate moves no current, so the signal-following part adds no small-signal conductance.
 vr1 r1a copy dc 0 ac 1
-xr1 r1a copy vfp pgate2 copy vdd 0 quad
-vfn2 dacfn2 vcm dc {-vcnom}
-rfn2 dacfn2 vfn2 10k
-xshift2 vfn2 pgate2 pb2 vdd 0 gateshift
+xr1 r1a copy vfp vfn copy vdd 0 quad
 xr1f1 r1a r1m 0 sky130_fd_pr__res_high_po w=0.35 l=400
 xr1f2 r1m copy 0 sky130_fd_pr__res_high_po w=0.35 l=400
 
@@ -134,7 +133,6 @@ foreach vc $vclist
   alter vfp dc = $vc
   let vcneg = -$vc
   alter vfn dc = $&vcneg
-  alter vfn2 dc = $&vcneg
   ac dec 200 1k 1meg
   write law_f0_{$&index}.raw v(out) i(vr1) i(vr0) i(vc1) v(xport) v(wport)
   echo "f0 $&index $vc" >> law.txt
@@ -145,7 +143,6 @@ end
 let nominalneg = -nominal
 alter vfp dc = $&nominal
 alter vfn dc = $&nominalneg
-alter vfn2 dc = $&nominalneg
 
 * bandwidth at three VC0 settings
 let index = 0

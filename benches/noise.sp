@@ -2,7 +2,7 @@ noise: output noise at f0 = 20 kHz and 4 kHz bandwidth
 .include ../cells/bias.spice
 .include ../cells/quad.spice
 .include ../cells/quad_narrow.spice
-.include ../cells/gateshift.spice
+.include ../cells/gatedrive.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice
 .include ../cells/bpf_core.spice
@@ -10,7 +10,7 @@ noise: output noise at f0 = 20 kHz and 4 kHz bandwidth
 .csparam vddc={vdd}
 
 * nominal controls, about 20 kHz and 4 kHz at tt
-.param vcnom=1.04 vc0nom=1.03
+.param vcnom=1.10 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
 vdd vdd 0 {vdd}

@@ -22,11 +22,14 @@ XR0F9 r0f8 r0f9 VSS sky130_fd_pr__res_high_po w=0.35 l=348
 XR0F10 r0f9 Z1 VSS sky130_fd_pr__res_high_po w=0.35 l=348
 
 * f0 resistors R1 (W2 to X1) and R2 (X2 to VCM), one control pair
-XR1 W2 X1 VFP PGATE VCM VDD VSS quad
-XR2 X2 VCM VFP PGATE VCM VDD VSS quad
+XR1 W2 X1 G1N G1P VCM VDD VSS quad
+XR2 X2 VCM G2N G2P VCM VDD VSS quad
 
-* pMOS gate line of R1 and R2, VFN lowered by the replica gap
-XSHIFT VFN PGATE PB VDD VSS gateshift
+* gate drives, R1 following W2 and R2 following OUT
+* OUT carries the signal of X2, and neither X port may carry the coupling current, because each
+* CFOA copies its X current into Z.
+XG1 W2 VFP VFN G1N G1P VSS gatedrive
+XG2 OUT VFP VFN G2N G2P VSS gatedrive
 
 * R1 and R2 floors, 0.8 Mohm keeps f0 near 4 kHz with the quads off
 XR1F1 W2 r1f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
@@ -35,9 +38,10 @@ XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
 * phase-lead resistors in series with C1 and C2
-* Their 0.74 kOhm zero at about 4.3 MHz cancels most of the CFOAs' excess phase, which grows with f as the lead does.
-XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=2
-XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=2
+* Their 0.85 kOhm zero at about 3.7 MHz cancels most of the CFOAs' excess phase, which grows with f as the lead does.
+* The gate drives load W2 and OUT with about 2.3 pF each, which adds to the lag of the W followers.
+XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
+XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
 
 * integrating capacitors, forty 25 um units each, top plate on the signal
 * The unit is a quarter of the earlier 50 um one so that smaller capacitors can share its array.
@@ -134,6 +138,5 @@ CW8 r1f1 VSS 20f
 CW9 r2f1 VSS 20f
 CW10 c1 VSS 100f
 CW11 c2 VSS 100f
-CW12 PGATE VSS 30f
 
 .ends bpf_core

@@ -1,16 +1,23 @@
 .subckt quad A B VGN VGP VB VDD VSS
 
-* n pair, length sets k for 40 kHz at ss_hot (ss, 3.15 V, 105 C, res and cap high)
-XMN1 A VGN B VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMN2 B VGN A VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* n pair, two 10.5 um segments a device
+* Half the k of a single segment doubles the overdrive at 10 kHz when cold. Each device is split
+* because a 21 um length is past the model's 20 um bin.
+XMN1A A VGN n1 VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMN1B n1 VGN B VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMN2A B VGN n2 VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMN2B n2 VGN A VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * p pair, length ratio 3.44 nulls the even-order current at tt
-XMP1 A VGP B VB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=3.05 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMP2 B VGP A VB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=3.05 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMP1 A VGP B VB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=6.1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMP2 B VGP A VB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=6.1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* well capacitance estimates
-* The p-well sits in a deep n-well tied to VDD and the n-well sits on the VSS substrate.
-CPWELL VB VDD 50f
-CNWELL VB VSS 50f
+* top pairs, bodies at the rails
+* Body effect holds these off until the upper part of the range, where they add the k that 40 kHz
+* needs at ss_hot. Length 7 um gives 1.5 times the k of one 10.5 um segment.
+XMTN1 A VGN B VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMTN2 B VGN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMTP1 A VGP B VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=2.03 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMTP2 B VGP A VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=2.03 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 .ends quad

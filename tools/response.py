@@ -12,7 +12,7 @@ import numpy as np
 from piri import raw, response
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "quad", "quad_narrow", "gateshift", "cfoa", "vcmgen", "bpf_core", "bpf"]
+CELLS = ["bias", "quad", "quad_narrow", "gatedrive", "cfoa", "vcmgen", "bpf_core", "bpf"]
 VDD = 3.3
 CONTROLS = [0.7, 1.175, VDD / 2]
 
