@@ -76,6 +76,7 @@ pytest, pinned in `requirements.txt`) are installed by make into `build/venv`.
 | `make test` | sets up and runs the tests of the measurement package |
 | `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch |
 | `make crossings` | `signoff run signoff/crossings.toml`, the slow, hot, low-supply crossing |
+| `make thd-sweep` | THD at seven f0 settings from 10 to 40 kHz at ff_cold and ss_cold (`benches/thd_sweep.toml`), a record kept out of CI for its length |
 | `bash .ci/run` | everything above, as CI runs it, and prints `signoff/pending` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
@@ -88,7 +89,7 @@ reason and best figure, and every part not built yet.
 
 | Path | Holds |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
+| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
 | `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit |
 | `signoff/` | `bpf.toml` (the specification's rows), `bpf.limits.toml` (locked copy of the limits), `crossings.toml` (the project's own crossing corner), `pending` |

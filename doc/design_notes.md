@@ -76,9 +76,168 @@ with the gate offset, the floor share, the split of VC between the gates, or two
 It falls only with a lower k or a smaller swing across R1 and R2, and replacing the quads with linear
 resistors gives -60 to -71 dB, so the CFOAs are not the source. Attempt 2 costs 5% of f0 at
 VC = VDD/2, which ss_hot cannot spare, so the design carries attempt 1 with the first clamp.
-Closing the row needs a change of architecture, such as gates and wells that follow the midpoint
-of each quad's terminals, or a lower k with a separate element for the top of the range. The row
-stays listed in `signoff/pending` with its best figures.
+Closing the row needed a change of architecture, which the next section describes. It replaced
+the gate line.
+
+## Quad gate drive
+
+Each of R1 and R2 is now a `quad` whose k is split in two parts, and whose gates follow the
+moving terminal through a `gatedrive` cell. R1's gates follow W2 and R2's follow OUT, which
+carries the signal of X2, so neither X port carries coupling current. The pMOS gates take their
+DC from VFN, that is VCM - VC, and the cell `gateshift` is gone.
+
+| Part | Devices | Purpose |
+|---|---|---|
+| main n pair | 2 nfet, each two 0.7/10.5 um segments, p-well at VB | half the k of the earlier quad, so the 10 kHz point sits at twice the overdrive |
+| main p pair | 2 pfet 0.7/6.1 um, n-well at VB | same length ratio of 3.44 as the n pair |
+| top pairs | 2 nfet 0.7/14 um on the substrate (VSS), 2 pfet 0.7/1.5 um in an n-well at VDD | body effect holds them off until the upper part of the range, where they add the k that 40 kHz needs at ss_hot |
+| n gate | 3 MIM units (25 um) from S to GN, 1 unit to VSS, 12 res_high_po segments of 0.35/4100 um from VFP | GN follows 0.68 of S above 0.46 to 0.76 kHz |
+| p gate | 2 units from S to GP, 1 unit to VSS, 8 segments from VFN | GP follows 0.60 of S above 0.89 to 1.53 kHz |
+
+The two gate drives use 14 MIM units (17.5 pF drawn) and 40 segments of 4.1 mm of 0.35 um
+poly, 164 mm in all. The poly, not the MIM, sets the area of the drive.
+
+### Choice of the two levers
+
+The quad bench (`benches/quad.sp`) holds one quad at the conductance that f0 = 10 kHz needs
+beside its floor, 1/R_total - 1/R_floor with R_total from forty capacitor units at the corner, with
+a 100 mV peak tone across it, and prints HD2 and HD3 of the quad current alone and with the floor.
+At ff_cold (ff, 3.45 V, -40 C, res and cap low) that conductance is 1.35 uS against the floor's
+1.46 uS, and with the earlier k it left each device about 30 mV of overdrive, which is moderate
+inversion against a 100 mV swing. Halving k doubles that overdrive. Gates that follow n/2 of the
+moving terminal make each device's current odd in the swing, so HD2 needs no n/p balance, and
+with the EKV model they take 7 to 10 dB off HD3 at this overdrive. Neither lever alone was
+expected to reach -40 dB at ff_cold.
+
+Scratch decks (not committed) put behavioural sources on the quad gates to compare the levers
+before the network was drawn. HD3 of the quad and floor current at 10 kHz (tt, ss_cold, ff_cold):
+
+| Drive | tt (dB) | ss_cold (dB) | ff_cold (dB) |
+|---|---|---|---|
+| earlier quad, gate line | -29.3 | -28.0 | -24.4 |
+| k halved, fixed gates | -38.0 | -37.4 | -30.9 |
+| earlier k, ideal following gates | -36.4 | -35.3 | -32.9 |
+| k halved, ideal following gates | -42.9 | -42.9 | -39.8 |
+
+A top pair with fixed gates gave -37.7 dB at 30 kHz at ss_cold, where it turns on, and -41.0 dB
+on the following gates, so both pairs share the gate nets. A main part with a third of the k gave
+-44.1 dB at ff_cold and 10 kHz but -36.9 dB at 40 kHz, so the split stays at one half. With the
+gate line as the pMOS gates' DC, HD2 at ff_cold was 2 dB worse, so the line was dropped.
+
+Quad bench figures of the drawn network, attempt 3 below (`signoff sim signoff/bpf.toml quad`,
+schematic; ff_cold and ss_hot from a working configuration that adds those corners):
+
+| Corner | VC (V) | ratio n / p | lead n / p at 10 kHz | HD2, quad and floor (dB) | HD3, quad and floor (dB) |
+|---|---|---|---|---|---|
+| tt | 1.000 | 0.676 / 0.603 | 4.8 / 7.4 deg | -49.7 | -42.4 |
+| ss_cold | 1.123 | 0.676 / 0.599 | 4.7 / 6.5 deg | -51.3 | -42.6 |
+| ff_hot | 0.847 | 0.680 / 0.605 | 5.1 / 8.7 deg | -47.8 | -42.6 |
+| ff_cold | 0.977 | 0.676 / 0.605 | 5.4 / 9.3 deg | -46.1 | -40.2 |
+| ss_hot | 1.031 | 0.678 / 0.600 | 4.6 / 6.2 deg | -48.3 | -44.1 |
+
+The high-pass corners are 0.45 to 0.76 kHz for the n gate and 0.89 to 1.53 kHz for the p gate
+over these corners. In 5 mismatch samples at tt HD2 spans -50.1 to -49.0 dB and HD3 -42.4 to
+-42.2 dB, against -53.2 to -34.2 dB of HD2 for the earlier quad and gate line in the same 5
+samples.
+
+### Attempts
+
+Each attempt ran the thd bench on the whole channel (`signoff sim signoff/bpf.toml thd --corner C
+--samples 0`, schematic; ff_cold from the working configuration), giving THD at 10, 20 and 40 kHz.
+
+| Attempt | tt (dB) | ss_cold (dB) | ff_hot (dB) | ff_cold (dB) |
+|---|---|---|---|---|
+| 1. n gate 3:1 units with 10 segments, p gate 2:1 units with 13 segments | -45.7 / -47.2 / -46.5 | -42.9 / -42.6 / -42.1 | -44.9 / -46.4 / -46.9 | -39.2 / -42.2 / -41.6 |
+| 2. as 1, with 12 n and 8 p segments, and 0.85 kOhm phase-lead resistors | -48.2 / -48.3 / -46.6 | -44.6 / -42.7 / -42.2 | -44.8 / -47.7 / -47.4 | -41.8 / -43.5 / -41.8 |
+| 3. as 2, with the top n pair at 14 um (was 7 um) and the top p pair at 1.5 um (was 2.03 um) | -48.3 / -49.0 / -45.8 | -44.7 / -44.1 / -43.9 | -44.7 / -46.2 / -45.2 | -41.8 / -43.6 / -44.8 |
+
+Attempt 1 missed at ff_cold, where its output held HD2 of -39.9 dB and HD3 of -47.6 dB at 10 kHz.
+Each gate leads its terminal by 5 to 7 degrees at 10 kHz, and that quadrature part of the gate
+turns part of each device's current into a second harmonic, of opposite sign for the nMOS and the
+pMOS. At ff_cold the pMOS carries a sixth of the nMOS current at 10 kHz, so the two do not
+cancel. A longer poly line barely lowers the lead, because the line's own capacitance to the
+substrate then sets it (twenty n segments gave 5.5 degrees against 5.9 with ten). Attempt 2
+shortens the p line instead, so the larger p lead balances the stronger nMOS. This puts the p
+gate's high-pass corner at 0.9 to 1.5 kHz, above the plan's 1 kHz, on purpose, and attempt 3
+keeps this network. With 10 mismatch samples at tt attempt 2's worst THD was -42.9 dB, at
+10 kHz (`signoff sim signoff/bpf.toml thd --corner tt --samples 10`).
+
+Attempt 2 left ss_cold at -40.3 dB at 25 kHz in the THD sweep below, where the top n pair turns
+on. A quad bench run split by device showed that pair carrying both the largest HD2 and the
+largest HD3 of the current at 30 kHz at ss_cold, while the top p pair was still nearly off. With
+its body at VSS the top nMOS wants a gate share near 0.6, and the n gate gives it 0.68. The top p
+pair, whose gate share of 0.60 suits a pMOS with its body at VDD, takes over most of the top k in
+attempt 3, which the design carries. Its tt figure at 40 kHz, -45.8 dB, is 0.2 dB short of the
+plan's -46 dB target, against -46.6 dB for attempt 2.
+
+### THD over the tuning range
+
+`make thd-sweep` runs `benches/thd_sweep.sp` at ff_cold and ss_cold, the corners where THD is
+worst. It trims the bandwidth to 4 kHz at 20 kHz like the thd bench, then trims f0 to each of seven
+settings and takes THD at 100 mV peak over ten periods after 1 ms of settling. Attempt 3,
+schematic:
+
+| f0 (kHz) | VC at ff_cold (V) | THD at ff_cold (dB) | VC at ss_cold (V) | THD at ss_cold (dB) |
+|---|---|---|---|---|
+| 10 | 0.984 | -41.8 | 1.129 | -44.8 |
+| 15 | 1.070 | -42.7 | 1.235 | -44.3 |
+| 20 | 1.140 | -43.6 | 1.329 | -44.1 |
+| 25 | 1.206 | -45.2 | 1.408 | -42.7 |
+| 30 | 1.271 | -46.8 | 1.465 | -42.9 |
+| 35 | 1.333 | -46.1 | 1.509 | -43.4 |
+| 40 | 1.382 | -44.8 | 1.547 | -43.9 |
+
+The same sweep with attempt 2 gave a worst of -41.8 dB at 10 kHz at ff_cold and -40.3 dB at
+25 kHz at ss_cold.
+
+### Other rows with attempt 3
+
+Schematic, `signoff sim` one bench at a time, `--samples 0` unless a count is given.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f0 at VC = 0.7 V | 4.03 kHz | 3.21 kHz | 6.05 kHz |
+| f0 at VC = VDD/2 | 66.4 kHz | 44.1 kHz | 82.9 kHz |
+| narrowest and widest bandwidth at 20 kHz | 1058 Hz, 15.4 kHz | 844 Hz, 12.9 kHz | 1766 Hz, 17.6 kHz |
+| worst gain at f0, bw bench | -0.35 dB | -0.39 dB | +0.08 dB |
+| output noise | 92.2 uV | 86.0 uV | 115.6 uV |
+| ring ratio | 0.010 | 0.040 | 0.146 |
+| tone gain and rejection, func bench | -0.05 dB, 31.1 dB | -0.40 dB, 29.8 dB | +0.08 dB, 30.2 dB |
+| f0 from a best-fit line in VC (stretch row) | 20.0% | 13.5% | 26.0% |
+
+At tt the law bench gives 1.7% for f0 and 4.0% for the bandwidth. With 20 mismatch samples at tt
+f0 at VC = VDD/2 spans 65.6 to 68.1 kHz, and at ss_hot (`signoff/crossings.toml`, 10 samples)
+43.2 to 44.4 kHz, 43.7 kHz without mismatch. THD at the other crossings of the plan is -44.3 dB at
+ss_cold with 3.45 V, -45.0 dB at ff_hot with 3.15 V, -45.7 dB at ss_hot and -47.8 dB at ss_hot
+with res and cap low, each the worst of 10, 20 and 40 kHz.
+
+The split bends the law where the top pairs turn on, so the stretch row on the f0 line, 0.55% at tt
+with the earlier quad, is now missed. The gate-drive resistors add 0.08 uV of output noise at tt
+and 0.10 uV at ff_hot in the noise bench, which has no tone, so the modulation of the quad
+conductance by gate noise under a signal is not in that figure. Settling of the gate nets after
+power-up or a VC step, the plan's 1% of f0 within 5 ms, has no bench yet. The gate nets draw no DC
+current, and no leakage onto them was simulated.
+
+## Ringing at the top of the range at ff_hot
+
+With the gate drives of attempt 1 above, the stab bench gave a ring ratio of 0.50 at ff_hot
+against 0.3. The coupling capacitors load W2 and OUT with about 2.3 pF each, which adds to the
+lag of the W followers, and the new quads reach 82.7 kHz at VC = VDD/2 at ff_hot against about
+70 kHz before, where the CFOAs' excess phase is larger. With both gate drives tied to VCM the ratio
+was 0.28, and with either one on its W output 0.36 to 0.39. The phase-lead resistors in series
+with C1 and C2 are now 0.85 kOhm (1.41/2.5 um), which gives 0.144 at ff_hot, with law_bw_tt at
+3.9% (0.74 kOhm gave 2.8% and 0.50, 0.97 kOhm gave 5.3% and 0.042). Runs:
+`signoff sim signoff/bpf.toml stab --corner ff_hot` and `law --corner tt`, schematic.
+
+## Gate drive from the Z nodes
+
+Taking each gate drive from the Z node that carries the same signal (Z2 for R1, Z1 for R2)
+instead of the W output gave a ring ratio of 0.067 at ff_hot, but the phase lead of each gate
+network puts a real admittance of about 50 nS on its Z node. At tt the narrowest bandwidth then
+read 1205 Hz against its law's 996 Hz, a law_bw_tt error of 21% against 5%, and the loss comes
+out of R0's share of the gain at f0. The drives stay on W2 and OUT. Runs: `stab --corner ff_hot`
+on a copy of `bpf_core`, and `law --corner tt` with C1 and C2 cut to 38 units so that each Z node
+stayed near 50 pF, both schematic.
 
 ## Mid-rail start-up
 
