@@ -205,7 +205,7 @@ Schematic, `signoff sim` one bench at a time, `--samples 0` unless a count is gi
 | tone gain and rejection, func bench | -0.05 dB, 31.1 dB | -0.40 dB, 29.8 dB | +0.08 dB, 30.2 dB |
 | f0 from a best-fit line in VC (stretch row) | 20.0% | 13.5% | 26.0% |
 
-At tt the law bench gives 1.7% for f0 and 4.0% for the bandwidth. With 20 mismatch samples at tt
+At tt the law bench gives 1.7% for f0 and 4.0% for the bandwidth, and the idd bench 137 uA. With 20 mismatch samples at tt
 f0 at VC = VDD/2 spans 65.6 to 68.1 kHz, and at ss_hot (`signoff/crossings.toml`, 10 samples)
 43.2 to 44.4 kHz, 43.7 kHz without mismatch. THD at the other crossings of the plan is -44.3 dB at
 ss_cold with 3.45 V, -45.0 dB at ff_hot with 3.15 V, -45.7 dB at ss_hot and -47.8 dB at ss_hot
