@@ -2,9 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response signoff crossings ci clean
+.PHONY: all venv test response layout layout-png signoff crossings ci clean
 
-all: venv
+all: venv layout
 
 venv: $(VENV)/done
 
@@ -19,6 +19,12 @@ test: venv
 
 response: venv
 	$(RUN) -m tools.response doc/response_tt.png
+
+layout: venv
+	$(RUN) layout/core.py build/gds/bpf_core.gds
+
+layout-png: layout
+	$(RUN) layout/render.py build/gds/bpf_core.gds doc/core_layout.png
 
 signoff: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bpf.toml

@@ -121,19 +121,4 @@ XC2U37 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XC2U38 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XC2U39 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XC2U40 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-* wire load estimates
-CW1 X1 VSS 50f
-CW2 X2 VSS 50f
-CW3 Z1 VSS 200f
-CW4 Z2 VSS 200f
-CW5 W2 VSS 50f
-CW6 OUT VSS 50f
-CW7 r0f5 VSS 20f
-CW8 r1f1 VSS 20f
-CW9 r2f1 VSS 20f
-CW10 c1 VSS 100f
-CW11 c2 VSS 100f
-CW12 PGATE VSS 30f
-
 .ends bpf_core

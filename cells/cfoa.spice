@@ -87,34 +87,4 @@ XMWPC VSS bw kp kp sky130_fd_pr__pfet_g5v0d10v5 w=684 l=0.5 ad=198.36 as=198.36 
 * mirror loop compensation, small since the gate drives are fast
 XCD VDD d sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCE e VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* wire load estimates
-C1 vn VSS 20f
-C2 vp VSS 20f
-C3 a VSS 20f
-C4 b VSS 20f
-C5 q VSS 10f
-C6 d VSS 20f
-C7 e VSS 20f
-C8 g VSS 20f
-C9 h VSS 20f
-C10 s1 VSS 10f
-C11 s2 VSS 10f
-C12 t1 VSS 10f
-C13 t2 VSS 10f
-C17 r1 VSS 10f
-C18 r2 VSS 10f
-C19 u1 VSS 10f
-C20 u2 VSS 10f
-C21 k VSS 10f
-C22 kp VSS 10f
-C14 aw VSS 20f
-C15 bw VSS 20f
-C16 qw VSS 10f
-C23 vc VSS 10f
-C24 vk VSS 10f
-C25 ra VSS 10f
-C27 na VSS 10f
-C28 pa VSS 20f
-C26 ex VSS 10f
-
 .ends cfoa

@@ -21,9 +21,4 @@ XMRM PGATE SINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=
 * device, ten sink units wide, then ties PGATE to VFN so the quads keep their full top overdrive.
 * It turns off as VFN rises, about a decade every 50 to 75 mV.
 XMRC PGATE SINK VFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* wire load estimates
-C1 SHIFT VSS 20f
-C2 SINK VSS 10f
-
 .ends gateshift

@@ -7,10 +7,4 @@ XMN2 B VGN A VB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10.5 ad=0.203 as=0.203 pd=1
 * p pair, length ratio 3.44 nulls the even-order current at tt
 XMP1 A VGP B VB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=3.05 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMP2 B VGP A VB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=3.05 ad=0.203 as=0.203 pd=1.98 ps=1.98
-
-* well capacitance estimates
-* The p-well sits in a deep n-well tied to VDD and the n-well sits on the VSS substrate.
-CPWELL VB VDD 50f
-CNWELL VB VSS 50f
-
 .ends quad

@@ -11,15 +11,4 @@ XMP1A A VGP p1 VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=5.5 ad=0.145 as=0.145 pd=
 XMP1B p1 VGP B VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=5.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP2A B VGP p2 VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=5.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP2B p2 VGP A VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=5.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* well capacitance estimates
-CPWELL VB VDD 80f
-CNWELL VB VSS 80f
-
-* wire load estimates
-C1 n1 VSS 10f
-C2 n2 VSS 10f
-C3 p1 VSS 10f
-C4 p2 VSS 10f
-
 .ends quad_narrow
