@@ -132,54 +132,106 @@ def groups_of(kit, devices, dummies=False):
 def serpentine(kit, ends, width, length):
     count = max(2, math.ceil(length / SEGMENT_MAX))
     count += count % 2
-    return Resistor(kit, ends, width, round(length / count, 3), count)
+    while abs(length * 100 / count - round(length * 100 / count)) > 1e-6:
+        count += 2
+    return Resistor(kit, ends, width, round(length / count, 2), count)
 
 
-def plan(kit, devices):
-    """Elements of the core in drawing order, each block's own together."""
-    def of(prefix):
-        return [device for device in devices if device[0].startswith(prefix)]
-
-    mos = [device for device in devices if "fet" in device[1]]
+def passives(kit, devices):
     elements = []
+    for name, model, nets, params in devices:
+        if "res" in model:
+            elements.append(serpentine(kit, nets[:2], params["w"], params["l"]))
+        elif "cap" in model:
+            elements.append(Capacitor(kit, nets[0], nets[1], params["w"], params["l"]))
+    return elements
 
-    # the two CFOAs
-    for block in ("XA1_", "XA2_"):
-        elements += groups_of(kit, [device for device in mos if device[0].startswith(block)])
-        for name, model, nets, params in of(block):
-            if "res" in model:
-                elements.append(serpentine(kit, nets[:2], params["w"], params["l"]))
-            elif "cap" in model:
-                elements.append(Capacitor(kit, nets[0], nets[1], params["w"], params["l"]))
 
-    # quads in one p-well and one n-well at VCM, R0 whole, R1 and R2 finger by finger in turn, dummies at both ends
+def quad_wells(kit, devices):
+    """All quads in one p-well and one n-well a body net; quads that share a gate take turns finger by finger, dummies at both ends."""
     rings = {}
-    for device in mos:
-        if device[0].startswith(("XR0_", "XR1_", "XR2_")):
-            rings.setdefault(("nwell" if "pfet" in device[1] else "dnw", device[2][3]), []).append(device)
+    for device in devices:
+        rings.setdefault(("nwell" if "pfet" in device[1] else "dnw", device[2][3]), []).append(device)
+    groups = []
     for (kind, body), members in sorted(rings.items()):
-        wide = strips_of(kit, [device for device in members if device[0].startswith("XR0_")], lambda item: item[0], True)
-        turns = sorted((device for device in members if not device[0].startswith("XR0_")), key=lambda device: (device[0][4:], device[0][:4]))
-        singles = [strips_of(kit, [device], lambda item: item[0], False)[0] for device in turns]
-        if singles:
+        gates = {}
+        for device in members:
+            gates.setdefault(device[2][1], []).append(device)
+        strips = []
+        for gate, shared in gates.items():
+            if len({device[0].split("_")[0] for device in shared}) == 1:
+                strips += strips_of(kit, shared, lambda item: item[0], True)
+                continue
+            turns = sorted(shared, key=lambda device: (device[0].split("_", 1)[1], device[0].split("_")[0]))
+            singles = [strips_of(kit, [device], lambda item: item[0], False)[0] for device in turns]
             singles[0] = Strip(kit, singles[0].kind, singles[0].w, singles[0].l, [None] + singles[0].fingers)
             singles[-1] = Strip(kit, singles[-1].kind, singles[-1].w, singles[-1].l, singles[-1].fingers + [None])
-        elements.append(Group(kind, body, wide + singles))
+            strips += singles
+        groups.append(Group(kind, body, strips))
+    return groups
 
-    # floors and phase-lead resistors, each series chain one serpentine
-    for prefix in ("XR0F", "XR1F", "XR2F", "XRC1", "XRC2"):
-        parts = [device for device in devices if device[0].startswith(prefix)]
+
+def resistor_chains(kit, resistors, others):
+    """Series chains of top-level resistors, each drawn as one serpentine."""
+    used = [net for device in others for net in device[2]] + PORTS
+    count = {}
+    for device in resistors:
+        for net in device[2][:2]:
+            count[net] = count.get(net, 0) + 1
+    chains = []
+    for device in resistors:
+        joined = [chain for chain in chains if any(count[net] == 2 and net not in used and net in chain[1] for net in device[2][:2])]
+        merged = ([device], set(device[2][:2]))
+        for chain in joined:
+            chains.remove(chain)
+            merged = (merged[0] + chain[0], merged[1] | chain[1])
+        chains.append(merged)
+    elements = []
+    for parts, _ in chains:
         nets = [net for part in parts for net in part[2][:2]]
         ends = [net for net in nets if nets.count(net) == 1]
         elements.append(serpentine(kit, ends, parts[0][3]["w"], sum(part[3]["l"] for part in parts)))
+    return elements
 
-    # gate-line replica
-    elements += groups_of(kit, [device for device in mos if device[0].startswith("XSHIFT_")])
 
-    # C1 and C2, forty units each
-    for top in ("c1", "c2"):
-        count = sum(1 for device in devices if "cap" in device[1] and device[2][0] == top)
-        elements.append(Capacitor(kit, top, "VSS", 25, 25, 10, count // 10))
+def plan(kit, cells, devices):
+    """Elements of the core in drawing order, each block's own together."""
+    kinds = {instance: model for instance, _, model, _ in cells["bpf_core"][1]}
+    blocks = {}
+    for device in devices:
+        blocks.setdefault(device[0].split("_")[0], []).append(device)
+
+    def mos(block):
+        return [device for device in block if "fet" in device[1]]
+
+    elements = []
+
+    # the CFOAs
+    for name, model in kinds.items():
+        if model == "cfoa":
+            elements += groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name])
+
+    # quads, then their floors and the phase-lead resistors
+    quads = [device for name, model in kinds.items() if model.startswith("quad") for device in blocks[name]]
+    elements += quad_wells(kit, quads)
+    top = [device for name, model in kinds.items() if model not in cells for device in blocks[name]]
+    resistors = [device for device in top if "res" in device[1]]
+    elements += resistor_chains(kit, resistors, [device for device in devices if device not in resistors])
+
+    # gate drive, any other block and any transistor of the core's own
+    elements += groups_of(kit, mos(top))
+    for name, model in kinds.items():
+        if model in cells and model != "cfoa" and not model.startswith("quad"):
+            elements += groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name])
+
+    # C1 and C2, each an array of units ten wide
+    plates = {}
+    for device in top:
+        if "cap" in device[1]:
+            plates.setdefault((device[2][0], device[2][1], device[3]["w"], device[3]["l"]), []).append(device)
+    for (plate, bottom, width, length), units in plates.items():
+        across = 10 if len(units) % 10 == 0 else len(units)
+        elements.append(Capacitor(kit, plate, bottom, width, length, across, len(units) // across))
     return elements
 
 
@@ -203,7 +255,7 @@ def draw(gds):
     devices = flatten(cells, "bpf_core")
     canvas = Canvas()
     kit = Kit(pathlib.Path(gds).parent / "devices")
-    elements = plan(kit, devices)
+    elements = plan(kit, cells, devices)
     kit.build(canvas)
     top = canvas.layout.create_cell("bpf_core")
 

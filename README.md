@@ -51,6 +51,30 @@ THD is still missed, at 10 kHz, and stands on the pending list with the model ro
 own configuration `signoff/crossings.toml` adds the slow, hot, low-supply corner ss_hot, where f0
 at VC = VDD/2 is 40.9 kHz and the narrowest and widest bandwidths are 993 Hz and 9.48 kHz.
 
+## Layout
+
+`layout/core.py` draws `bpf_core` from its netlist in `cells/` with klayout.db. Each transistor,
+poly resistor and MIM capacitor is drawn by the kit's own Magic generator, and the script places
+them in rows and wires them with straight drops onto one channel of met2 tracks under each row,
+joined between channels by met3 spines at the left edge. Devices that share a body share a tap
+ring, each source-tied follower sits in its own well, and the quads share one p-well in deep
+n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and dummies at both ends.
+C1 and C2 are arrays of forty 25 um units each. The core measures 678 um by 343 um
+(232,860 um2).
+
+The figures below come from `signoff run signoff/core.toml --only lock,drc,lvs,pex,spec -j 2`,
+on the Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
+schematics. DRC finds no error in the KLayout deck or in Magic's full rules, LVS matches 216
+devices and 12 ports, and the extraction adds 15.7 pF of wiring capacitance.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 at VC = 0.7 V | at most 10 kHz | 4.05 kHz | 3.02 kHz | 7.32 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 60.7 kHz | 53.6 kHz | 66.4 kHz |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 88.8 uV | 81.7 uV | 110.9 uV |
+
+![drawn core](doc/core_layout.png)
+
 ## Ports
 
 | Pin | Direction | Meaning |
@@ -67,12 +91,15 @@ at VC = VDD/2 is 40.9 kHz and the narrowest and widest bandwidths are 993 Hz and
 
 The project needs ngspice (45), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make,
 Python 3.11 with `venv`, and `signoff`, the sign-off tool that runs every bench at the
-specification's corners and judges each figure. The Python packages (numpy, scipy, matplotlib and
-pytest, pinned in `requirements.txt`) are installed by make into `build/venv`.
+specification's corners and judges each figure. The Python packages (numpy, scipy, matplotlib,
+pytest and klayout, pinned in `requirements.txt`) are installed by make into `build/venv`. The
+drawn core's checks also need Magic and netgen, which signoff runs.
 
 | Command | Does |
 |---|---|
 | `make response` | sets up and runs the main job, the typical-corner response of the channel at three VC settings, written to `doc/response_tt.png` |
+| `make layout` | draws the core, `build/gds/bpf_core.gds`, from the kit's device generators (part of `make all`) |
+| `make layout-png` | renders that GDS into `doc/core_layout.png` |
 | `make test` | sets up and runs the tests of the measurement package |
 | `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch |
 | `make crossings` | `signoff run signoff/crossings.toml`, the slow, hot, low-supply crossing |
@@ -91,7 +118,8 @@ reason and best figure, and every part not built yet.
 | `cells/` | one hand-written SPICE subcircuit a block: `quad`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
 | `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit |
-| `signoff/` | `bpf.toml` (the specification's rows), `bpf.limits.toml` (locked copy of the limits), `crossings.toml` (the project's own crossing corner), `pending` |
+| `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |
+| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), the locked limits `bpf.limits.toml` and `core.limits.toml`, `crossings.toml` (the project's own crossing corner), `pending` |
 | `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
 | `tools/` | the main job's script |
 | `doc/` | design review table, design notes, plots |

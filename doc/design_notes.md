@@ -117,3 +117,19 @@ overdrive is small. The same run with both tones at 20 mV gives -0.32 dB
 with amplitude. The quad conductance compresses under the swing, which moves the large-signal peak
 away from the small-signal f0. This is the same quad nonlinearity that holds THD at 10 kHz above
 -40 dB, and the row has almost no margin until that is fixed.
+
+## First drawing of the core
+
+The first GDS from `layout/core.py` failed DRC on four causes
+(`signoff run signoff/core.toml --only drc`, KLayout deck and Magic full rules). The tap-ring
+contacts were centred on their rows without rounding, so thousands of licon and mcon vertices
+fell off the 5 nm grid, and KLayout read the merged cuts as too long and too close. Every cut and
+box is now snapped to the grid. The gate drops on met3 stopped at the via2 of the gate pad and
+left it half enclosed, so they now run 0.2 um past it. The top-plate wire of each MIM array ran
+1.0 um from the bottom plate, where capm.2b asks for 1.2 um, and now runs 1.6 um from it. Net
+spines that meet a single track were shorter than met3's minimum area and now have 0.8 um.
+
+The next run left two Magic errors in the p-well of the quads. Magic treated the deep-n-well
+ring as low-voltage n-well, which must stand 0.825 um from the p-taps (hvi.5 with nsd/psd.5),
+and found part of the ring without an n-tap (nwell.4). The ring now stands 1.0 um from the tap
+ring, and carries an n-tap column on both sides. DRC has been clean since, in both decks.
