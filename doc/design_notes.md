@@ -383,3 +383,19 @@ The block benches of the CFOA and the mid-rail generator were run at the same fi
 | CFOA X quiescent current | about 4 uA | 4.10 uA | 4.36 uA | 4.44 uA | 3.94 uA | 4.11 uA |
 | VCM output resistance | at most 5 kOhm | 2.18 kOhm | 1.42 kOhm | 1.96 kOhm | 1.59 kOhm | 2.21 kOhm |
 | VREF noise at 20 kHz | at most 30 nV/rtHz | 28.5 nV | 18.9 nV | 24.9 nV | 21.6 nV | 24.7 nV |
+
+## First drawing of the core
+
+The first GDS from `layout/core.py` failed DRC on four causes
+(`signoff run signoff/core.toml --only drc`, KLayout deck and Magic full rules). The tap-ring
+contacts were centred on their rows without rounding, so thousands of licon and mcon vertices
+fell off the 5 nm grid, and KLayout read the merged cuts as too long and too close. Every cut and
+box is now snapped to the grid. The gate drops on met3 stopped at the via2 of the gate pad and
+left it half enclosed, so they now run 0.2 um past it. The top-plate wire of each MIM array ran
+1.0 um from the bottom plate, where capm.2b asks for 1.2 um, and now runs 1.6 um from it. Net
+spines that meet a single track were shorter than met3's minimum area and now have 0.8 um.
+
+The next run left two Magic errors in the p-well of the quads. Magic treated the deep-n-well
+ring as low-voltage n-well, which must stand 0.825 um from the p-taps (hvi.5 with nsd/psd.5),
+and found part of the ring without an n-tap (nwell.4). The ring now stands 1.0 um from the tap
+ring, and carries an n-tap column on both sides. DRC has been clean since, in both decks.
