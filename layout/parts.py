@@ -9,7 +9,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
 
 # wiring pitch: channel tracks on met2, drops on met1 and met3
@@ -364,7 +364,9 @@ class Capacitor:
         canvas.place(cell, item.cell, 0, 0)
         plates = item.extent("m3")
         tops = [box for box in item.boxes["m4"] if box.top >= item.bbox.top - 0.01 and box.height() < 2]
-        strips = [box for box in item.boxes["m4"] if box.height() > plates.height() * 0.9]
+        # Take for strips only the m4 off the capm, because a single unit's top plate is as tall as its strip.
+        strips = [box for box in item.boxes["m4"] if box.height() > plates.height() * 0.9
+                  and not any(box.overlaps(plate) for plate in item.boxes["capm"])]
         if not tops:
             tops = [max(item.boxes["m4"], key=lambda box: box.width())]
 
