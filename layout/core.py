@@ -13,7 +13,13 @@ PORTS = "IN OUT VCM VREF VFP VFN VBP VBN NB PB VDD VSS".split()
 # widest finger, longest resistor segment, widest row
 FINGER_MAX = 10.0
 SEGMENT_MAX = 40.0
-ROW_WIDTH = 650.0
+ROW_WIDTH = 700.0
+
+# The gate-drive lines take segments about as tall as the capacitor arrays, so that both share rows.
+SEGMENT_LONG = 105.0
+
+# an element joins the first row with room that it makes at most this much taller
+ROW_GROWTH = 1.25
 
 # clearance between a row and the tracks of its channel, and the pitch of the net spines on met3
 CHANNEL_MARGIN = 1.5
@@ -129,19 +135,19 @@ def groups_of(kit, devices, dummies=False):
     return groups
 
 
-def serpentine(kit, ends, width, length):
-    count = max(2, math.ceil(length / SEGMENT_MAX))
+def serpentine(kit, ends, width, length, longest=SEGMENT_MAX):
+    count = max(2, math.ceil(length / longest))
     count += count % 2
     while abs(length * 100 / count - round(length * 100 / count)) > 1e-6:
         count += 2
     return Resistor(kit, ends, width, round(length / count, 2), count)
 
 
-def passives(kit, devices):
+def passives(kit, devices, longest=SEGMENT_MAX):
     elements = []
     for name, model, nets, params in devices:
         if "res" in model:
-            elements.append(serpentine(kit, nets[:2], params["w"], params["l"]))
+            elements.append(serpentine(kit, nets[:2], params["w"], params["l"], longest))
         elif "cap" in model:
             elements.append(Capacitor(kit, nets[0], nets[1], params["w"], params["l"]))
     return elements
@@ -218,12 +224,6 @@ def plan(kit, cells, devices):
     resistors = [device for device in top if "res" in device[1]]
     elements += resistor_chains(kit, resistors, [device for device in devices if device not in resistors])
 
-    # gate drive, any other block and any transistor of the core's own
-    elements += groups_of(kit, mos(top))
-    for name, model in kinds.items():
-        if model in cells and model != "cfoa" and not model.startswith("quad"):
-            elements += groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name])
-
     # C1 and C2, each an array of units ten wide
     plates = {}
     for device in top:
@@ -232,6 +232,12 @@ def plan(kit, cells, devices):
     for (plate, bottom, width, length), units in plates.items():
         across = 10 if len(units) % 10 == 0 else len(units)
         elements.append(Capacitor(kit, plate, bottom, width, length, across, len(units) // across))
+
+    # gate drive, any other block and any transistor of the core's own
+    elements += groups_of(kit, mos(top))
+    for name, model in kinds.items():
+        if model in cells and model != "cfoa" and not model.startswith("quad"):
+            elements += groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name], SEGMENT_LONG)
     return elements
 
 
@@ -259,20 +265,21 @@ def draw(gds):
     kit.build(canvas)
     top = canvas.layout.create_cell("bpf_core")
 
-    # elements into rows
-    built = [element.build(canvas, kit, f"e{index}") + (element.spacing,) for index, element in enumerate(elements)]
-    rows, row, x, before = [], [], 0.0, None
-    for cell, pins, spacing in built:
+    # elements into rows, each into the first row with room that it does not make much taller
+    shelves = []
+    for index, element in enumerate(elements):
+        cell, pins = element.build(canvas, kit, f"e{index}")
         box = cell.dbbox()
-        if before is not None:
-            x += GAP_WELL if "well" in (before, spacing) else GAP
-        if row and x + box.width() > ROW_WIDTH:
-            rows.append(row)
-            row, x = [], 0.0
-        row.append((cell, pins, x - box.left, box))
-        x += box.width()
-        before = spacing
-    rows.append(row)
+        for shelf in shelves:
+            x = shelf["end"] + (GAP_WELL if "well" in (shelf["last"], element.spacing) else GAP)
+            if x + box.width() <= ROW_WIDTH and box.height() <= ROW_GROWTH * shelf["height"]:
+                break
+        else:
+            shelf, x = {"items": [], "height": 0.0}, 0.0
+            shelves.append(shelf)
+        shelf["items"].append((cell, pins, x - box.left, box))
+        shelf.update(end=x + box.width(), last=element.spacing, height=max(shelf["height"], box.height()))
+    rows = [shelf["items"] for shelf in shelves]
 
     # nets met in more than one channel, and the ports, get a spine on met3 left of the rows
     channels = [{pin.net for _, pins, _, _ in row for pin in pins} for row in rows]
