@@ -60,19 +60,20 @@ them in rows and wires them with straight drops onto one channel of met2 tracks 
 joined between channels by met3 spines at the left edge. Devices that share a body share a tap
 ring, each source-tied follower sits in its own well, and the quads share one p-well in deep
 n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and dummies at both ends.
-C1 and C2 are arrays of forty 25 um units each. The core measures 678 um by 343 um
-(232,860 um2).
+C1 and C2 are arrays of forty 25 um units each. The gate drives' 164 mm of poly stand beside them
+as 4.1 mm lines of forty 102.5 um segments, and each element takes the first row with room.
+The core measures 740.4 um by 567.9 um (420,460 um2).
 
-The figures below come from `signoff run signoff/core.toml --only lock,drc,lvs,pex,spec -j 2`,
-on the Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
-schematics. DRC finds no error in the KLayout deck or in Magic's full rules, LVS matches 216
-devices and 12 ports, and the extraction adds 15.7 pF of wiring capacitance.
+The figures below come from `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2`, on
+the Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
+schematics. DRC finds no error in the KLayout deck or in Magic's full rules, LVS matches 274
+devices and 12 ports, and the extraction adds 20.3 pF of wiring capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.05 kHz | 3.02 kHz | 7.32 kHz |
-| f0 at VC = VDD/2 | at least 40 kHz | 60.7 kHz | 53.6 kHz | 66.4 kHz |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 88.8 uV | 81.7 uV | 110.9 uV |
+| f0 at VC = 0.7 V | at most 10 kHz | 3.75 kHz | 3.00 kHz | 5.63 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 63.0 kHz | 42.1 kHz | 78.3 kHz |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 88.7 uV | 82.0 uV | 110.9 uV |
 
 ![drawn core](doc/core_layout.png)
 

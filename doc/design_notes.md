@@ -399,3 +399,38 @@ The next run left two Magic errors in the p-well of the quads. Magic treated the
 ring as low-voltage n-well, which must stand 0.825 um from the p-taps (hvi.5 with nsd/psd.5),
 and found part of the ring without an n-tap (nwell.4). The ring now stands 1.0 um from the tap
 ring, and carries an n-tap column on both sides. DRC has been clean since, in both decks.
+
+## Drawing the new gate drive
+
+With the split quads and the two gate drives in the netlist, DRC of the core stayed clean but LVS
+reported the ports OUT and VSS shorted on the substrate's net (`signoff run signoff/core.toml
+--only drc,lvs`). The gate drives are the first MIM units drawn one by one at 25 um. The capacitor
+wiring took every met4 shape that is nearly as tall as the plate for a bottom-plate strip and
+joined those strips by a bar below the unit. In a single 25 um unit the top plate's met4 is as tall
+as the strip, so the bar tied the two plates of each unit together. Through the units on VSS this
+put G1N, G1P and W2 on VSS, and through those of the second drive OUT as well. The arrays of C1 and
+C2 and the CFOAs' small units escaped, since their top-plate met4 is shorter than the strip. The
+wiring now takes for a strip only met4 that lies off the capm layer, and LVS matches 274 devices
+and 12 ports.
+
+The gate drives add 164 mm of 0.35 um poly and fourteen MIM units. Drawn as forty serpentines of
+164 segments of 25 um each, four to a row, they made the core 689.5 um by 800.6 um
+(552,000 um2). Each 4.1 mm line now has forty segments of 102.5 um, about as tall as the arrays of C1
+and C2, and each element goes into the first row with room that it makes at most a quarter
+taller, in place of always the last row. C1 and C2 come before the gate drives, whose lines then
+fill the rest of their row and two more rows, and the MIM units of the gate drives fill a row
+beside a floor of R0. The core measures 740.4 um by 567.9 um (420,460 um2). With the kit model's
+head resistance of about 0.7 kOhm a segment, the longer segments also bring each drawn line from
+about 3% to under 1% over its schematic value.
+
+In `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2` on this drawing, DRC took 39 s,
+LVS 16 s, extraction 15 s and the tune and noise benches at tt, ss_cold and ff_hot 1548 s on the
+extracted core. All rows are met, and their figures stand in piri-tune, section Layout.
+The narrowest margin, about 5%, is that of f0 at VC = VDD/2 at ss_cold. The f0 line of the
+tune bench, which no row of this configuration judges, reads 32.4% at tt, 27.0% at ss_cold and
+35.3% at ff_hot on the extracted core. The planted drawing fault, the met3 drops without their
+via2, is still caught by LVS (`signoff run signoff/core.toml --only faults`).
+
+The top n pairs of R1 and R2 have their bodies at VSS, and the drawing puts them in a p-well of
+their own inside deep n-well, tied to VSS, like the other quad nMOS. It does not set them on the
+substrate itself.
