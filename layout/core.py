@@ -15,9 +15,9 @@ FINGER_MAX = 10.0
 SEGMENT_MAX = 40.0
 ROW_WIDTH = 650.0
 
-# clearance between a row and the tracks of its channel, and the pitch of the net spines on met3
+# clearance between a row and the tracks of its channel, and the pitch of the risers on met3
 CHANNEL_MARGIN = 1.5
-SPINE_PITCH = 0.8
+RISER_PITCH = 1.2
 
 
 def read_cells():
@@ -250,6 +250,19 @@ def assign_tracks(spans):
     return tracks, len(ends)
 
 
+def slots(row, row_end):
+    """Riser places on met3 in the gaps of a row, nearest the elements first; the margins take any number."""
+    places = [-2.0 - index * RISER_PITCH for index in range(400)]
+    places += [row_end + 2.0 + index * RISER_PITCH for index in range(400)]
+    for (left, _, _, _, kind_left), (right, _, _, _, kind_right) in zip(row, row[1:]):
+        margin = 1.8 if "cap" in (kind_left, kind_right) else 0.8
+        x = left.right + margin + M3_WIDTH / 2
+        while x <= right.left - margin - M3_WIDTH / 2:
+            places.append(x)
+            x += RISER_PITCH
+    return places
+
+
 def draw(gds):
     cells = read_cells()
     devices = flatten(cells, "bpf_core")
@@ -259,75 +272,99 @@ def draw(gds):
     kit.build(canvas)
     top = canvas.layout.create_cell("bpf_core")
 
-    # elements into rows
-    built = [element.build(canvas, kit, f"e{index}") + (element.spacing,) for index, element in enumerate(elements)]
+    # elements into rows, boxes and pins in row coordinates with the row's top at zero
     rows, row, x, before = [], [], 0.0, None
-    for cell, pins, spacing in built:
+    for index, element in enumerate(elements):
+        cell, pins = element.build(canvas, kit, f"e{index}")
         box = cell.dbbox()
         if before is not None:
-            x += GAP_WELL if "well" in (before, spacing) else GAP
+            x += GAP_WELL if "well" in (before, element.spacing) else GAP
         if row and x + box.width() > ROW_WIDTH:
             rows.append(row)
             row, x = [], 0.0
-        row.append((cell, pins, x - box.left, box))
+        row.append([box.moved(db.DVector(x - box.left, 0)), cell, pins, (x - box.left, -box.top),
+                    "cap" if isinstance(element, Capacitor) else element.spacing])
         x += box.width()
-        before = spacing
+        before = element.spacing
     rows.append(row)
-
-    # nets met in more than one channel, and the ports, get a spine on met3 left of the rows
-    channels = [{pin.net for _, pins, _, _ in row for pin in pins} for row in rows]
-    shared = sorted({net for nets in channels for net in nets if sum(net in other for other in channels) > 1} | set(PORTS))
-    spine_x = {net: -3.0 - index * SPINE_PITCH for index, net in enumerate(shared)}
-
-    # rows from the top down, each with its channel below
-    y = 0.0
-    spine_ends = {}
     for row in rows:
-        height = max(box.height() for _, _, _, box in row)
-        spans = {}
-        placed = []
-        for cell, pins, dx, box in row:
-            dy = y - height - box.bottom
-            canvas.place(top, cell, dx, dy)
-            for pin in pins:
-                moved = pin.moved(dx, dy)
-                moved.x, moved.y = snap(moved.x), snap(moved.y)
-                placed.append(moved)
-                x1, x2 = spans.get(moved.net, (moved.x, moved.x))
-                spans[moved.net] = (min(x1, moved.x), max(x2, moved.x))
-        for net in spans:
-            if net in spine_x:
-                spans[net] = (spine_x[net], spans[net][1])
-        tracks, count = assign_tracks(spans)
-        base = y - height - CHANNEL_MARGIN
-        track_y = {net: base - index * TRACK_PITCH - TRACK / 2 for net, index in tracks.items()}
+        height = max(item[0].height() for item in row)
+        for item in row:
+            dx, _ = item[3]
+            item[3] = (dx, -height - item[0].bottom)
+            item[0] = item[0].moved(db.DVector(0, -height - item[0].bottom))
+            item[2] = [pin.moved(*item[3]) for pin in item[2]]
+            for pin in item[2]:
+                pin.x, pin.y = snap(pin.x), snap(pin.y)
 
-        # tracks on met2
-        for net, (x1, x2) in spans.items():
-            yt = track_y[net]
-            canvas.box(top, "m2", x1 - 0.3, yt - TRACK / 2, x2 + 0.3, yt + TRACK / 2)
-            if net in spine_x:
-                canvas.via2(top, spine_x[net], yt)
-                low, high = spine_ends.get(net, (yt, yt))
-                spine_ends[net] = (min(low, yt), max(high, yt))
-
-        # drops from the pins to their tracks
+    # each channel lies below its row; a net in several channels crosses the rows between on met3 risers
+    pins = [[pin for item in row for pin in item[2]] for row in rows]
+    spans = [{} for _ in rows]
+    for channel, placed in enumerate(pins):
         for pin in placed:
-            yt = track_y[pin.net]
+            x1, x2 = spans[channel].get(pin.net, (pin.x, pin.x))
+            spans[channel][pin.net] = (min(x1, pin.x), max(x2, pin.x))
+    risers = []
+    free = [slots(row, max(item[0].right for item in row)) for row in rows]
+    blocked = [[pin.x for pin in placed if pin.layer == "m3"] for placed in pins]
+    reach = {}
+    for channel, nets in enumerate(spans):
+        for net in nets:
+            low, high = reach.get(net, (channel, channel))
+            reach[net] = (min(low, channel), max(high, channel))
+    for crossing in range(1, len(rows)):
+        below = []
+        for net, (low, high) in sorted(reach.items()):
+            if not low < crossing <= high:
+                continue
+            xs = [pin.x for placed in pins for pin in placed if pin.net == net]
+            target = sorted(xs)[len(xs) // 2]
+            options = sorted((place for place in free[crossing]
+                              if all(abs(place - other) >= RISER_PITCH for other in blocked[crossing - 1])),
+                             key=lambda place: abs(place - target))
+            place = options[0]
+            free[crossing].remove(place)
+            below.append(place)
+            risers.append((net, crossing, place))
+            for channel in (crossing - 1, crossing):
+                x1, x2 = spans[channel].get(net, (place, place))
+                spans[channel][net] = (min(x1, place), max(x2, place))
+        blocked[crossing] += below
+
+    # rows from the top down
+    y = 0.0
+    track_y = []
+    for row, placed, nets in zip(rows, pins, spans):
+        for box, cell, _, (dx, dy), _ in row:
+            canvas.place(top, cell, dx, dy + y)
+        height = max(item[0].height() for item in row)
+        tracks, count = assign_tracks(nets)
+        base = y - height - CHANNEL_MARGIN
+        track_y.append({net: base - index * TRACK_PITCH - TRACK / 2 for net, index in tracks.items()})
+
+        # tracks on met2, drops from the pins
+        for net, (x1, x2) in nets.items():
+            yt = track_y[-1][net]
+            canvas.box(top, "m2", x1 - 0.3, yt - TRACK / 2, x2 + 0.3, yt + TRACK / 2)
+        for pin in placed:
+            yt, yp = track_y[-1][pin.net], pin.y + y
             if pin.layer == "m1":
-                canvas.box(top, "m1", pin.x - M1_WIDTH / 2, yt - 0.16, pin.x + M1_WIDTH / 2, pin.y)
+                canvas.box(top, "m1", pin.x - M1_WIDTH / 2, yt - 0.16, pin.x + M1_WIDTH / 2, yp)
                 canvas.via1(top, pin.x, yt)
             else:
-                canvas.box(top, "m3", pin.x - M3_WIDTH / 2, yt - 0.2, pin.x + M3_WIDTH / 2, pin.y + 0.2)
+                canvas.box(top, "m3", pin.x - M3_WIDTH / 2, yt - 0.2, pin.x + M3_WIDTH / 2, yp + 0.2)
                 canvas.via2(top, pin.x, yt)
         y = base - count * TRACK_PITCH - CHANNEL_MARGIN
 
-    # spines, with the port labels at their tops
-    for net, (low, high) in spine_ends.items():
-        xs = spine_x[net]
-        canvas.box(top, "m3", xs - M3_WIDTH / 2, low - 0.2, xs + M3_WIDTH / 2, max(high + 0.2, low + 0.6))
-        if net in PORTS:
-            canvas.label(top, net, xs, high, "m3")
+    # risers, and the port labels on the tracks
+    for net, crossing, place in risers:
+        upper, lower = track_y[crossing - 1][net], track_y[crossing][net]
+        canvas.box(top, "m3", place - M3_WIDTH / 2, lower - 0.2, place + M3_WIDTH / 2, upper + 0.2)
+        canvas.via2(top, place, upper)
+        canvas.via2(top, place, lower)
+    for net in PORTS:
+        channel = reach[net][0]
+        canvas.label(top, net, spans[channel][net][0], track_y[channel][net])
 
     canvas.layout.write(gds)
     return top.dbbox()

@@ -13,8 +13,9 @@ LAYERS = {
 }
 
 # wiring pitch: channel tracks on met2, drops on met1 and met3
+# Tracks stand 0.66 um apart, not the 0.14 um minimum, to keep the coupling between neighbours low.
 TRACK = 0.34
-TRACK_PITCH = 0.5
+TRACK_PITCH = 1.0
 M1_WIDTH = 0.26
 M3_WIDTH = 0.4
 DROP_PITCH = 1.0
@@ -24,7 +25,7 @@ TAP_WIDTH = 0.41
 TAP_TO_DIFF = 0.45
 
 # space between elements of a row, wider where a deep n-well or a block is involved
-GAP = 2.5
+GAP = 4.0
 GAP_WELL = 6.5
 
 
