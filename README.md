@@ -55,23 +55,25 @@ at VC = VDD/2 is 40.9 kHz and the narrowest and widest bandwidths are 993 Hz and
 
 `layout/core.py` draws `bpf_core` from its netlist in `cells/` with klayout.db. Each transistor,
 poly resistor and MIM capacitor is drawn by the kit's own Magic generator, and the script places
-them in rows and wires them with straight drops onto one channel of met2 tracks under each row,
-joined between channels by met3 spines at the left edge. Devices that share a body share a tap
+them in rows and wires them with straight drops onto one channel of met2 tracks under each row.
+A net that meets several channels crosses the rows between them on met3 risers, each in the gap
+nearest its pins. Devices that share a body share a tap
 ring, each source-tied follower sits in its own well, and the quads share one p-well in deep
 n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and dummies at both ends.
-C1 and C2 are arrays of forty 25 um units each. The core measures 678 um by 343 um
-(232,860 um2).
+C1 and C2 are arrays of forty 25 um units each. The core measures 638 um by 357 um
+(227,920 um2).
 
 The figures below come from `signoff run signoff/core.toml --only lock,drc,lvs,pex,spec -j 2`,
 on the Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
 schematics. DRC finds no error in the KLayout deck or in Magic's full rules, LVS matches 216
-devices and 12 ports, and the extraction adds 15.7 pF of wiring capacitance.
+devices and 12 ports, and the extraction adds 13.2 pF of wiring capacitance, of which 4.8 pF lies
+between the top plates of C1 and C2 and VSS.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.05 kHz | 3.02 kHz | 7.32 kHz |
-| f0 at VC = VDD/2 | at least 40 kHz | 60.7 kHz | 53.6 kHz | 66.4 kHz |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 88.8 uV | 81.7 uV | 110.9 uV |
+| f0 at VC = 0.7 V | at most 10 kHz | 4.08 kHz | 3.04 kHz | 7.37 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 61.1 kHz | 53.9 kHz | 66.9 kHz |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 89.0 uV | 81.6 uV | 111.4 uV |
 
 ![drawn core](doc/core_layout.png)
 

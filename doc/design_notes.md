@@ -133,3 +133,18 @@ The next run left two Magic errors in the p-well of the quads. Magic treated the
 ring as low-voltage n-well, which must stand 0.825 um from the p-taps (hvi.5 with nsd/psd.5),
 and found part of the ring without an n-tap (nwell.4). The ring now stands 1.0 um from the tap
 ring, and carries an n-tap column on both sides. DRC has been clean since, in both decks.
+
+## Ring-down of the first extracted core
+
+With the first drawing listed in `bpf.toml`, the stab bench at ff_hot
+(`signoff sim signoff/bpf.toml stab --corner ff_hot --samples 0`) gave a ring ratio of 0.93
+against 0.070 on the schematic, a steady ring at f0 = 66.5 kHz. Copies of that run with parts of
+the extracted coupling removed found the cause. Without the coupling between signal nets the ratio
+was 0.028, and without only the couplings that touch a CFOA's inner nets it was 0.022, while
+removing the couplings among the core's own nets left it at 1.25. Every net that met two channels
+had a met3 spine at the left edge, in name order, so a CFOA's inner nets ran side by side on their
+tracks from the spines to their pins, for hundreds of microns (126 fF between the mirror nodes d
+and e). Each net now crosses a row on a met3 riser in the gap nearest its pins, and the tracks
+stand 0.66 um apart. The ratio at ff_hot is then 0.206 from the extraction. What couples the inner
+nets now lies mostly inside the large strips, such as 64 fF between the W stage's cascode gate bw
+and its node kp.
