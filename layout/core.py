@@ -44,8 +44,6 @@ def read_cells():
                 nets = [word for word in words[1:] if "=" not in word]
                 params = dict(word.split("=") for word in words[1:] if "=" in word)
                 cells[name][1].append((words[0], nets[:-1], nets[-1], {key: float(value) for key, value in params.items()}))
-            elif name and words[0][0] in "cC":
-                continue
     return cells
 
 
@@ -96,14 +94,14 @@ def chain(devices):
     return strips
 
 
-def strips_of(kit, devices, gate_key, dummies):
+def strips_of(kit, devices, dummies):
     """One generated strip for each chain of fingers of equal gate, length and finger width."""
     sets = {}
     for name, model, (drain, gate, source, body), params in devices:
         count, width = fingers_of(params["w"])
         sets.setdefault((gate, params["l"], width, model), []).append((name, count, (drain, source)))
     strips = []
-    for (gate, length, width, model), members in sorted(sets.items(), key=gate_key):
+    for (gate, length, width, model), members in sorted(sets.items()):
         kind = "pfet" if "pfet" in model else "nfet"
         for row in chain(members):
             fingers = [(start, gate, end) for _, start, end in row]
@@ -113,7 +111,7 @@ def strips_of(kit, devices, gate_key, dummies):
     return strips
 
 
-def groups_of(kit, devices, dummies=False):
+def groups_of(kit, devices):
     """Devices of one block grouped by tap ring: nMOS on VSS, nMOS in a p-well of their body, pMOS in a well of their body."""
     rings = {}
     for device in devices:
@@ -125,7 +123,7 @@ def groups_of(kit, devices, dummies=False):
         rings.setdefault(key, []).append(device)
     groups = []
     for (kind, body), members in rings.items():
-        groups.append(Group(kind, body, strips_of(kit, members, lambda item: item[0], dummies)))
+        groups.append(Group(kind, body, strips_of(kit, members, False)))
     return groups
 
 
@@ -160,10 +158,10 @@ def quad_wells(kit, devices):
         strips = []
         for gate, shared in gates.items():
             if len({device[0].split("_")[0] for device in shared}) == 1:
-                strips += strips_of(kit, shared, lambda item: item[0], True)
+                strips += strips_of(kit, shared, True)
                 continue
             turns = sorted(shared, key=lambda device: (device[0].split("_", 1)[1], device[0].split("_")[0]))
-            singles = [strips_of(kit, [device], lambda item: item[0], False)[0] for device in turns]
+            singles = [strips_of(kit, [device], False)[0] for device in turns]
             singles[0] = Strip(kit, singles[0].kind, singles[0].w, singles[0].l, [None] + singles[0].fingers)
             singles[-1] = Strip(kit, singles[-1].kind, singles[-1].w, singles[-1].l, singles[-1].fingers + [None])
             strips += singles

@@ -18,7 +18,6 @@ TRACK = 0.34
 TRACK_PITCH = 1.0
 M1_WIDTH = 0.26
 M3_WIDTH = 0.4
-DROP_PITCH = 1.0
 
 # tap rings of the transistor groups
 TAP_WIDTH = 0.41
