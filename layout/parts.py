@@ -60,7 +60,10 @@ class Kit:
 
     def mim(self, w, l, nx=1, ny=1):
         name = f"mim_w{spice_size(w)}_l{spice_size(l)}_{nx}x{ny}"
-        return self.request(name, "sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l, "nx": nx, "ny": ny})
+        # Met4 covers a fifth of a large top plate: full cover put 55 fF of met4-to-met3 overlap on each
+        # 25 um unit in Magic's extraction, 4.4% on C1 and C2.
+        cover = 20 if w > 10 else 100
+        return self.request(name, "sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l, "nx": nx, "ny": ny, "ccov": cover})
 
     def build(self, canvas):
         self.folder.mkdir(parents=True, exist_ok=True)

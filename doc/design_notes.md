@@ -148,3 +148,17 @@ and e). Each net now crosses a row on a met3 riser in the gap nearest its pins, 
 stand 0.66 um apart. The ratio at ff_hot is then 0.206 from the extraction. What couples the inner
 nets now lies mostly inside the large strips, such as 64 fF between the W stage's cascode gate bw
 and its node kp.
+
+## Extracted capacitance of the MIM arrays, and the core in bpf.toml
+
+With the risers, the core listed in `bpf.toml` met the ring-down row but missed two rows that the
+schematic meets (`signoff sim signoff/bpf.toml BENCH --corner C --samples 0`). The law bench at
+tt gave 7.1% on f0 and 7.3% on the bandwidth, and the tone gain of the func bench at ss_cold was
+-1.11 dB. Magic extracted 2.4 pF from each of C1's and C2's top plates to VSS, 55 fF a unit, which
+a lone 25 um unit drawn by the generator and extracted by Magic shows as met4-to-met3 overlap
+beside the MIM device itself. This lowers f0 by about 4.7% against its law. The large units are
+now drawn with met4 over a fifth of the top plate (the generator's `ccov` at 20), which leaves
+14 fF a unit. The same runs then give 4.0% on f0 (met), 5.8% on the bandwidth and -1.02 dB of
+tone gain at ss_cold. The last two rows had 0.56% and 0.01 dB of margin on the schematic, so
+`bpf.toml` does not list the core's layout yet, and `signoff/core.toml` alone judges the
+extracted core.
