@@ -63,17 +63,20 @@ n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and dummie
 C1 and C2 are arrays of forty 25 um units each. The core measures 638 um by 357 um
 (227,920 um2).
 
-The figures below come from `signoff run signoff/core.toml --only lock,drc,lvs,pex,spec -j 2`,
-on the Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
-schematics. DRC finds no error in the KLayout deck or in Magic's full rules, LVS matches 216
-devices and 12 ports, and the extraction adds 13.2 pF of wiring capacitance, of which 4.8 pF lies
-between the top plates of C1 and C2 and VSS.
+The figures below come from `signoff run signoff/core.toml --only lock,pex,spec -j 2`, on the
+Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
+schematics. In `signoff run signoff/core.toml --only drc,lvs`, DRC finds no error in the KLayout
+deck or in Magic's full rules and LVS matches 216 devices and 12 ports. The extraction adds 9.8 pF
+of wiring capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.08 kHz | 3.04 kHz | 7.37 kHz |
-| f0 at VC = VDD/2 | at least 40 kHz | 61.1 kHz | 53.9 kHz | 66.9 kHz |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 89.0 uV | 81.6 uV | 111.4 uV |
+| f0 at VC = 0.7 V | at most 10 kHz | 4.21 kHz | 3.13 kHz | 7.65 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 63.1 kHz | 55.5 kHz | 69.3 kHz |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 91.0 uV | 82.8 uV | 114.2 uV |
+
+`signoff/bpf.toml` does not list the core's layout yet. On the extraction, the bandwidth law at
+tt and the tone gain at ss_cold miss by small margins (design notes, on the MIM arrays).
 
 ![drawn core](doc/core_layout.png)
 
