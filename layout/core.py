@@ -21,9 +21,9 @@ SEGMENT_LONG = 105.0
 # an element joins the first row with room that it makes at most this much taller
 ROW_GROWTH = 1.25
 
-# clearance between a row and the tracks of its channel, and the pitch of the net spines on met3
+# clearance between a row and the tracks of its channel, and the pitch of the risers on met3
 CHANNEL_MARGIN = 1.5
-SPINE_PITCH = 0.8
+RISER_PITCH = 1.2
 
 
 def read_cells():
@@ -50,8 +50,6 @@ def read_cells():
                 nets = [word for word in words[1:] if "=" not in word]
                 params = dict(word.split("=") for word in words[1:] if "=" in word)
                 cells[name][1].append((words[0], nets[:-1], nets[-1], {key: float(value) for key, value in params.items()}))
-            elif name and words[0][0] in "cC":
-                continue
     return cells
 
 
@@ -102,14 +100,14 @@ def chain(devices):
     return strips
 
 
-def strips_of(kit, devices, gate_key, dummies):
+def strips_of(kit, devices, dummies):
     """One generated strip for each chain of fingers of equal gate, length and finger width."""
     sets = {}
     for name, model, (drain, gate, source, body), params in devices:
         count, width = fingers_of(params["w"])
         sets.setdefault((gate, params["l"], width, model), []).append((name, count, (drain, source)))
     strips = []
-    for (gate, length, width, model), members in sorted(sets.items(), key=gate_key):
+    for (gate, length, width, model), members in sorted(sets.items()):
         kind = "pfet" if "pfet" in model else "nfet"
         for row in chain(members):
             fingers = [(start, gate, end) for _, start, end in row]
@@ -119,7 +117,7 @@ def strips_of(kit, devices, gate_key, dummies):
     return strips
 
 
-def groups_of(kit, devices, dummies=False):
+def groups_of(kit, devices):
     """Devices of one block grouped by tap ring: nMOS on VSS, nMOS in a p-well of their body, pMOS in a well of their body."""
     rings = {}
     for device in devices:
@@ -131,7 +129,7 @@ def groups_of(kit, devices, dummies=False):
         rings.setdefault(key, []).append(device)
     groups = []
     for (kind, body), members in rings.items():
-        groups.append(Group(kind, body, strips_of(kit, members, lambda item: item[0], dummies)))
+        groups.append(Group(kind, body, strips_of(kit, members, False)))
     return groups
 
 
@@ -166,10 +164,10 @@ def quad_wells(kit, devices):
         strips = []
         for gate, shared in gates.items():
             if len({device[0].split("_")[0] for device in shared}) == 1:
-                strips += strips_of(kit, shared, lambda item: item[0], True)
+                strips += strips_of(kit, shared, True)
                 continue
             turns = sorted(shared, key=lambda device: (device[0].split("_", 1)[1], device[0].split("_")[0]))
-            singles = [strips_of(kit, [device], lambda item: item[0], False)[0] for device in turns]
+            singles = [strips_of(kit, [device], False)[0] for device in turns]
             singles[0] = Strip(kit, singles[0].kind, singles[0].w, singles[0].l, [None] + singles[0].fingers)
             singles[-1] = Strip(kit, singles[-1].kind, singles[-1].w, singles[-1].l, singles[-1].fingers + [None])
             strips += singles
@@ -256,6 +254,19 @@ def assign_tracks(spans):
     return tracks, len(ends)
 
 
+def slots(row, row_end):
+    """Riser places on met3 in the gaps of a row, nearest the elements first; the margins take any number."""
+    places = [-2.0 - index * RISER_PITCH for index in range(400)]
+    places += [row_end + 2.0 + index * RISER_PITCH for index in range(400)]
+    for (left, _, _, _, kind_left), (right, _, _, _, kind_right) in zip(row, row[1:]):
+        margin = 1.8 if "cap" in (kind_left, kind_right) else 0.8
+        x = left.right + margin + M3_WIDTH / 2
+        while x <= right.left - margin - M3_WIDTH / 2:
+            places.append(x)
+            x += RISER_PITCH
+    return places
+
+
 def draw(gds):
     cells = read_cells()
     devices = flatten(cells, "bpf_core")
@@ -277,64 +288,88 @@ def draw(gds):
         else:
             shelf, x = {"items": [], "height": 0.0}, 0.0
             shelves.append(shelf)
-        shelf["items"].append((cell, pins, x - box.left, box))
+        shelf["items"].append([box.moved(db.DVector(x - box.left, 0)), cell, pins, (x - box.left, -box.top),
+                               "cap" if isinstance(element, Capacitor) else element.spacing])
         shelf.update(end=x + box.width(), last=element.spacing, height=max(shelf["height"], box.height()))
     rows = [shelf["items"] for shelf in shelves]
-
-    # nets met in more than one channel, and the ports, get a spine on met3 left of the rows
-    channels = [{pin.net for _, pins, _, _ in row for pin in pins} for row in rows]
-    shared = sorted({net for nets in channels for net in nets if sum(net in other for other in channels) > 1} | set(PORTS))
-    spine_x = {net: -3.0 - index * SPINE_PITCH for index, net in enumerate(shared)}
-
-    # rows from the top down, each with its channel below
-    y = 0.0
-    spine_ends = {}
     for row in rows:
-        height = max(box.height() for _, _, _, box in row)
-        spans = {}
-        placed = []
-        for cell, pins, dx, box in row:
-            dy = y - height - box.bottom
-            canvas.place(top, cell, dx, dy)
-            for pin in pins:
-                moved = pin.moved(dx, dy)
-                moved.x, moved.y = snap(moved.x), snap(moved.y)
-                placed.append(moved)
-                x1, x2 = spans.get(moved.net, (moved.x, moved.x))
-                spans[moved.net] = (min(x1, moved.x), max(x2, moved.x))
-        for net in spans:
-            if net in spine_x:
-                spans[net] = (spine_x[net], spans[net][1])
-        tracks, count = assign_tracks(spans)
-        base = y - height - CHANNEL_MARGIN
-        track_y = {net: base - index * TRACK_PITCH - TRACK / 2 for net, index in tracks.items()}
+        height = max(item[0].height() for item in row)
+        for item in row:
+            dx, _ = item[3]
+            item[3] = (dx, -height - item[0].bottom)
+            item[0] = item[0].moved(db.DVector(0, -height - item[0].bottom))
+            item[2] = [pin.moved(*item[3]) for pin in item[2]]
+            for pin in item[2]:
+                pin.x, pin.y = snap(pin.x), snap(pin.y)
 
-        # tracks on met2
-        for net, (x1, x2) in spans.items():
-            yt = track_y[net]
-            canvas.box(top, "m2", x1 - 0.3, yt - TRACK / 2, x2 + 0.3, yt + TRACK / 2)
-            if net in spine_x:
-                canvas.via2(top, spine_x[net], yt)
-                low, high = spine_ends.get(net, (yt, yt))
-                spine_ends[net] = (min(low, yt), max(high, yt))
-
-        # drops from the pins to their tracks
+    # each channel lies below its row; a net in several channels crosses the rows between on met3 risers
+    pins = [[pin for item in row for pin in item[2]] for row in rows]
+    spans = [{} for _ in rows]
+    for channel, placed in enumerate(pins):
         for pin in placed:
-            yt = track_y[pin.net]
+            x1, x2 = spans[channel].get(pin.net, (pin.x, pin.x))
+            spans[channel][pin.net] = (min(x1, pin.x), max(x2, pin.x))
+    risers = []
+    free = [slots(row, max(item[0].right for item in row)) for row in rows]
+    blocked = [[pin.x for pin in placed if pin.layer == "m3"] for placed in pins]
+    reach = {}
+    for channel, nets in enumerate(spans):
+        for net in nets:
+            low, high = reach.get(net, (channel, channel))
+            reach[net] = (min(low, channel), max(high, channel))
+    for crossing in range(1, len(rows)):
+        below = []
+        for net, (low, high) in sorted(reach.items()):
+            if not low < crossing <= high:
+                continue
+            xs = [pin.x for placed in pins for pin in placed if pin.net == net]
+            target = sorted(xs)[len(xs) // 2]
+            options = sorted((place for place in free[crossing]
+                              if all(abs(place - other) >= RISER_PITCH for other in blocked[crossing - 1])),
+                             key=lambda place: abs(place - target))
+            place = options[0]
+            free[crossing].remove(place)
+            below.append(place)
+            risers.append((net, crossing, place))
+            for channel in (crossing - 1, crossing):
+                x1, x2 = spans[channel].get(net, (place, place))
+                spans[channel][net] = (min(x1, place), max(x2, place))
+        blocked[crossing] += below
+
+    # rows from the top down
+    y = 0.0
+    track_y = []
+    for row, placed, nets in zip(rows, pins, spans):
+        for box, cell, _, (dx, dy), _ in row:
+            canvas.place(top, cell, dx, dy + y)
+        height = max(item[0].height() for item in row)
+        tracks, count = assign_tracks(nets)
+        base = y - height - CHANNEL_MARGIN
+        track_y.append({net: base - index * TRACK_PITCH - TRACK / 2 for net, index in tracks.items()})
+
+        # tracks on met2, drops from the pins
+        for net, (x1, x2) in nets.items():
+            yt = track_y[-1][net]
+            canvas.box(top, "m2", x1 - 0.3, yt - TRACK / 2, x2 + 0.3, yt + TRACK / 2)
+        for pin in placed:
+            yt, yp = track_y[-1][pin.net], pin.y + y
             if pin.layer == "m1":
-                canvas.box(top, "m1", pin.x - M1_WIDTH / 2, yt - 0.16, pin.x + M1_WIDTH / 2, pin.y)
+                canvas.box(top, "m1", pin.x - M1_WIDTH / 2, yt - 0.16, pin.x + M1_WIDTH / 2, yp)
                 canvas.via1(top, pin.x, yt)
             else:
-                canvas.box(top, "m3", pin.x - M3_WIDTH / 2, yt - 0.2, pin.x + M3_WIDTH / 2, pin.y + 0.2)
+                canvas.box(top, "m3", pin.x - M3_WIDTH / 2, yt - 0.2, pin.x + M3_WIDTH / 2, yp + 0.2)
                 canvas.via2(top, pin.x, yt)
         y = base - count * TRACK_PITCH - CHANNEL_MARGIN
 
-    # spines, with the port labels at their tops
-    for net, (low, high) in spine_ends.items():
-        xs = spine_x[net]
-        canvas.box(top, "m3", xs - M3_WIDTH / 2, low - 0.2, xs + M3_WIDTH / 2, max(high + 0.2, low + 0.6))
-        if net in PORTS:
-            canvas.label(top, net, xs, high, "m3")
+    # risers, and the port labels on the tracks
+    for net, crossing, place in risers:
+        upper, lower = track_y[crossing - 1][net], track_y[crossing][net]
+        canvas.box(top, "m3", place - M3_WIDTH / 2, lower - 0.2, place + M3_WIDTH / 2, upper + 0.2)
+        canvas.via2(top, place, upper)
+        canvas.via2(top, place, lower)
+    for net in PORTS:
+        channel = reach[net][0]
+        canvas.label(top, net, spans[channel][net][0], track_y[channel][net])
 
     canvas.layout.write(gds)
     return top.dbbox()

@@ -13,18 +13,18 @@ LAYERS = {
 }
 
 # wiring pitch: channel tracks on met2, drops on met1 and met3
+# Tracks stand 0.66 um apart, not the 0.14 um minimum, to keep the coupling between neighbours low.
 TRACK = 0.34
-TRACK_PITCH = 0.5
+TRACK_PITCH = 1.0
 M1_WIDTH = 0.26
 M3_WIDTH = 0.4
-DROP_PITCH = 1.0
 
 # tap rings of the transistor groups
 TAP_WIDTH = 0.41
 TAP_TO_DIFF = 0.45
 
 # space between elements of a row, wider where a deep n-well or a block is involved
-GAP = 2.5
+GAP = 4.0
 GAP_WELL = 6.5
 
 
@@ -60,7 +60,10 @@ class Kit:
 
     def mim(self, w, l, nx=1, ny=1):
         name = f"mim_w{spice_size(w)}_l{spice_size(l)}_{nx}x{ny}"
-        return self.request(name, "sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l, "nx": nx, "ny": ny})
+        # Met4 covers a fifth of a large top plate: full cover put 55 fF of met4-to-met3 overlap on each
+        # 25 um unit in Magic's extraction, 4.4% on C1 and C2.
+        cover = 20 if w > 10 else 100
+        return self.request(name, "sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l, "nx": nx, "ny": ny, "ccov": cover})
 
     def build(self, canvas):
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -56,8 +56,9 @@ The design notes give every channel figure at each crossing, under Crossings.
 
 `layout/core.py` draws `bpf_core` from its netlist in `cells/` with klayout.db. Each transistor,
 poly resistor and MIM capacitor is drawn by the kit's own Magic generator, and the script places
-them in rows and wires them with straight drops onto one channel of met2 tracks under each row,
-joined between channels by met3 spines at the left edge. Devices that share a body share a tap
+them in rows and wires them with straight drops onto one channel of met2 tracks under each row.
+A net that meets several channels crosses the rows between them on met3 risers, each in the gap
+nearest its pins. Devices that share a body share a tap
 ring, each source-tied follower sits in its own well, and the quads share one p-well in deep
 n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and dummies at both ends.
 C1 and C2 are arrays of forty 25 um units each. The gate drives' 164 mm of poly stand beside them
