@@ -34,7 +34,7 @@ if $?bwtarget
     set vc0value = "$&vc0"
     alter vbp dc = $&vc0
     alter vbn dc = $&vc0neg
-    ac dec 100 2k 200k
+    ac dec 400 2k 200k
     let relative = vdb(out) - vecmax(vdb(out))
     meas ac flower when relative=-3 rise=1
     meas ac fupper when relative=-3 fall=1

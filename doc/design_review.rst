@@ -86,3 +86,101 @@ schematic at tt (3.3 V, 27 C). Those of the channel benches come from the tt run
      - Not built yet. The drawn core gets its own configuration of kind analog with f0_low, f0_high
        and noise rows at every corner, run on the extracted bpf_core with bias and vcmgen around it.
      - None yet; listed as ``core-limits`` in ``signoff/pending``
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as netlists and raw files, with its benches run at five crossings
+of the specification's ranges. The second table holds its findings and those of the review of the
+quad gate drive that followed. Figures name their run and view. A channel figure at tt, ss_cold
+or ff_hot comes from the CI run of ``signoff run signoff/bpf.toml`` unless it says otherwise, and a
+crossing figure from ``signoff run signoff/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - RV1
+     - THD at 100 mV peak misses at 10 kHz at every corner, worst -30.1 dB at ff_cold and -28.1 dB
+       in mismatch, because the quad overdrive at 10 kHz is only 0.07 to 0.1 V a device when cold
+     - high
+     - Each f0 quad has half its earlier k in its main pairs and a top pair with bodies at the rails
+       that only conducts towards the top of the range. Its gates follow 0.68 (n) and 0.60 (p) of the
+       moving terminal through the ``gatedrive`` cell.
+     - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
+       @RV1@
+   * - RV2
+     - The tone gain at ss_cold passes by 0.008 dB
+     - high
+     - Same fix as RV1
+     - ``func`` tone_gain_db: @RV2@
+   * - RV3
+     - At ff_cold only 2 of 13 tune points fall between 10 and 40 kHz and the post exits
+     - medium
+     - The tune bench searches VC for 10 and 40 kHz and places eight points between them
+     - ``tune`` at ff_cold: @RV3@
+   * - RV4
+     - f0 at VC = VDD/2 is 40.9 kHz at ss_hot and 40.6 kHz in the worst mismatch sample
+     - medium
+     - The top pairs add k at the top of the range. The crossing row keeps 10 samples, and the
+       channel rows run on the extracted core.
+     - ``tune`` at ss_hot with 10 samples: @RV4@
+   * - RV5
+     - The pMOS gates sat on a replica line, not at VCM - VC, and a clamp bent the top of the law
+     - medium
+     - The replica line ``gateshift`` is gone. The pMOS gates take their DC from VFN (VCM - VC)
+       through the gate drive's poly line.
+     - ``law`` at tt: @RV5@
+   * - RV6
+     - A trim search that goes astray reports its figure at the wrong setting
+     - medium
+     - Every post after a search fails when the trimmed f0 is more than 1% or the bandwidth more
+       than 2% from its target, checked on an AC response at the final setting
+     - ``tests/test_trim.py``, including a post run on an off-target raw file, which must fail
+   * - RV7
+     - idd averaged before VCM had settled, and gave no block currents
+     - low
+     - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
+       agrees within 1%, and prints each block's current
+     - ``idd``: @RV7@
+   * - RV8
+     - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
+     - low
+     - One block a file, and the decks share ``benches/fixture.sp`` and ``benches/trim.sp``
+     - ``signoff run signoff/core.toml`` lists every child cell from its own file: @RV8@
+   * - GD1
+     - Gate dividers coupled from X2 and returned to X1 put capacitive current on both X ports
+     - high
+     - R2's gate drive follows OUT and R1's follows W2. Every other plate is on VSS.
+     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: @GD1@
+   * - GD2
+     - Following gates alone cut third order by only 7 to 10 dB in moderate inversion
+     - high
+     - Both levers, the k split and the following gates (RV1)
+     - ``quad`` at the 10 kHz conductance, HD2 and HD3 of the quad and floor current (schematic,
+       ``signoff sim signoff/bpf.toml quad``): -49.7 and -42.4 dB at tt, -51.3 and -42.6 dB at
+       ss_cold, -46.1 and -40.2 dB at ff_cold. THD over seven settings at ff_cold and ss_cold
+       (``make thd-sweep``): @GD2@
+   * - GD3
+     - A gate that has not settled when the func bench measures hides a 25 to 35% f0 error
+     - medium
+     - The func bench ramps the DAC pins with VDD. The gate lines are poly, 42 to 50 MOhm.
+     - ``settle`` (schematic, ``signoff sim signoff/bpf.toml settle``), time to 1% of the final f0
+       after power-up and after full-range VC steps: at most 1.68 ms at tt, 1.78 ms at ss_cold and
+       1.54 ms at ff_hot
+   * - GD4
+     - The 5 pF MIM unit was too large for the gate drive, and the cells kept wire estimates
+     - medium
+     - C1 and C2 are forty 25 um units each, and the gate drive uses the same unit. The cells inside
+       the core carry no wire estimates.
+     - ``signoff run signoff/core.toml`` (lvs, pex, spec): @GD4@
+   * - GD5
+     - A ratio of n/2 of the midpoint cancels only half of the even-order term
+     - low
+     - The ratio is taken of the moving terminal, on separate n and p nets
+     - ``quad`` (schematic): n share 0.677 and p share 0.602 at tt, 0.678 and 0.604 at ff_cold

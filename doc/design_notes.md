@@ -173,22 +173,32 @@ plan's -46 dB target, against -46.6 dB for attempt 2.
 ### THD over the tuning range
 
 `make thd-sweep` runs `benches/thd_sweep.sp` at ff_cold and ss_cold, the corners where THD is
-worst. It trims the bandwidth to 4 kHz at 20 kHz like the thd bench, then trims f0 to each of seven
-settings and takes THD at 100 mV peak over ten periods after 1 ms of settling. Attempt 3,
-schematic:
+worst. Like the thd bench it trims f0 to each of seven settings, trims the bandwidth to 4 kHz
+there and trims f0 again, then takes THD at 100 mV peak over ten periods after 1 ms of settling.
+Attempt 3, schematic, after the finer bandwidth search described under the next heading:
 
 | f0 (kHz) | VC at ff_cold (V) | THD at ff_cold (dB) | VC at ss_cold (V) | THD at ss_cold (dB) |
 |---|---|---|---|---|
 | 10 | 0.984 | -41.8 | 1.129 | -44.8 |
 | 15 | 1.070 | -42.7 | 1.235 | -44.3 |
 | 20 | 1.140 | -43.6 | 1.329 | -44.1 |
-| 25 | 1.206 | -45.2 | 1.408 | -42.7 |
-| 30 | 1.271 | -46.8 | 1.465 | -42.9 |
-| 35 | 1.333 | -46.1 | 1.509 | -43.4 |
-| 40 | 1.382 | -44.8 | 1.547 | -43.9 |
+| 25 | 1.206 | -45.2 | 1.408 | -42.6 |
+| 30 | 1.271 | -46.7 | 1.465 | -42.9 |
+| 35 | 1.333 | -46.0 | 1.509 | -43.4 |
+| 40 | 1.382 | -44.7 | 1.547 | -43.8 |
 
-The same sweep with attempt 2 gave a worst of -41.8 dB at 10 kHz at ff_cold and -40.3 dB at
-25 kHz at ss_cold.
+An earlier form of the sweep, which trimmed the bandwidth once at 20 kHz, gave a worst of
+-41.8 dB at 10 kHz at ff_cold and -40.3 dB at 25 kHz at ss_cold with attempt 2.
+
+### Bandwidth search too coarse for its check
+
+With the sweep on the shared trim search, its post refused the 30 kHz setting at ss_cold, where
+the trimmed bandwidth read 3914 Hz against 4000 Hz, 2.15% off and past the 2% check. Trimming f0
+and the bandwidth twice gave the same 3913 Hz, so the search had converged on a wrong value. It
+took the peak as the largest point of a sweep at 100 points a decade, 2.3% apart, so at Q near 7
+the peak could read about 0.1 dB low and the -3 dB edges fall outside the true ones. The search
+now sweeps at 400 points a decade and the same setting trims to within the check (runs:
+`signoff sim benches/thd_sweep.toml thd_sweep --corner ss_cold`, schematic).
 
 ### Other rows with attempt 3
 
