@@ -113,29 +113,34 @@ crossing figure from ``signoff run signoff/crossings.toml``.
        that only conducts towards the top of the range. Its gates follow 0.68 (n) and 0.60 (p) of the
        moving terminal through the ``gatedrive`` cell.
      - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
-       @RV1@
+       worst of 10, 20 and 40 kHz -45.8 dB at tt, -43.9 dB at ss_cold, -44.7 dB at ff_hot,
+       -42.9 dB in the worst of 10 samples at tt. At the crossings -41.8 dB at ff_cold, -44.3 dB at
+       ss_cold_hv, -45.0 dB at ff_hot_lv, -45.7 dB at ss_hot and -47.8 dB at ss_hot_low (schematic,
+       ``signoff sim``)
    * - RV2
      - The tone gain at ss_cold passes by 0.008 dB
      - high
      - Same fix as RV1
-     - ``func`` tone_gain_db: @RV2@
+     - ``func`` tone_gain_db: -0.05 dB at tt, -0.40 dB at ss_cold, +0.08 dB at ff_hot (schematic, ``signoff sim``)
    * - RV3
      - At ff_cold only 2 of 13 tune points fall between 10 and 40 kHz and the post exits
      - medium
      - The tune bench searches VC for 10 and 40 kHz and places eight points between them
-     - ``tune`` at ff_cold: @RV3@
+     - ``tune`` at ff_cold: both ends of the span are searched and all eight points lie between 10 and 40 kHz
+       (schematic, ``signoff sim signoff/crossings.toml tune --corner ff_cold``)
    * - RV4
      - f0 at VC = VDD/2 is 40.9 kHz at ss_hot and 40.6 kHz in the worst mismatch sample
      - medium
      - The top pairs add k at the top of the range. The crossing row keeps 10 samples, and the
        channel rows run on the extracted core.
-     - ``tune`` at ss_hot with 10 samples: @RV4@
+     - ``tune`` at ss_hot with 10 samples: 43.2 to 44.4 kHz over 10 samples, 43.7 kHz without mismatch (schematic,
+       ``signoff sim signoff/crossings.toml tune --corner ss_hot --samples 10``)
    * - RV5
      - The pMOS gates sat on a replica line, not at VCM - VC, and a clamp bent the top of the law
      - medium
      - The replica line ``gateshift`` is gone. The pMOS gates take their DC from VFN (VCM - VC)
        through the gate drive's poly line.
-     - ``law`` at tt: @RV5@
+     - ``law`` at tt: f0 1.7% and bandwidth 4.0% from their laws (schematic, ``signoff sim``)
    * - RV6
      - A trim search that goes astray reports its figure at the wrong setting
      - medium
@@ -147,17 +152,19 @@ crossing figure from ``signoff run signoff/crossings.toml``.
      - low
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
-     - ``idd``: @RV7@
+     - ``idd``: 137 uA at tt with each block's share printed (schematic, ``signoff sim``)
    * - RV8
      - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
      - low
      - One block a file, and the decks share ``benches/fixture.sp`` and ``benches/trim.sp``
-     - ``signoff run signoff/core.toml`` lists every child cell from its own file: @RV8@
+     - ``signoff run signoff/core.toml`` lists every child cell from its own file: LVS of ``bpf_core`` against ``cfoa``, ``quad``, ``quad_narrow`` and ``gatedrive``, each
+       from its own file
    * - GD1
      - Gate dividers coupled from X2 and returned to X1 put capacitive current on both X ports
      - high
      - R2's gate drive follows OUT and R1's follows W2. Every other plate is on VSS.
-     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: @GD1@
+     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.35 dB at tt, -0.39 dB at ss_cold and +0.01 dB at
+       ff_hot, bw_lo_hz 1058 Hz at tt (schematic, ``signoff sim``)
    * - GD2
      - Following gates alone cut third order by only 7 to 10 dB in moderate inversion
      - high
@@ -165,7 +172,7 @@ crossing figure from ``signoff run signoff/crossings.toml``.
      - ``quad`` at the 10 kHz conductance, HD2 and HD3 of the quad and floor current (schematic,
        ``signoff sim signoff/bpf.toml quad``): -49.7 and -42.4 dB at tt, -51.3 and -42.6 dB at
        ss_cold, -46.1 and -40.2 dB at ff_cold. THD over seven settings at ff_cold and ss_cold
-       (``make thd-sweep``): @GD2@
+       (``make thd-sweep``): worst -41.8 dB at 10 kHz at ff_cold and -42.6 dB at 25 kHz at ss_cold
    * - GD3
      - A gate that has not settled when the func bench measures hides a 25 to 35% f0 error
      - medium
@@ -178,7 +185,7 @@ crossing figure from ``signoff run signoff/crossings.toml``.
      - medium
      - C1 and C2 are forty 25 um units each, and the gate drive uses the same unit. The cells inside
        the core carry no wire estimates.
-     - ``signoff run signoff/core.toml`` (lvs, pex, spec): @GD4@
+     - ``signoff run signoff/core.toml`` (lvs, pex, spec): LVS matches with no ideal element in the core's cells
    * - GD5
      - A ratio of n/2 of the midpoint cancels only half of the even-order term
      - low
