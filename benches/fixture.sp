@@ -9,7 +9,7 @@
 .include ../cells/bpf.spice
 .csparam vddc={vdd}
 
-* nominal controls, about 20 kHz and 4 kHz at tt
+* nominal controls, about 14 kHz and 4 kHz at tt
 .param vcnom=1.10 vc0nom=1.03
 
 * supply, and the 5 uA bias from its own bench rail
