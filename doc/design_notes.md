@@ -173,22 +173,32 @@ plan's -46 dB target, against -46.6 dB for attempt 2.
 ### THD over the tuning range
 
 `make thd-sweep` runs `benches/thd_sweep.sp` at ff_cold and ss_cold, the corners where THD is
-worst. It trims the bandwidth to 4 kHz at 20 kHz like the thd bench, then trims f0 to each of seven
-settings and takes THD at 100 mV peak over ten periods after 1 ms of settling. Attempt 3,
-schematic:
+worst. Like the thd bench it trims f0 to each of seven settings, trims the bandwidth to 4 kHz
+there and trims f0 again, then takes THD at 100 mV peak over ten periods after 1 ms of settling.
+Attempt 3, schematic, after the finer bandwidth search described under the next heading:
 
 | f0 (kHz) | VC at ff_cold (V) | THD at ff_cold (dB) | VC at ss_cold (V) | THD at ss_cold (dB) |
 |---|---|---|---|---|
 | 10 | 0.984 | -41.8 | 1.129 | -44.8 |
 | 15 | 1.070 | -42.7 | 1.235 | -44.3 |
 | 20 | 1.140 | -43.6 | 1.329 | -44.1 |
-| 25 | 1.206 | -45.2 | 1.408 | -42.7 |
-| 30 | 1.271 | -46.8 | 1.465 | -42.9 |
-| 35 | 1.333 | -46.1 | 1.509 | -43.4 |
-| 40 | 1.382 | -44.8 | 1.547 | -43.9 |
+| 25 | 1.206 | -45.2 | 1.408 | -42.6 |
+| 30 | 1.271 | -46.7 | 1.465 | -42.9 |
+| 35 | 1.333 | -46.0 | 1.509 | -43.4 |
+| 40 | 1.382 | -44.7 | 1.547 | -43.8 |
 
-The same sweep with attempt 2 gave a worst of -41.8 dB at 10 kHz at ff_cold and -40.3 dB at
-25 kHz at ss_cold.
+An earlier form of the sweep, which trimmed the bandwidth once at 20 kHz, gave a worst of
+-41.8 dB at 10 kHz at ff_cold and -40.3 dB at 25 kHz at ss_cold with attempt 2.
+
+### Bandwidth search too coarse for its check
+
+With the sweep on the shared trim search, its post refused the 30 kHz setting at ss_cold, where
+the trimmed bandwidth read 3914 Hz against 4000 Hz, 2.15% off and past the 2% check. Trimming f0
+and the bandwidth twice gave the same 3913 Hz, so the search had converged on a wrong value. It
+took the peak as the largest point of a sweep at 100 points a decade, 2.3% apart, so at Q near 7
+the peak could read about 0.1 dB low and the -3 dB edges fall outside the true ones. The search
+now sweeps at 400 points a decade and the same setting trims to within the check (runs:
+`signoff sim benches/thd_sweep.toml thd_sweep --corner ss_cold`, schematic).
 
 ### Other rows with attempt 3
 
@@ -214,9 +224,8 @@ with res and cap low, each the worst of 10, 20 and 40 kHz.
 The split bends the law where the top pairs turn on, so the stretch row on the f0 line, 0.55% at tt
 with the earlier quad, is now missed. The gate-drive resistors add 0.08 uV of output noise at tt
 and 0.10 uV at ff_hot in the noise bench, which has no tone, so the modulation of the quad
-conductance by gate noise under a signal is not in that figure. Settling of the gate nets after
-power-up or a VC step, the plan's 1% of f0 within 5 ms, has no bench yet. The gate nets draw no DC
-current, and no leakage onto them was simulated.
+conductance by gate noise under a signal is not in that figure. The gate nets draw no DC current,
+and no leakage onto them was simulated. Their settling is in the settle bench below.
 
 ## Ringing at the top of the range at ff_hot
 
@@ -317,6 +326,15 @@ budget is 5 ms (`signoff sim signoff/bpf.toml settle --corner C`, schematic).
 | power-up, VC = 0.7 V, DAC pins ramping with VDD | 1.01 | 1.39 | 0.69 |
 | VC from 0.7 V to VDD/2 | 0.08 | 0.05 | 0.08 |
 | VC from VDD/2 to 0.7 V | 0.58 | 0.84 | 0.25 |
+
+With the gate drive in place the gate nets settle through their 40 to 50 MOhm lines, and the
+same runs give the times below. Every one stays under the 5 ms budget.
+
+| Event | tt (ms) | ss_cold (ms) | ff_hot (ms) |
+|---|---|---|---|
+| power-up, VC = 0.7 V, DAC pins ramping with VDD | 1.68 | 1.36 | 1.54 |
+| VC from 0.7 V to VDD/2 | 1.24 | 1.78 | 0.88 |
+| VC from VDD/2 to 0.7 V | 1.58 | 1.55 | 1.40 |
 
 ## Crossings
 
