@@ -431,6 +431,18 @@ tune bench, which no row of this configuration judges, reads 32.4% at tt, 27.0% 
 35.3% at ff_hot on the extracted core. The planted drawing fault, the met3 drops without their
 via2, is still caught by LVS (`signoff run signoff/core.toml --only faults`).
 
+The thd bench on the extracted core (`signoff sim signoff/bpf.toml thd --corner C -j 2
+--samples 0`, which simulates the layout that `bpf.toml` lists) ran out of its 30 minutes at tt
+and at ss_cold, so signoff gave no THD figure. Each f0 trim takes 48 AC runs, which are slow on
+the extracted netlist. The bench's own distortion routine, run by hand on the transients that
+finished, gives the figures below. The 40 kHz setting did not finish at either corner, nor
+20 kHz at tt.
+
+| f0 | tt | ss_cold |
+|---|---|---|
+| 10 kHz | -45.9 dB | -46.2 dB |
+| 20 kHz | not finished | -44.9 dB |
+
 The top n pairs of R1 and R2 have their bodies at VSS, and the drawing puts them in a p-well of
 their own inside deep n-well, tied to VSS, like the other quad nMOS. It does not set them on the
 substrate itself.
