@@ -433,9 +433,9 @@ via2, is still caught by LVS (`signoff run signoff/core.toml --only faults`).
 
 The thd bench on the extracted core (`signoff sim signoff/bpf.toml thd --corner C -j 2
 --samples 0`, which simulates the layout that `bpf.toml` lists) ran out of its 30 minutes at tt
-and at ss_cold, so signoff gave no THD figure. Each f0 trim takes 48 AC runs, which are slow on
-the extracted netlist. The bench's own distortion routine, run by hand on the transients that
-finished, gives the figures below. The 40 kHz setting did not finish at either corner, nor
+and at ss_cold, so signoff gave no THD figure. Each of its three settings takes 48 AC runs of
+trim search, which are slow on the extracted netlist. The bench's own distortion routine, run by
+hand on the transients that finished, gives the figures below. The 40 kHz setting did not finish at either corner, nor
 20 kHz at tt.
 
 | f0 | tt | ss_cold |
