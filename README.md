@@ -23,6 +23,17 @@ H(s) = (s/(R0 C1)) / (s^2 + s/(R0 C1) + 1/(C1 C2 R1 R2)), so f0 = 1/(2 pi sqrt(C
 bandwidth is 1/(2 pi R0 C1) and the gain at f0 is unity. Each quad's conductance is
 k (2 VC - Vthn - |Vthp|).
 
+The f0 quads R1 and R2 are built for distortion at the bottom of the tuning range. Each has a
+main part of two nMOS and two pMOS with their wells at VCM and half the k that 40 kHz needs, so
+at 10 kHz it works at twice the overdrive of a single quad. A top part, two nMOS on VSS and two
+pMOS in an n-well at VDD, is held off by the body effect until the upper part of the range, where
+it adds the rest of the k. The nMOS gates take VFP (VCM + VC) and the pMOS gates VFN (VCM - VC),
+each through a poly line of about 40 MOhm in the cell `gatedrive`, and MIM dividers put 0.68 of
+the moving terminal's signal on the n gates and 0.60 on the p gates. R1's gates follow W2 and
+R2's follow OUT, so no coupling current flows into an X port. The tuning law then bends where
+the top part turns on, and the gate nets settle within 2 ms after power-up or a full-range step
+of VC. R0, the bandwidth quad `quad_narrow`, keeps plain gates on VBP and VBN.
+
 ## Results
 
 All figures come from the schematic, in the spec check of `signoff run signoff/bpf.toml` as CI

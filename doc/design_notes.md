@@ -449,12 +449,13 @@ tune bench, which no row of this configuration judges, reads 32.4% at tt, 27.0% 
 35.3% at ff_hot on the extracted core. The planted drawing fault, the met3 drops without their
 via2, is still caught by LVS (`signoff run signoff/core.toml --only faults`).
 
-The thd bench on the extracted core (`signoff sim signoff/bpf.toml thd --corner C -j 2
---samples 0`, which simulates the layout that `bpf.toml` lists) ran out of its 30 minutes at tt
-and at ss_cold, so signoff gave no THD figure. Each of its three settings takes 48 AC runs of
-trim search, which are slow on the extracted netlist. The bench's own distortion routine, run by
-hand on the transients that finished, gives the figures below. The 40 kHz setting did not finish at either corner, nor
-20 kHz at tt.
+The thd bench on the extracted core (`signoff sim` of the thd bench with `--samples 0` on a
+configuration that lists the core's layout, since kept as `benches/extracted.toml`) ran out of its
+30 minutes at tt and at ss_cold, so signoff gave no THD figure. Each of its three settings takes
+48 AC runs of trim search, which are slow on the extracted netlist. The bench's own distortion
+routine, applied to the transients that finished, gives the figures below. The 40 kHz setting did
+not finish at either corner, nor 20 kHz at tt. This drawing is the one before the track spacing
+and the MIM top-plate change of the next sections were merged in.
 
 | f0 | tt | ss_cold |
 |---|---|---|
