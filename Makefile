@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png signoff crossings thd-sweep ci clean
+.PHONY: all venv test response layout layout-png signoff core crossings extracted thd-sweep ci clean
 
 all: venv layout
 
@@ -28,6 +28,14 @@ layout-png: layout
 
 signoff: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bpf.toml
+
+core: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/core.toml
+
+BENCH ?= thd
+CORNER ?= tt
+extracted: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/extracted.toml $(BENCH) --corner $(CORNER) -j 2 --samples 0 --out build/extracted-$(BENCH)-$(CORNER)
 
 crossings: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/crossings.toml
