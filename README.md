@@ -116,6 +116,8 @@ drawn core's checks also need Magic and netgen, which signoff runs.
 | `make layout-png` | renders that GDS into `doc/core_layout.png` |
 | `make test` | sets up and runs the tests of the measurement package |
 | `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch |
+| `make core` | `signoff run signoff/core.toml`, DRC, LVS and extraction of the drawn core, with its rows on the extraction |
+| `make extracted BENCH=thd CORNER=tt` | one channel bench at one corner on the extraction of the drawn core (`benches/extracted.toml`), a record kept out of CI for its length |
 | `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
 | `make thd-sweep` | THD at seven f0 settings from 10 to 40 kHz at ff_cold and ss_cold (`benches/thd_sweep.toml`), a record kept out of CI for its length |
 | `bash .ci/run` | everything above, as CI runs it, and prints `signoff/pending` |
