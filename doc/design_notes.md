@@ -494,3 +494,24 @@ now drawn with met4 over a fifth of the top plate (the generator's `ccov` at 20)
 tone gain at ss_cold. The last two rows had 0.56% and 0.01 dB of margin on the schematic, so
 `bpf.toml` does not list the core's layout yet, and `signoff/core.toml` alone judges the
 extracted core.
+
+## Channel benches on the extraction
+
+The channel rows of `signoff/bpf.toml` stay on the schematic in CI, because a bench on the
+extraction of the core is slow. The gate drives alone add about 1,600 poly segments, each a node
+pair with its coupling capacitance. The configuration `benches/extracted.toml` lists the core's
+layout and runs one bench at one corner (`make extracted BENCH=B CORNER=C`), on the drawing of the
+merged track spacing and MIM top-plate change.
+
+| Bench and figure | Limit | Schematic | Extraction | Run time on the extraction |
+|---|---|---|---|---|
+| tune, f0 at VC = VDD/2, ss_cold | at least 40 kHz | 44.1 kHz | 43.6 kHz | 11 minutes |
+| tune, f0 at VC = VDD/2, ss_hot | at least 40 kHz | 43.7 kHz | 43.1 kHz | 18 minutes |
+| func, tone gain at ss_cold | -1 dB to +1 dB | -0.40 dB | -0.93 dB | 18 minutes |
+
+The tone gain at ss_cold loses 0.5 dB on the extraction and keeps 0.07 dB of margin. The func bench
+powers the channel up with its DAC pins and records twenty periods from 1.3 ms, while the gate
+nets settle through their 40 to 50 MOhm lines over about 1.4 ms on the schematic. Wiring
+capacitance on the gate nets both slows that settling and lowers the share of the signal on the
+gates, and either can take the tone off the peak or compress it. Which one dominates was not
+separated. The row stays on the pending list with the other channel rows on the extraction.
