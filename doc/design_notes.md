@@ -498,16 +498,16 @@ extracted core.
 ## Channel benches on the extraction
 
 The channel rows of `signoff/bpf.toml` stay on the schematic in CI, because a bench on the
-extraction of the core is slow. The gate drives alone add about 1,600 poly segments, each a node
+extraction of the core is slow, and the thd bench runs past signoff's 30-minute time-out there. The gate drives alone add about 1,600 poly segments, each a node
 pair with its coupling capacitance. The configuration `benches/extracted.toml` lists the core's
 layout and runs one bench at one corner (`make extracted BENCH=B CORNER=C`), on the drawing of the
 merged track spacing and MIM top-plate change.
 
 | Bench and figure | Limit | Schematic | Extraction | Run time on the extraction |
 |---|---|---|---|---|
-| tune, f0 at VC = VDD/2, ss_cold | at least 40 kHz | 44.1 kHz | 43.6 kHz | 11 minutes |
-| tune, f0 at VC = VDD/2, ss_hot | at least 40 kHz | 43.7 kHz | 43.1 kHz | 18 minutes |
-| func, tone gain at ss_cold | -1 dB to +1 dB | -0.40 dB | -0.93 dB | 18 minutes |
+| tune, f0 at VC = VDD/2, ss_cold | at least 40 kHz | 44.1 kHz | 43.6 kHz | 7 minutes |
+| tune, f0 at VC = VDD/2, ss_hot | at least 40 kHz | 43.7 kHz | 43.1 kHz | 4.5 minutes |
+| func, tone gain at ss_cold | -1 dB to +1 dB | -0.40 dB | -0.93 dB | 2.5 minutes |
 
 The tone gain at ss_cold loses 0.5 dB on the extraction and keeps 0.07 dB of margin. The func bench
 powers the channel up with its DAC pins and records twenty periods from 1.3 ms, while the gate
