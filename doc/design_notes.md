@@ -498,8 +498,9 @@ extracted core.
 ## Channel benches on the extraction
 
 The channel rows of `signoff/bpf.toml` stay on the schematic in CI, because a bench on the
-extraction of the core is slow, and the thd bench runs past signoff's 30-minute time-out there. The gate drives alone add about 1,600 poly segments, each a node
-pair with its coupling capacitance. The configuration `benches/extracted.toml` lists the core's
+extraction of the core is slow, and the thd bench runs past signoff's 30-minute time-out there.
+The gate drives alone add about 1,600 poly segments, each with its own node and coupling
+capacitance. The configuration `benches/extracted.toml` lists the core's
 layout and runs one bench at one corner (`make extracted BENCH=B CORNER=C`), on the drawing of the
 merged track spacing and MIM top-plate change.
 
