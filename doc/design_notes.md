@@ -508,9 +508,13 @@ merged track spacing and MIM top-plate change.
 |---|---|---|---|---|
 | tune, f0 at VC = VDD/2, ss_cold | at least 40 kHz | 44.1 kHz | 43.6 kHz | 7 minutes |
 | tune, f0 at VC = VDD/2, ss_hot | at least 40 kHz | 43.7 kHz | 43.1 kHz | 4.5 minutes |
-| func, tone gain at ss_cold | -1 dB to +1 dB | -0.40 dB | -0.93 dB | 2.5 minutes |
+| func, tone gain at ss_cold | -1 dB to +1 dB | -0.69 dB | -0.93 dB | 2.5 minutes |
 
-The tone gain at ss_cold loses 0.5 dB on the extraction and keeps 0.07 dB of margin. The func bench
+The schematic figures are those of the CI run of `signoff run signoff/bpf.toml`. The tone gain at
+ss_cold loses 0.24 dB on the extraction and keeps 0.07 dB of margin. On the schematic it is
+-0.69 dB with the DAC pins ramping with VDD, against -0.40 dB in the gate-drive attempts above,
+whose func deck still held the controls from the operating point, so the gate nets' settling
+already costs 0.3 dB there. The func bench
 powers the channel up with its DAC pins and records twenty periods from 1.3 ms, while the gate
 nets settle through their 40 to 50 MOhm lines over about 1.4 ms on the schematic. Wiring
 capacitance on the gate nets both slows that settling and lowers the share of the signal on the
