@@ -36,32 +36,41 @@ of VC. R0, the bandwidth quad `quad_narrow`, keeps plain gates on VBP and VBN.
 
 ## Results
 
-All figures come from the schematic, in the spec check of `signoff run signoff/bpf.toml` as CI
-runs it (corners tt, ss_cold and ff_hot, with 20 mismatch samples at tt). The tt column is the
-typical corner at 3.3 V and 27 C, and the margin is that of the tt figure against its limit. The
-worst column is the worst of the three corners. No figure comes from an extracted layout or from
-the model yet.
+The schematic columns come from the spec check of `signoff run signoff/bpf.toml` as CI runs it
+(corners tt, ss_cold and ff_hot, 20 mismatch samples at tt for tune and ac, 10 for thd). The tt
+column is the typical corner at 3.3 V and 27 C, and the worst column the worst of the three
+corners. The extracted column is the worst of the same three corners on the Magic extraction of
+the drawn core, with bias and mid-rail around it as schematics. Its f0 and noise figures come
+from `signoff run signoff/core.toml` in CI. The others come from one bench at one corner on the
+extraction (`make extracted`, outside CI), and name their corner. No figure comes from the model
+yet.
 
-| Figure | Limit | tt | Margin at tt | Worst, corner |
+| Figure | Limit | tt, schematic | Worst, schematic | Extracted core |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.36 kHz | 5.64 kHz | 7.86 kHz, ff_hot |
-| f0 at VC = VDD/2 | at least 40 kHz | 64.2 kHz | 24.2 kHz | 56.5 kHz, ss_cold |
-| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1034 Hz | 966 Hz | 1747 Hz, ff_hot |
-| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.4 kHz | 7.4 kHz | 13.0 kHz, ss_cold |
-| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.22 dB | 0.78 dB | -0.23 dB, ss_cold |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 92.6 uV | 57.4 uV | 115.7 uV, ff_hot |
-| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -38.3 dB | missed by 1.7 dB | -33.2 dB, ss_cold |
-| supply current at idle | at most 200 uA | 138 uA | 62 uA | tt only |
-| ring ratio after a kick | at most 0.3 | 0.021 | 0.279 | 0.070, ff_hot |
-| largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.7 dB | 41.7 dB | -56.3 dB, ff_hot |
-| f0 against its law | at most 5% | 1.46% | 3.54% | tt only |
-| bandwidth against its law | at most 5% | 4.44% | 0.56% | tt only |
-| tone at f0 after power-up | -1 dB to +1 dB | -0.26 dB | 0.74 dB | -0.99 dB, ss_cold |
+| f0 at VC = 0.7 V | at most 10 kHz | 4.05 kHz | 6.09 kHz, ff_hot | 5.88 kHz, ff_hot |
+| f0 at VC = VDD/2 | at least 40 kHz | 66.8 kHz | 44.3 kHz, ss_cold | 43.6 kHz, ss_cold |
+| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1066 Hz | 1781 Hz, ff_hot | not run |
+| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.5 kHz | 13.0 kHz, ss_cold | not run |
+| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.37 dB | -0.45 dB, ss_cold | not run |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 92.6 uV | 116.2 uV, ff_hot | 114.2 uV, ff_hot |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.9 dB | -44.0 dB, ss_cold | -46.2 dB at 10 kHz and -44.9 dB at 20 kHz, ss_cold, partial run |
+| THD in the worst of 10 mismatch samples, tt | at most -40 dB | -42.9 dB | | not run |
+| supply current at idle | at most 200 uA | 137 uA | tt only | not run |
+| ring ratio after a kick | at most 0.3 | 0.005 | 0.043, ff_hot | not run |
+| largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.6 dB | -55.6 dB, ff_hot | not run |
+| f0 against its law | at most 5% | 1.15% | tt only | not run |
+| bandwidth against its law | at most 5% | 4.32% | tt only | not run |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.10 dB | -0.69 dB, ss_cold | -0.93 dB, ss_cold |
+| f0 from a best-fit line in VC (stretch) | at most 5% | 30.0% | 33.7%, ff_hot | not run |
 
-THD is still missed, at 10 kHz, and stands on the pending list with the model rows. The project's
-own configuration `signoff/crossings.toml` adds five crossings of the specification's ranges
-(ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows that it threatens.
-The design notes give every channel figure at each crossing, under Crossings.
+Every binding row is met on the schematic at the three corners and in mismatch, but for the two
+model rows, which wait for the Verilog-A model and stand on the pending list. The tone gain at
+ss_cold has the least margin, and on the extraction only 0.07 dB. The stretch row on the f0 line
+is missed, because the law bends where the top pairs of the f0 quads turn on. The project's own
+configuration `signoff/crossings.toml` adds five crossings of the specification's ranges (ss_hot,
+ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows that it threatens. The design
+notes give every channel figure at each crossing, under Crossings, and the figures on the
+extraction, under Channel benches on the extraction.
 
 ## Layout
 
@@ -69,23 +78,25 @@ The design notes give every channel figure at each crossing, under Crossings.
 poly resistor and MIM capacitor is drawn by the kit's own Magic generator, and the script places
 them in rows and wires them with straight drops onto one channel of met2 tracks under each row.
 A net that meets several channels crosses the rows between them on met3 risers, each in the gap
-nearest its pins. Devices that share a body share a tap
-ring, each source-tied follower sits in its own well, and the quads share one p-well in deep
-n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and dummies at both ends.
+nearest its pins. Devices that share a body share a tap ring, each source-tied follower sits in
+its own well, and the quads' main pairs share one p-well in deep n-well and one n-well at VCM,
+with R1 and R2 finger by finger in turn and dummies at both ends. The top pairs of R1 and R2 sit
+in a p-well in deep n-well tied to VSS and in an n-well at VDD.
 C1 and C2 are arrays of forty 25 um units each. The gate drives' 164 mm of poly stand beside them
 as 4.1 mm lines of forty 102.5 um segments, and each element takes the first row with room.
-The core measures 740.4 um by 567.9 um (420,460 um2).
+The core measures 706.6 um by 677.5 um (478,700 um2).
 
-The figures below come from `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2`, on
-the Magic extraction of the layout (capacitance only) with bias and mid-rail around it as
-schematics. DRC finds no error in the KLayout deck or in Magic's full rules, LVS matches 274
-devices and 12 ports, and the extraction adds 20.3 pF of wiring capacitance.
+The figures below come from `signoff run signoff/core.toml` in CI, on the Magic extraction of the
+layout (capacitance only) with bias and mid-rail around it as schematics. DRC finds no error in
+the KLayout deck or in Magic's full rules, LVS matches 274 devices and 12 ports, and the
+extraction adds 13.1 pF of wiring capacitance. The planted drawing fault, met3 drops without
+their via2, is caught by LVS.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 3.75 kHz | 3.00 kHz | 5.63 kHz |
-| f0 at VC = VDD/2 | at least 40 kHz | 63.0 kHz | 42.1 kHz | 78.3 kHz |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 88.7 uV | 82.0 uV | 110.9 uV |
+| f0 at VC = 0.7 V | at most 10 kHz | 3.90 kHz | 3.11 kHz | 5.88 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 65.5 kHz | 43.6 kHz | 81.7 kHz |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 90.9 uV | 82.9 uV | 114.2 uV |
 
 ![drawn core](doc/core_layout.png)
 

@@ -389,6 +389,13 @@ within 0.01 uA at every corner.
 | gateshift | 1.0 uA | 1.0 uA | 1.0 uA | 1.0 uA |
 | total | 138.0 uA | 134.9 uA | 198.8 uA | 194.2 uA |
 
+The table above is from the earlier quad with its replica gate line. With the split quad and its
+gate drives, the CI run of `signoff run signoff/crossings.toml` (schematic) meets every crossing
+row. THD is -41.7 dB at ff_cold, -46.3 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -45.8 dB at
+ss_hot_low, the tone gain -0.73 dB at ss_cold_hv and +0.05 dB at ff_cold, and f0 at VC = VDD/2
+at ss_hot 44.0 kHz, 43.4 kHz in the worst of 10 samples. The f0 line misses its stretch row at
+every crossing, 12.6% to 39.3%.
+
 The block benches of the CFOA and the mid-rail generator were run at the same five crossings
 (`signoff sim` on a copy of `signoff/crossings.toml` that adds the benches cfoa and vcmgen,
 `--samples 0`, schematic). Each stays inside its budget of the plan's operating-point table.
