@@ -135,20 +135,13 @@ class Canvas:
     def contacts(self, cell, name, x1, y1, x2, y2, size, space, edge):
         """A column or row of square cuts inside the box, kept edge from its ends."""
         pitch = size + space
-        if x2 - x1 >= y2 - y1:
-            count = max(1, int((x2 - x1 - 2 * edge - size) / pitch) + 1)
-            start = snap((x1 + x2) / 2 - ((count - 1) * pitch) / 2)
-            yc = snap((y1 + y2) / 2)
-            for step in range(count):
-                xc = start + step * pitch
-                self.box(cell, name, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
-        else:
-            count = max(1, int((y2 - y1 - 2 * edge - size) / pitch) + 1)
-            start = snap((y1 + y2) / 2 - ((count - 1) * pitch) / 2)
-            xc = snap((x1 + x2) / 2)
-            for step in range(count):
-                yc = start + step * pitch
-                self.box(cell, name, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+        along = x2 - x1 >= y2 - y1
+        low, high, across = (x1, x2, snap((y1 + y2) / 2)) if along else (y1, y2, snap((x1 + x2) / 2))
+        count = max(1, int((high - low - 2 * edge - size) / pitch) + 1)
+        start = snap((low + high) / 2 - ((count - 1) * pitch) / 2)
+        for step in range(count):
+            xc, yc = (start + step * pitch, across) if along else (across, start + step * pitch)
+            self.box(cell, name, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
     def via1(self, cell, x, y):
         x, y = snap(x), snap(y)
