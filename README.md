@@ -56,16 +56,18 @@ yet.
 | THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.9 dB | -44.0 dB, ss_cold | -46.2 dB at 10 kHz and -44.9 dB at 20 kHz, ss_cold, partial run |
 | THD in the worst of 10 mismatch samples, tt | at most -40 dB | -42.9 dB | | not run |
 | supply current at idle | at most 200 uA | 137 uA | tt only | not run |
-| ring ratio after a kick | at most 0.3 | 0.005 | 0.043, ff_hot | not run |
-| largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.6 dB | -55.6 dB, ff_hot | not run |
-| f0 against its law | at most 5% | 1.15% | tt only | not run |
-| bandwidth against its law | at most 5% | 4.32% | tt only | not run |
+| ring ratio after a kick | at most 0.3 | 0.005 | 0.043, ff_hot | 2.25, ff_hot, missed |
+| largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.6 dB | -55.6 dB, ff_hot | -56.8 dB, ff_hot |
+| f0 against its law | at most 5% | 1.15% | tt only | 4.16%, tt |
+| bandwidth against its law | at most 5% | 4.32% | tt only | 5.50%, tt, missed |
 | tone at f0 after power-up | -1 dB to +1 dB | -0.10 dB | -0.69 dB, ss_cold | -0.93 dB, ss_cold |
 | f0 from a best-fit line in VC (stretch) | at most 5% | 30.0% | 33.7%, ff_hot | not run |
 
 Every binding row is met on the schematic at the three corners and in mismatch, but for the two
-model rows, which wait for the Verilog-A model and stand on the pending list. The tone gain at
-ss_cold has the least margin, and on the extraction only 0.07 dB. The stretch row on the f0 line
+model rows, which wait for the Verilog-A model and stand on the pending list. On the extraction
+of the drawn core the loop oscillates at the top of the range at ff_hot and the bandwidth law
+misses at tt, so the channel rows stay on the schematic in CI and on the pending list for the
+extraction. The tone gain at ss_cold has the least margin, and on the extraction only 0.07 dB. The stretch row on the f0 line
 is missed, because the law bends where the top pairs of the f0 quads turn on. The project's own
 configuration `signoff/crossings.toml` adds five crossings of the specification's ranges (ss_hot,
 ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows that it threatens. The design
@@ -81,7 +83,10 @@ A net that meets several channels crosses the rows between them on met3 risers, 
 nearest its pins. Devices that share a body share a tap ring, each source-tied follower sits in
 its own well, and the quads' main pairs share one p-well in deep n-well and one n-well at VCM,
 with R1 and R2 finger by finger in turn and dummies at both ends. The top pairs of R1 and R2 sit
-in a p-well in deep n-well tied to VSS and in an n-well at VDD.
+in a p-well in deep n-well tied to VSS and in an n-well at VDD. Mirror pairs of the CFOA that
+share a gate and a body are interdigitated. The degenerated Z-mirror pairs and their cascodes
+(MP1 and MP2, MN1 and MN2, MPC1 and MPC2, MNC1 and MNC2) have their bodies on their own sources,
+so each device sits in its own well beside its partner, not interdigitated with it.
 C1 and C2 are arrays of forty 25 um units each. The gate drives' 164 mm of poly stand beside them
 as 4.1 mm lines of forty 102.5 um segments, and each element takes the first row with room.
 The core measures 706.6 um by 677.5 um (478,700 um2).

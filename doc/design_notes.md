@@ -516,6 +516,10 @@ merged track spacing and MIM top-plate change.
 | tune, f0 at VC = VDD/2, ss_cold | at least 40 kHz | 44.1 kHz | 43.6 kHz | 7 minutes |
 | tune, f0 at VC = VDD/2, ss_hot | at least 40 kHz | 43.7 kHz | 43.1 kHz | 4.5 minutes |
 | func, tone gain at ss_cold | -1 dB to +1 dB | -0.69 dB | -0.93 dB | 2.5 minutes |
+| law, bandwidth against its law at tt | at most 5% | 4.32% | 5.50% | 2 minutes |
+| law, f0 against its law at tt | at most 5% | 1.15% | 4.16% | 2 minutes |
+| stab, ring ratio at ff_hot | at most 0.3 | 0.043 | 2.25 | 4 minutes |
+| stab, largest gain from 1 to 100 MHz at ff_hot | at most -20 dB | -55.6 dB | -56.8 dB | 4 minutes |
 
 The schematic figures are those of the CI run of `signoff run signoff/bpf.toml`. The tone gain at
 ss_cold loses 0.24 dB on the extraction and keeps 0.07 dB of margin. On the schematic it is
@@ -526,4 +530,15 @@ powers the channel up with its DAC pins and records twenty periods from 1.3 ms, 
 nets settle through their 40 to 50 MOhm lines over about 1.4 ms on the schematic. Wiring
 capacitance on the gate nets both slows that settling and lowers the share of the signal on the
 gates, and either can take the tone off the peak or compress it. Which one dominates was not
-separated. The row stays on the pending list with the other channel rows on the extraction.
+separated.
+
+Two rows fail on the extraction. At ff_hot, with VC = VDD/2 and VC0 = 0.7 V, the output envelope
+grows after the kick (ring ratio 2.25), so the loop oscillates near the top of the range, where
+f0 is about 82 kHz and the schematic keeps a ratio of 0.043. The earlier drawing of the old quad
+gave 0.206 there once its CFOA nets were spaced apart, and the present core adds the gate drives'
+coupling capacitors on W2 and OUT and longer tracks. Summed by net, the extraction puts 675 fF on
+W2, 503 fF on OUT, 244 fF on X2 and 30 to 100 fF between each W output and the level-shift nodes
+of its own follower, and which of these costs the phase was not separated. The bandwidth law at tt
+reads 5.50%, because the extracted core's bandwidth at VC0 = 0.7 V is 5.5% above the law, as the
+first drawing's 5.8% was. These rows, and the channel rows on the extraction generally, stay on
+the pending list until the drawing's excess phase is found and cut.
