@@ -65,7 +65,8 @@ The same run covers the other corners, and ``signoff/pending`` lists every row i
      - A per-cycle ring ratio over an undefined window passes a barely damped loop
      - low
      - ring_ratio is the envelope 2 ms after a kick over the envelope 1 ms after it, at most 0.3
-     - ``stab``: ring_ratio 0.005
+     - ``stab``: ring_ratio 0.005, and 0.043 at ff_hot. On the extraction 2.25 at ff_hot, missed
+       and listed (``make extracted BENCH=stab CORNER=ff_hot``)
    * - SR1
      - Slow, hot and at low supply, the quad conductance falls and f0 may not reach 40 kHz. No corner
        of the specification tests it.
