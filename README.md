@@ -4,7 +4,7 @@ piri-tune is an electronically tunable, low-noise band-pass channel for a resona
 SKY130. It picks a MEMS resonator's tone out of broadband noise and drift. The circuit is a
 two-CFOA band-pass biquad with grounded MIM capacitors, whose three resistors are
 voltage-controlled MOS quads. One differential control (VFP, VFN) tunes the centre frequency f0
-linearly from 10 kHz to 40 kHz, and a second (VBP, VBN) sets the bandwidth from 2 kHz to 8 kHz.
+from 10 kHz to 40 kHz, and a second (VBP, VBN) sets the bandwidth from 2 kHz to 8 kHz.
 All devices are g5v0d10v5, on a 3.15 V to 3.45 V supply, from -40 C to 105 C.
 
 ```
@@ -53,8 +53,8 @@ yet.
 | widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.5 kHz | 13.0 kHz, ss_cold | not run |
 | gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.37 dB | -0.45 dB, ss_cold | not run |
 | output noise, 1 kHz to 100 kHz | at most 150 uV | 92.6 uV | 116.2 uV, ff_hot | 114.2 uV, ff_hot |
-| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.9 dB | -44.0 dB, ss_cold | -46.2 dB at 10 kHz and -44.9 dB at 20 kHz, ss_cold, partial run |
-| THD in the worst of 10 mismatch samples, tt | at most -40 dB | -42.9 dB | | not run |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.9 dB | -44.0 dB, ss_cold | -46.2 dB at 10 kHz and -44.9 dB at 20 kHz, ss_cold, partial run on an earlier drawing |
+| THD in the worst of 10 mismatch samples, tt | at most -40 dB | -42.9 dB | tt only | not run |
 | supply current at idle | at most 200 uA | 137 uA | tt only | not run |
 | ring ratio after a kick | at most 0.3 | 0.005 | 0.043, ff_hot | 2.25, ff_hot, missed |
 | largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.6 dB | -55.6 dB, ff_hot | -56.8 dB, ff_hot |
@@ -67,12 +67,12 @@ Every binding row is met on the schematic at the three corners and in mismatch, 
 model rows, which wait for the Verilog-A model and stand on the pending list. On the extraction
 of the drawn core the loop oscillates at the top of the range at ff_hot and the bandwidth law
 misses at tt, so the channel rows stay on the schematic in CI and on the pending list for the
-extraction. The tone gain at ss_cold has the least margin, and on the extraction only 0.07 dB. The stretch row on the f0 line
-is missed, because the law bends where the top pairs of the f0 quads turn on. The project's own
-configuration `signoff/crossings.toml` adds five crossings of the specification's ranges (ss_hot,
-ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows that it threatens. The design
-notes give every channel figure at each crossing, under Crossings, and the figures on the
-extraction, under Channel benches on the extraction.
+extraction. The tone gain at ss_cold has the least margin, and on the extraction only 0.07 dB.
+The stretch row on the f0 line is missed, because the law bends where the top pairs of the f0
+quads turn on. The project's own configuration `signoff/crossings.toml` adds five crossings of the
+specification's ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows
+that it threatens. The design notes give every channel figure at each crossing, under Crossings,
+and the figures on the extraction, under Channel benches on the extraction.
 
 ## Layout
 
