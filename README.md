@@ -123,7 +123,8 @@ The project needs ngspice (45), the sky130A kit under `$PDK_ROOT` (default `/opt
 Python 3.11 with `venv`, and `signoff`, the sign-off tool that runs every bench at the
 specification's corners and judges each figure. The Python packages (numpy, scipy, matplotlib,
 pytest and klayout, pinned in `requirements.txt`) are installed by make into `build/venv`. The
-drawn core's checks also need Magic and netgen, which signoff runs.
+drawing needs Magic, whose kit generators draw the devices, and the drawn core's checks need
+Magic and netgen, which signoff runs.
 
 | Command | Does |
 |---|---|
@@ -136,7 +137,7 @@ drawn core's checks also need Magic and netgen, which signoff runs.
 | `make extracted BENCH=thd CORNER=tt` | one channel bench at one corner on the extraction of the drawn core (`benches/extracted.toml`), a record kept out of CI for its length |
 | `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
 | `make thd-sweep` | THD at seven f0 settings from 10 to 40 kHz at ff_cold and ss_cold (`benches/thd_sweep.toml`), a record kept out of CI for its length |
-| `bash .ci/run` | everything above, as CI runs it, and prints `signoff/pending` |
+| `bash .ci/run` | the build, the tests and `signoff run` on every configuration in `signoff/`, as CI runs them, then prints `signoff/pending` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failure is on the pending list `signoff/pending`, which holds every row not yet met, with its
