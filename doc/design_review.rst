@@ -171,7 +171,8 @@ corner with ``make extracted``.
      - high
      - R2's gate drive follows OUT and R1's follows W2. Every other plate is on VSS.
      - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.37 dB at tt, -0.45 dB at ss_cold and -0.01 dB at
-       ff_hot, bw_lo_hz 1066 Hz at tt
+       ff_hot, bw_lo_hz 1066 Hz at tt. The extraction puts 244 fF of wiring on X2, and there the
+       bandwidth law at tt reads 5.50%, missed and listed (``make extracted BENCH=law``)
    * - GD2
      - Following gates alone cut third order by only 7 to 10 dB in moderate inversion
      - high
