@@ -538,7 +538,77 @@ f0 is about 82 kHz and the schematic keeps a ratio of 0.043. The earlier drawing
 gave 0.206 there once its CFOA nets were spaced apart, and the present core adds the gate drives'
 coupling capacitors on W2 and OUT and longer tracks. Summed by net, the extraction puts 675 fF on
 W2, 503 fF on OUT, 244 fF on X2 and 30 to 100 fF between each W output and the level-shift nodes
-of its own follower, and which of these costs the phase was not separated. The bandwidth law at tt
-reads 5.50%, because the extracted core's bandwidth at VC0 = 0.7 V is 5.5% above the law, as the
+of its own follower. The next section separates which of them costs the phase. The bandwidth law
+at tt reads 5.50%, because the extracted core's bandwidth at VC0 = 0.7 V is 5.5% above the law, as the
 first drawing's 5.8% was. These rows, and the channel rows on the extraction generally, stay on
 the pending list until the drawing's excess phase is found and cut.
+
+## Where the extracted core loses its phase at ff_hot
+
+The ring-up at ff_hot comes from extracted coupling between each CFOA's own nets, and above all from
+the couplings of each CFOA's mirror nets. The wiring loads and the gate drives' nets are not the
+cause. On the schematic the ring ratio of 0.043 at 82 kHz is a decay of 3.1 per ms, about Q = 82,
+which about 0.7 degree of extra lag at f0 would cancel. The extraction's 2.25 is a growth of 0.81
+per ms, which a two-integrator loop reaches with about 0.9 degree more lag at f0.
+
+The evidence comes from copies of the run folder of `signoff sim benches/extracted.toml stab
+--corner ff_hot -j 1 --samples 0`, whose extracted netlist had groups of capacitors removed before
+ngspice ran the copied deck on its own. The extraction is the present drawing of `bpf_core` and the
+bias and mid-rail blocks are schematic. Most copies ran the transient to 1.2 ms only and give the
+square of the envelope ratio from 0.6 ms to 1.1 ms, read the way the stab post reads its envelopes.
+That estimate matched the full run within 0.01 on the two copies run both ways, and on the unchanged
+extraction it reads 2.75 against the bench's 2.25, since the growing ring is not a clean
+exponential. "Own" means the amplifier's inner nets with each other and with its own Y, X, Z and W
+nets (for the second CFOA Z1 is Y). The mirror nets are d, e, g, h, ex, s1, s2, t1, t2, r1, r2, u1
+and u2, the Y follower nets a, b and q, and the W follower nets aw, bw, qw, kp and k.
+
+| Capacitance removed from the extraction | Amount | Ring ratio |
+|---|---|---|
+| none, the bench run | 0 | 2.25 (full run) |
+| every coupling between two nets other than VDD and VSS | 3.61 pF | 0.111 (full run) |
+| every capacitor on W2 and OUT, to ground and coupling | 1.17 pF | 2.65 |
+| couplings of the gate-drive and resistor-line nets | 0.97 pF | 3.01 |
+| every capacitor on X2 | 0.24 pF | 4.76 |
+| couplings of Z1 and Z2 | 0.36 pF | 0.74 |
+| couplings that touch a CFOA inner net | 2.44 pF | 0.095 |
+| the same for the second CFOA only | 1.41 pF | 0.46 |
+| own couplings of both CFOAs | 2.13 pF | 0.235 |
+| inner nets to the other CFOA and to outside nets | 0.30 pF | 1.24 |
+| own couplings among inner nets only | 1.33 pF | 0.97 |
+| own couplings that touch a mirror net | 0.94 pF | 0.415 (full run) |
+| own couplings that touch a mirror or a Y follower net | 1.24 pF | 0.30 |
+| own couplings that touch a Y follower net | 0.42 pF | 1.35 |
+| own couplings that touch a W follower net | 0.80 pF | 2.14 |
+| mirror nets among themselves | 0.68 pF | 1.46 |
+| mirror nets to their own ports | 0.26 pF | 0.86 |
+| mirror nets to their own Z only | 0.11 pF | 1.13 (full run) |
+| upper mirror nets to lower mirror nets (g to h 33 fF, d to e 20 fF in the first CFOA) | 0.08 pF | 2.73 |
+| mirror nets to their own Z, moved to VSS at both ends | 0.11 pF | 1.32 |
+| own couplings that touch a mirror or a Y follower net, moved to VSS at both ends | 1.24 pF | 1.11, a steady ring of 0.3 V (full run) |
+
+The grounded capacitance that the extraction already holds costs little, since with every coupling
+removed it still gives 0.111. W2's 675 fF, OUT's 503 fF and the W outputs' coupling to their own
+followers' aw, bw and kp are not what rings, and X2's 244 fF damps the loop rather than ringing it.
+Per femtofarad the strongest group is the mirror nets to their own Z net, where 107 fF take the
+ratio from 2.25 to 1.13. The largest of these are 28 fF from e to Z1 and 13 fF from d to Z1 in the
+first CFOA, and 16 fF from the output node s2 to Z in each CFOA. The likely mechanism, reasoned but
+not simulated apart, is that the mirror's input nodes carry the X current as a voltage across the
+degenerated mirror input, so a capacitance from them into Z adds to the copied current a part in
+quadrature that lags it, and Z integrates that part with the rest. The rest of the lag is spread
+thinly over many smaller couplings from the Y follower and the mirror nets into one another and into
+X, which is why no single pair restores the ratio. Unlike the first drawing, the coupling between
+the two mirror halves (d to e, g to h) does not matter now.
+
+The fix belongs in the drawing, and it must take capacitance off the mirror and Y follower nets
+rather than only shield them. Moved to VSS, the mirror nets' coupling to Z kept most of its benefit
+(1.32 against 1.13 removed), but the whole own-coupling group of the mirror and Y follower nets,
+moved to VSS, made the loop ring up to a steady 0.3 V by 1.1 ms. Many of those pairs move together,
+such as a and q, which both follow Y, and cost nothing as couplings, while a grounded shield loads
+each net in full. So each CFOA's mirror and Y follower nets want the shortest, narrowest wiring the
+drawing allows, with Z kept a wider gap away from d, e and s2, and a VDD or VSS track only between Z
+and these nets. The extraction names the pairs but not where they lie, and the drawing was not
+traced here, so the change was not tried on a new extraction. A circuit fix was not tried either.
+More phase lead in series with C1 and C2 would cancel the lag at ff_hot, but the extracted bandwidth
+at tt is already 5.5% above its law, and the lead resistor is the value traded between these two
+rows in "Phase lead against corners". Less poly degeneration in the mirrors would shrink the swing
+on d and e but costs the noise it was put there for.
