@@ -571,12 +571,14 @@ and u2, the Y follower nets a, b and q, and the W follower nets aw, bw, qw, kp a
 | every capacitor on X2 | 0.24 pF | 4.76 |
 | couplings of Z1 and Z2 | 0.36 pF | 0.74 |
 | couplings that touch a CFOA inner net | 2.44 pF | 0.095 |
+| half of each of those | 1.22 pF | 0.54 |
 | the same for the second CFOA only | 1.41 pF | 0.46 |
 | own couplings of both CFOAs | 2.13 pF | 0.235 |
 | inner nets to the other CFOA and to outside nets | 0.30 pF | 1.24 |
 | own couplings among inner nets only | 1.33 pF | 0.97 |
 | own couplings that touch a mirror net | 0.94 pF | 0.415 (full run) |
 | own couplings that touch a mirror or a Y follower net | 1.24 pF | 0.30 |
+| half of each of those | 0.62 pF | 0.96 |
 | own couplings that touch a Y follower net | 0.42 pF | 1.35 |
 | own couplings that touch a W follower net | 0.80 pF | 2.14 |
 | mirror nets among themselves | 0.68 pF | 1.46 |
@@ -604,11 +606,13 @@ rather than only shield them. Moved to VSS, the mirror nets' coupling to Z kept 
 (1.32 against 1.13 removed), but the whole own-coupling group of the mirror and Y follower nets,
 moved to VSS, made the loop ring up to a steady 0.3 V by 1.1 ms. Many of those pairs move together,
 such as a and q, which both follow Y, and cost nothing as couplings, while a grounded shield loads
-each net in full. So each CFOA's mirror and Y follower nets want the shortest, narrowest wiring the
-drawing allows, with Z kept a wider gap away from d, e and s2, and a VDD or VSS track only between Z
-and these nets. The extraction names the pairs but not where they lie, and the drawing was not
-traced here, so the change was not tried on a new extraction. A circuit fix was not tried either.
-More phase lead in series with C1 and C2 would cancel the lag at ff_hot, but the extracted bandwidth
-at tt is already 5.5% above its law, and the lead resistor is the value traded between these two
-rows in "Phase lead against corners". Less poly degeneration in the mirrors would shrink the swing
-on d and e but costs the noise it was put there for.
+each net in full. Halving every coupling that touches a CFOA inner net gave 0.54, so on this reading
+the drawing must cut them to about a third to meet the specification's 0.3. So each CFOA's mirror and Y follower nets
+want the shortest, narrowest wiring the drawing allows, with Z kept a wider gap away from d, e and
+s2, and a VDD or VSS track only between Z and these nets. The extraction names the pairs but not
+where they lie, and the drawing was not traced here, so the change was not tried on a new
+extraction. A circuit fix was not tried either. More phase lead in series with C1 and C2 would
+cancel the lag at ff_hot, but the extracted bandwidth at tt is already 5.5% above its law, and the
+lead resistor is the value traded between these two rows in "Phase lead against corners". Less poly
+degeneration in the mirrors would shrink the swing on d and e but costs the noise it was put there
+for.
