@@ -525,12 +525,11 @@ The schematic figures are those of the CI run of `signoff run signoff/bpf.toml`.
 ss_cold loses 0.24 dB on the extraction and keeps 0.07 dB of margin. On the schematic it is
 -0.69 dB with the DAC pins ramping with VDD, against -0.40 dB in the gate-drive attempts above,
 whose func deck still held the controls from the operating point, so the gate nets' settling
-already costs 0.3 dB there. The func bench
-powers the channel up with its DAC pins and records twenty periods from 1.3 ms, while the gate
-nets settle through their 40 to 50 MOhm lines over about 1.4 ms on the schematic. Wiring
-capacitance on the gate nets both slows that settling and lowers the share of the signal on the
-gates, and either can take the tone off the peak or compress it. Which one dominates was not
-separated.
+already costs 0.3 dB there. The func bench powers the channel up with its DAC pins and records
+twenty periods from 1.3 ms, while the gate nets settle through their 40 to 50 MOhm lines over
+about 1.4 ms on the schematic. Wiring capacitance on the gate nets both slows that settling and
+lowers the share of the signal on the gates, and either can take the tone off the peak or
+compress it. Which one dominates was not separated.
 
 Two rows fail on the extraction. At ff_hot, with VC = VDD/2 and VC0 = 0.7 V, the output envelope
 grows after the kick (ring ratio 2.25), so the loop oscillates near the top of the range, where
@@ -539,9 +538,9 @@ gave 0.206 there once its CFOA nets were spaced apart, and the present core adds
 coupling capacitors on W2 and OUT and longer tracks. Summed by net, the extraction puts 675 fF on
 W2, 503 fF on OUT, 244 fF on X2 and 30 to 100 fF between each W output and the level-shift nodes
 of its own follower. The next section separates which of them costs the phase. The bandwidth law
-at tt reads 5.50%, because the extracted core's bandwidth at VC0 = 0.7 V is 5.5% above the law, as the
-first drawing's 5.8% was. These rows, and the channel rows on the extraction generally, stay on
-the pending list until the drawing's excess phase is found and cut.
+at tt reads 5.50%, because at VC0 = 0.7 V the extracted core's bandwidth is 1043 Hz against the
+law's 989 Hz. The first drawing read 5.8% there. These rows, and the channel rows on the
+extraction generally, stay on the pending list until the couplings found below are cut.
 
 ## Where the extracted core loses its phase at ff_hot
 
