@@ -16,8 +16,13 @@ DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5": MOS,
     "sky130_fd_pr__pfet_g5v0d10v5": MOS,
     "sky130_fd_pr__res_high_po": ("r0", "r1", "b"),
+    "sky130_fd_pr__res_high_po_0p35": ("r0", "r1", "b"),
+    "sky130_fd_pr__res_high_po_1p41": ("r0", "r1", "b"),
     "sky130_fd_pr__cap_mim_m3_1": ("c0", "c1"),
 }
+
+# The extraction names a poly resistor by its width, a kit wrapper around the plain card.
+WRAPPED = ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_1p41")
 
 
 def logical_lines(path):
@@ -90,15 +95,17 @@ def average(plot, name):
 
 
 def current_into(plot, kind, path, terminal):
-    # Only the drain current of a MOS card is saved, so a source terminal carries minus it (gate
-    # and bulk currents are below a picoampere). ngspice gives a pMOS drain current the sign of
-    # the current out of the drain. A capacitor carries none once settled.
+    # Only the drain current of a MOS card is saved, and ngspice reports it in the direction the
+    # channel conducts, whichever terminal the netlist names the drain, as the extraction does at
+    # random. A channel can only take current out of the supply rail, so its magnitude is what the
+    # supply terminal carries (gate and bulk currents are below a picoampere). A capacitor carries
+    # none once settled.
     if kind.endswith("fet_g5v0d10v5"):
-        device = "m" + kind
-        drain = average(plot, f"i(@m.{path}.{device}[id])")
-        if "pfet" in kind:
-            drain = -drain
-        return {"d": drain, "s": -drain}.get(terminal, 0.0)
+        if terminal not in ("d", "s"):
+            return 0.0
+        return abs(average(plot, f"i(@m.{path}.m{kind}[id])"))
+    if kind in WRAPPED:
+        kind, path = "sky130_fd_pr__res_high_po", f"{path}.x0"
     if kind == "sky130_fd_pr__res_high_po":
         if terminal == "r0":
             return average(plot, f"i(@r.{path}.rhead[i])")

@@ -40,8 +40,8 @@ XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 * phase-lead resistors in series with C1 and C2
 * Their 0.85 kOhm zero at about 3.7 MHz cancels most of the CFOAs' excess phase, which grows with f as the lead does.
 * The gate drives load W2 and OUT with about 2.3 pF each, which adds to the lag of the W followers.
-XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
-XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
+XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.7
+XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.7
 
 * integrating capacitors, forty 25 um units each, top plate on the signal
 * The unit is a quarter of the earlier 50 um one so that smaller capacitors can share its array.

@@ -11,12 +11,27 @@ CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
 PORTS = "IN OUT VCM VREF VFP VFN VBP VBN NB PB VDD VSS".split()
 
 # widest finger, longest resistor segment, widest row
-FINGER_MAX = 10.0
+FINGER_MAX = 40.0
 SEGMENT_MAX = 40.0
 ROW_WIDTH = 700.0
 
 # The gate-drive lines take segments about as tall as the capacitor arrays, so that both share rows.
 SEGMENT_LONG = 105.0
+
+# Segments at least this long are bent into one poly snake, which Magic extracts as a single device
+# within 0.1% of the drawn length. Joined by met1 instead, each segment became a device and a node of
+# its own, about 1,800 of them, which made the extracted core fifteen times slower to simulate.
+SNAKE_SEGMENT = 20.0
+
+# The X nodes sum the quad currents at a few tens of kilohms, so a femtofarad from W2 or a gate net
+# onto them acts as a capacitor across R1 and widens the band. Their tracks keep both neighbours free.
+GUARDED = {"X1", "X2"}
+
+# a CFOA's own row, wide enough for one amplifier so that its nets share no channel with the other
+CFOA_ROW_WIDTH = 760.0
+
+# mirror and Y-follower nodes, whose wiring capacitance costs the loop its phase at the top of the range
+SENSITIVE = {"d", "e", "g", "h", "ex", "s1", "s2", "t1", "t2", "r1", "r2", "u1", "u2", "a", "b", "q", "Z1", "Z2", "X1", "X2"}
 
 # an element joins the first row with room that it makes at most this much taller
 ROW_GROWTH = 1.25
@@ -134,11 +149,15 @@ def groups_of(kit, devices):
 
 
 def serpentine(kit, ends, width, length, longest=SEGMENT_MAX):
-    count = max(2, math.ceil(length / longest))
-    count += count % 2
-    while abs(length * 100 / count - round(length * 100 / count)) > 1e-6:
-        count += 2
-    return Resistor(kit, ends, width, round(length / count, 2), count)
+    # A short resistor stays one segment, because each drawn segment adds the kit model's head
+    # resistance, a third of the value of a phase-lead resistor.
+    count = math.ceil(length / longest)
+    if count > 1:
+        count += count % 2
+        while abs(length * 100 / count - round(length * 100 / count)) > 1e-6:
+            count += 2
+    segment = round(length / count, 2)
+    return Resistor(kit, ends, width, segment, count, width < 0.5 and segment >= SNAKE_SEGMENT)
 
 
 def passives(kit, devices, longest=SEGMENT_MAX):
@@ -199,7 +218,7 @@ def resistor_chains(kit, resistors, others):
 
 
 def plan(kit, cells, devices):
-    """Elements of the core in drawing order, each block's own together."""
+    """Elements of the core in drawing order, each block's own together; a CFOA's elements carry its name, the rest None."""
     kinds = {instance: model for instance, _, model, _ in cells["bpf_core"][1]}
     blocks = {}
     for device in devices:
@@ -208,12 +227,14 @@ def plan(kit, cells, devices):
     def mos(block):
         return [device for device in block if "fet" in device[1]]
 
-    elements = []
+    amplifiers = []
 
     # the CFOAs
     for name, model in kinds.items():
         if model == "cfoa":
-            elements += groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name])
+            amplifiers += [(name, element) for element in groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name])]
+
+    elements = []
 
     # quads, then their floors and the phase-lead resistors
     quads = [device for name, model in kinds.items() if model.startswith("quad") for device in blocks[name]]
@@ -236,22 +257,74 @@ def plan(kit, cells, devices):
     for name, model in kinds.items():
         if model in cells and model != "cfoa" and not model.startswith("quad"):
             elements += groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name], SEGMENT_LONG)
-    return elements
+    return amplifiers + [(None, element) for element in elements]
+
+
+def weight(net):
+    """How much a net's span costs in a CFOA row: its mirror and Y-follower nodes most, the rails nothing."""
+    local = net.split("_", 1)[1] if "_" in net else net
+    if net in ("VDD", "VSS"):
+        return 0.0
+    if local in SENSITIVE:
+        return 4.0
+    return 1.0
+
+
+def arranged(items, gap):
+    """A CFOA's elements in the order that least spreads its nets along the row, by moving one element at a time."""
+    def cost(order):
+        x, spans = 0.0, {}
+        for item in order:
+            box, pins = item[2], item[3]
+            for pin in pins:
+                place = x + pin.x - box.left
+                low, high = spans.get(pin.net, (place, place))
+                spans[pin.net] = (min(low, place), max(high, place))
+            x += box.width() + gap(item)
+        return sum(weight(net) * (high - low) for net, (low, high) in spans.items())
+
+    order = list(items)
+    best = cost(order)
+    improved = True
+    while improved:
+        improved = False
+        for index in range(len(order)):
+            item = order[index]
+            rest = order[:index] + order[index + 1:]
+            for place in range(len(order)):
+                trial = rest[:place] + [item] + rest[place:]
+                value = cost(trial)
+                if value < best - 1e-6:
+                    order, best, improved = trial, value, True
+                    break
+    return order
 
 
 def assign_tracks(spans):
-    """Left-edge packing of net spans onto channel tracks."""
-    tracks, ends = {}, []
+    """Left-edge packing of net spans onto channel tracks; a guarded net keeps the tracks beside it free over its span."""
+    tracks, busy = {}, []
+
+    def free(index, x1, x2):
+        return index < 0 or all(x2 + 1.0 < low or high + 1.0 < x1 for low, high in busy[index])
+
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(ends):
-            if end + 1.0 < x1:
-                ends[index] = x2
-                tracks[net] = index
+        guarded = net in GUARDED
+        index = 0
+        while True:
+            while len(busy) < index + 2:
+                busy.append([])
+            around = (index - 1, index, index + 1) if guarded else (index,)
+            if all(free(other, x1, x2) for other in around):
                 break
-        else:
-            tracks[net] = len(ends)
-            ends.append(x2)
-    return tracks, len(ends)
+            index += 1
+        tracks[net] = index
+        for other in around:
+            if other >= 0:
+                busy[other].append((x1, x2))
+    count = max(tracks.values(), default=-1) + 1
+    if any(net in GUARDED for net in tracks):
+        count += 1
+    return tracks, count
 
 
 def slots(row, row_end):
@@ -276,17 +349,30 @@ def draw(gds):
     kit.build(canvas)
     top = canvas.layout.create_cell("bpf_core")
 
-    # elements into rows, each into the first row with room that it does not make much taller
-    shelves = []
-    for index, element in enumerate(elements):
+    built = []
+    for index, (block, element) in enumerate(elements):
         cell, pins = element.build(canvas, kit, f"e{index}")
-        box = cell.dbbox()
+        built.append((block, element, cell.dbbox(), pins, cell))
+
+    # each CFOA in its own rows, its elements ordered by connection
+    def gap(item):
+        return GAP_WELL if item[1].spacing == "well" else GAP
+    ordered = []
+    for block in dict.fromkeys(item[0] for item in built):
+        members = [item for item in built if item[0] == block]
+        ordered += arranged(members, gap) if block else members
+
+    # elements into rows, each into the first row of its block with room that a stranger does not make much taller
+    shelves = []
+    for block, element, box, pins, cell in ordered:
+        width = CFOA_ROW_WIDTH if block else ROW_WIDTH
         for shelf in shelves:
             x = shelf["end"] + (GAP_WELL if "well" in (shelf["last"], element.spacing) else GAP)
-            if x + box.width() <= ROW_WIDTH and box.height() <= ROW_GROWTH * shelf["height"]:
+            fits = block or box.height() <= ROW_GROWTH * shelf["height"]
+            if shelf["block"] == block and x + box.width() <= width and fits:
                 break
         else:
-            shelf, x = {"items": [], "height": 0.0}, 0.0
+            shelf, x = {"items": [], "height": 0.0, "block": block}, 0.0
             shelves.append(shelf)
         shelf["items"].append([box.moved(db.DVector(x - box.left, 0)), cell, pins, (x - box.left, -box.top),
                                "cap" if isinstance(element, Capacitor) else element.spacing])

@@ -53,10 +53,10 @@ class Kit:
         name = f"{kind}_w{spice_size(w)}_l{spice_size(l)}_nf{nf}"
         return self.request(name, proc, {"w": w, "l": l, "nf": nf, "guard": 0, "topc": 1, "botc": 0})
 
-    def resistor(self, w, l, nx):
+    def resistor(self, w, l, nx, snake):
         proc = "sky130_fd_pr__res_high_po_0p35" if w < 0.5 else "sky130_fd_pr__res_high_po_1p41"
-        name = f"res_w{spice_size(w)}_l{spice_size(l)}_nx{nx}"
-        return self.request(name, proc, {"w": w, "l": l, "nx": nx, "guard": 0})
+        name = f"res_w{spice_size(w)}_l{spice_size(l)}_nx{nx}" + ("_snake" if snake else "")
+        return self.request(name, proc, {"w": w, "l": l, "nx": nx, "guard": 0, "snake": int(snake)})
 
     def mim(self, w, l, nx=1, ny=1):
         name = f"mim_w{spice_size(w)}_l{spice_size(l)}_{nx}x{ny}"
@@ -320,22 +320,26 @@ class Group:
 
 
 class Resistor:
-    """Equal res_high_po segments side by side, joined end to end by met1; an even count leaves both ends at the bottom."""
+    """A res_high_po of one segment, or equal segments side by side with both ends at the bottom, bent into one poly snake or joined end to end by met1."""
 
     spacing = "plain"
 
-    def __init__(self, kit, ends, w, l, count):
-        if count % 2:
-            raise SystemExit("an even count of segments")
-        self.ends = ends
-        self.name = kit.resistor(w, l, count)
+    def __init__(self, kit, ends, w, l, count, snake):
+        if count % 2 and count > 1:
+            raise SystemExit("one segment or an even count")
+        self.ends, self.snake = ends, snake
+        self.name = kit.resistor(w, l, count, snake)
 
     def build(self, canvas, kit, name):
         cell = canvas.layout.create_cell(name)
         item = kit.cells[self.name]
         canvas.place(cell, item.cell, 0, 0)
+        if self.snake:
+            return cell, self.heads(canvas, cell, item)
         heads = sorted(item.boxes["m1"], key=lambda box: (round(box.center().x, 3), box.bottom))
         segments = [heads[index:index + 2] for index in range(0, len(heads), 2)]
+        if len(segments) == 1:
+            return cell, self.single(canvas, cell, *segments[0])
         for index, (this, after) in enumerate(zip(segments, segments[1:])):
             low, high = (this[1], after[1]) if index % 2 == 0 else (this[0], after[0])
             y1, y2 = (low.top - 0.5, low.top) if index % 2 == 0 else (low.bottom, low.bottom + 0.5)
@@ -343,6 +347,24 @@ class Resistor:
         first, last = segments[0][0], segments[-1][0]
         return cell, [Pin(self.ends[0], "m1", first.center().x, first.bottom + 0.1),
                       Pin(self.ends[1], "m1", last.center().x, last.bottom + 0.1)]
+
+    def single(self, canvas, cell, bottom, head):
+        # the top head reaches its drop by a met1 jog past the body, clear of the bottom head
+        x = bottom.right + 0.6
+        canvas.box(cell, "m1", head.left, head.top - 0.3, x + M1_WIDTH / 2, head.top)
+        return [Pin(self.ends[0], "m1", bottom.center().x, bottom.bottom + 0.1),
+                Pin(self.ends[1], "m1", x, head.top - 0.2)]
+
+    def heads(self, canvas, cell, item):
+        # the generator leaves a snake's two heads on li, so they get their mcon and met1 here
+        pads = sorted(item.boxes["li"], key=lambda box: box.center().x)
+        pins = []
+        for net, pad in zip(self.ends, (pads[0], pads[-1])):
+            xc = pad.center().x
+            canvas.contacts(cell, "mcon", xc - 0.085, pad.bottom, xc + 0.085, pad.top, 0.17, 0.19, 0.06)
+            canvas.box(cell, "m1", xc - 0.145, pad.bottom, xc + 0.145, pad.top)
+            pins.append(Pin(net, "m1", xc, pad.bottom + 0.1))
+        return pins
 
 
 class Capacitor:
