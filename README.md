@@ -150,7 +150,7 @@ reason and best figure, and every part not built yet.
 | Path | Holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
-| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files, the shared fixture and the trim search |
+| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit |
 | `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |
 | `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), the locked limits `bpf.limits.toml` and `core.limits.toml`, `crossings.toml` (the project's own crossings), `pending` |

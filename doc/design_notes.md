@@ -173,8 +173,9 @@ plan's -46 dB target, against -46.6 dB for attempt 2.
 ### THD over the tuning range
 
 `make thd-sweep` runs `benches/thd_sweep.sp` at ff_cold and ss_cold, the corners where THD is
-worst. Like the thd bench it trims f0 to each of seven settings, trims the bandwidth to 4 kHz
-there and trims f0 again, then takes THD at 100 mV peak over ten periods after 1 ms of settling.
+worst. It runs the thd bench's setting, `benches/tone.sp` with its post in `benches/tone.py`, at
+seven f0 targets. Each trims f0, trims the bandwidth to 4 kHz there and trims f0 again, then takes
+THD at 100 mV peak over ten periods after 1 ms of settling.
 Attempt 3, schematic, after the finer bandwidth search described under the next heading:
 
 | f0 (kHz) | VC at ff_cold (V) | THD at ff_cold (dB) | VC at ss_cold (V) | THD at ss_cold (dB) |
