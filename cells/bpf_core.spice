@@ -38,8 +38,9 @@ XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
 * phase-lead resistors in series with C1 and C2
-* Their 0.85 kOhm zero at about 3.7 MHz cancels most of the CFOAs' excess phase, which grows with f as the lead does.
-* The gate drives load W2 and OUT with about 2.3 pF each, which adds to the lag of the W followers.
+* Their 1.12 kOhm zero at about 2.8 MHz cancels the CFOAs' excess phase, which grows with f as the lead does.
+* The value is set on the extraction, whose wiring adds lag at ff_hot. At 0.84 kOhm the drawn loop
+* rings up there, while the band at tt opens 8% past its law at 1.12 kOhm.
 XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.7
 

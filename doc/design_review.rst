@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed by reading before any design work, and a second review of the plan added
 three cases later. Each finding below names its failing case, its severity, the fix that the
-design carries or the reason for none, and the bench that covers it. Figures are from the
-schematic at tt (3.3 V, 27 C) of the present design, with the split quads and their gate drives.
-Those of the channel benches come from the tt runs of ``signoff run signoff/bpf.toml`` in CI, and
-those of the block benches cfoa and quad from ``signoff sim signoff/bpf.toml BENCH --corner tt``.
-The same run covers the other corners, and ``signoff/pending`` lists every row it still misses.
+design carries or the reason for none, and the bench that covers it. Figures are at tt (3.3 V,
+27 C) of the present design. Those of the channel benches come from the tt runs of
+``signoff run signoff/bpf.toml``, on the Magic extraction of the drawn core with bias and mid-rail
+as schematics around it. Those of the block benches cfoa and quad come from
+``signoff sim signoff/bpf.toml BENCH --corner tt`` on the schematics of those cells. The same run
+covers the other corners, and ``signoff/pending`` lists every row it still misses.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +25,14 @@ The same run covers the other corners, and ``signoff/pending`` lists every row i
      - high
      - Y1 takes the divider tap VREF, which carries no signal current. R2 and the output load return
        to VCM.
-     - ``stab``: ring_ratio 0.005. ``bw``: gain at the 2 kHz setting -0.37 dB
+     - ``stab``: ring_ratio 0.003. ``bw``: gain at the 2 kHz setting -0.75 dB
    * - DR2
      - R0 is off at VC0 = 0.7 V, so the narrowest bandwidth has no element behind it and Q is set by
        leakage
      - high
      - A 3.5 MOhm res_high_po floor across R0 (ten 348 um segments). R0 is its own cell,
        ``quad_narrow``.
-     - ``bw``: bw_lo_hz 1066 Hz. ``law``: R0 with its floor at VC0 = 0.7 V is 3.18 MOhm
+     - ``bw``: bw_lo_hz 1129 Hz. ``law``: R0 with its floor at VC0 = 0.7 V is 3.18 MOhm
    * - DR3
      - Follower devices with bodies at the rails run out of headroom at ss_cold
      - high
@@ -42,45 +43,44 @@ The same run covers the other corners, and ``signoff/pending`` lists every row i
      - Z-node losses take their share out of the gain at f0 when the bandwidth is trimmed
      - high
      - Cascoded Z outputs, at least 100 MOhm at ff_hot
-     - ``cfoa``: z_mohm 327 MOhm. ``bw``: gain_f0_db -0.37 dB
+     - ``cfoa``: z_mohm 326 MOhm. ``bw``: gain_f0_db -0.75 dB
    * - DR5
      - Noise budget without 1/f noise and at nominal capacitance
      - high
      - C1 = C2 = 50 pF, degenerated Z mirrors, and the noise bench prints every device's share and
        fails on a negative or NaN share
-     - ``noise``: vn_out_uv 92.6 uV
+     - ``noise``: vn_out_uv 91.1 uV
    * - DR6
      - With R1 and R2 off at VC = 0.7 V the response is a low-pass with one edge, and Z2 drifts
      - medium
      - 0.8 MOhm res_high_po floors across R1 and R2. The extraction refuses a peak at a sweep end
        or a response without both -3 dB edges, which a pytest case with a single pole checks.
-     - ``tune``: f0 at VC = 0.7 V 4052 Hz with edges 2520 and 6514 Hz
+     - ``tune``: f0 at VC = 0.7 V 3995 Hz with edges 2486 and 6421 Hz
    * - DR7
      - Unequal body factors leave an even-order term in the quad current
      - medium
      - kp np = kn nn by an L ratio of 3.44 at W = 0.7 um
      - ``quad``: HD2 of the quad and floor current -49.7 dB at 0.1 V and the 10 kHz conductance.
-       ``thd``: thd_20k_db -49.0 dB
+       ``thd``: thd_20k_db -48.4 dB
    * - DR8
      - A per-cycle ring ratio over an undefined window passes a barely damped loop
      - low
      - ring_ratio is the envelope 2 ms after a kick over the envelope 1 ms after it, at most 0.3
-     - ``stab``: ring_ratio 0.005, and 0.043 at ff_hot. On the extraction 2.25 at ff_hot, missed
-       and listed (``make extracted BENCH=stab CORNER=ff_hot``)
+     - ``stab``: ring_ratio 0.003, and 0.196 at ff_hot
    * - SR1
      - Slow, hot and at low supply, the quad conductance falls and f0 may not reach 40 kHz. No corner
        of the specification tests it.
      - high
      - The quad k is sized at ss_hot (ss, 3.15 V, 105 C, res and cap high), which sets it. The
        project's own configuration ``signoff/crossings.toml`` holds tune and bw rows there.
-     - ``signoff run signoff/crossings.toml``: f0_vcmax_hz 43952 Hz at ss_hot
+     - ``signoff run signoff/crossings.toml`` (schematic): f0_vcmax_hz 43944 Hz at ss_hot
    * - SR2
      - At f0 = 10 kHz the quad overdrive is too small for a 100 mV swing and the pMOS cuts off,
        so THD misses although 20 kHz passes
      - high
      - The thd bench runs at f0 = 10, 20 and 40 kHz and prints the worst as thd_db. The circuit fix
        is the split quad with gates that follow the moving terminal (RV1).
-     - ``thd``: thd_10k_db -48.3 dB, thd_20k_db -49.0 dB, thd_40k_db -45.9 dB
+     - ``thd``: thd_10k_db -48.1 dB, thd_20k_db -48.4 dB, thd_40k_db -45.4 dB
    * - SR3
      - The extracted-core requirements on f0 range and noise are locked only in a configuration that
        simulates schematics, so wiring capacitance could pass unseen
@@ -88,8 +88,8 @@ The same run covers the other corners, and ``signoff/pending`` lists every row i
      - The drawn core has its own configuration of kind analog, ``signoff/core.toml``, with the
        locked f0_low, f0_high and noise rows at every corner, run on the extracted bpf_core with
        bias and vcmgen around it as schematics.
-     - ``signoff run signoff/core.toml``: f0 at VC = 0.7 V at most 5.88 kHz (ff_hot), f0 at
-       VC = VDD/2 at least 43.6 kHz (ss_cold), noise at most 114.2 uV (ff_hot), on the extraction
+     - ``signoff run signoff/core.toml``: f0 at VC = 0.7 V at most 6.00 kHz (ff_hot), f0 at
+       VC = VDD/2 at least 43.6 kHz (ss_cold), noise at most 114.0 uV (ff_hot), on the extraction
 
 Review of the first circuit
 ---------------------------
@@ -97,10 +97,10 @@ Review of the first circuit
 The first circuit was reviewed as netlists and raw files, with its benches run at five crossings
 of the specification's ranges. The second table holds its findings and those of the review of the
 quad gate drive that followed. Figures name their run and view. A channel figure at tt, ss_cold
-or ff_hot comes from the CI run of ``signoff run signoff/bpf.toml`` unless it says otherwise, and a
-crossing figure from ``signoff run signoff/crossings.toml``, both on the schematic. A figure on
-the extraction says so, and comes from ``signoff run signoff/core.toml`` or from one bench at one
-corner with ``make extracted``.
+or ff_hot comes from ``signoff run signoff/bpf.toml`` on the extraction of the drawn core unless
+it says otherwise. A crossing figure comes from ``signoff run signoff/crossings.toml`` on the
+schematic, or from one bench at one corner on the extraction with ``make extracted``, which says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +119,16 @@ corner with ``make extracted``.
        that only conducts towards the top of the range. Its gates follow 0.68 (n) and 0.60 (p) of the
        moving terminal through the ``gatedrive`` cell.
      - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
-       worst of 10, 20 and 40 kHz -45.9 dB at tt, -44.0 dB at ss_cold, -44.8 dB at ff_hot,
-       -42.9 dB in the worst of 10 samples at tt. At the crossings -41.7 dB at ff_cold, -46.3 dB at
-       ss_cold_hv, -44.9 dB at ff_hot_lv and -45.8 dB at ss_hot_low. On the extraction -46.2 dB
-       at 10 kHz and -44.9 dB at 20 kHz at ss_cold from a run that timed out (design notes)
+       worst of 10, 20 and 40 kHz -45.4 dB at tt, -43.5 dB at ss_cold, -44.2 dB at ff_hot,
+       -40.6 dB in the worst of 10 samples at tt. At the crossings (schematic) -41.7 dB at ff_cold,
+       -47.2 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
    * - RV2
      - The tone gain at ss_cold passes by 0.008 dB
      - high
      - Same fix as RV1
-     - ``func`` tone_gain_db: -0.10 dB at tt, -0.69 dB at ss_cold, +0.08 dB at ff_hot. On the extraction
-       -0.93 dB at ss_cold (``make extracted BENCH=func CORNER=ss_cold``)
+     - ``func`` tone_gain_db: -0.22 dB at tt, -0.85 dB at ss_cold, +0.01 dB at ff_hot. At the
+       crossing ss_cold_hv -0.79 dB on the schematic and -0.88 dB on the extraction
+       (``make extracted BENCH=func CORNER=ss_cold_hv``)
    * - RV3
      - At ff_cold only 2 of 13 tune points fall between 10 and 40 kHz and the post exits
      - medium
@@ -140,14 +140,15 @@ corner with ``make extracted``.
      - medium
      - The top pairs add k at the top of the range. The crossing row keeps 10 samples, and the
        channel rows run on the extracted core.
-     - ``tune`` at ss_hot with 10 samples: 43.4 to 44.7 kHz over 10 samples, 44.0 kHz without mismatch. On the extraction
-       43.1 kHz (``make extracted BENCH=tune CORNER=ss_hot``)
+     - ``tune`` at ss_hot with 10 samples (schematic): 43.4 to 44.7 kHz over 10 samples, 43.9 kHz
+       without mismatch. On the extraction 43.3 kHz (``make extracted BENCH=tune CORNER=ss_hot``)
    * - RV5
      - The pMOS gates sat on a replica line, not at VCM - VC, and a clamp bent the top of the law
      - medium
      - The replica line ``gateshift`` is gone. The pMOS gates take their DC from VFN (VCM - VC)
        through the gate drive's poly line.
-     - ``law`` at tt: f0 1.15% and bandwidth 4.32% from their laws
+     - ``law`` at tt: f0 2.75% from its law. The bandwidth is 8.28% from its law, missed and
+       listed, for the reason under GD1
    * - RV6
      - A trim search that goes astray reports its figure at the wrong setting
      - medium
@@ -159,20 +160,23 @@ corner with ``make extracted``.
      - low
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
-     - ``idd``: 137 uA at tt, of which 39.6 uA in each CFOA, 47.7 uA in vcmgen and 10.2 uA in bias
+     - ``idd``: 137.6 uA at tt, of which 79.7 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias
    * - RV8
      - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
      - low
      - One block a file, and the decks share ``benches/fixture.sp`` and ``benches/trim.sp``
      - ``signoff run signoff/core.toml`` lists every child cell from its own file: LVS of ``bpf_core`` against ``cfoa``, ``quad``, ``quad_narrow`` and ``gatedrive``, each
-       from its own file, matches 274 devices and 12 ports
+       from its own file, matches 149 devices as netgen combines them, and 12 ports
    * - GD1
      - Gate dividers coupled from X2 and returned to X1 put capacitive current on both X ports
      - high
      - R2's gate drive follows OUT and R1's follows W2. Every other plate is on VSS.
-     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.37 dB at tt, -0.45 dB at ss_cold and -0.01 dB at
-       ff_hot, bw_lo_hz 1066 Hz at tt. The extraction puts 244 fF of wiring on X2, and there the
-       bandwidth law at tt reads 5.50%, missed and listed (``make extracted BENCH=law``)
+     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.75 dB at
+       tt, -0.76 dB at ss_cold and -0.23 dB at ff_hot, bw_lo_hz 1129 Hz at tt. The X nets' tracks
+       keep their neighbours free, which leaves 18 fF from W2 onto X1. The bandwidth law at tt
+       reads 8.28%, missed and listed, because the phase lead that keeps the drawn loop from
+       ringing up at ff_hot over-damps it at tt (design notes, Bandwidth law against the
+       ring-down on the extraction)
    * - GD2
      - Following gates alone cut third order by only 7 to 10 dB in moderate inversion
      - high
@@ -180,20 +184,21 @@ corner with ``make extracted``.
      - ``quad`` at the 10 kHz conductance, HD2 and HD3 of the quad and floor current (schematic,
        ``signoff sim signoff/bpf.toml quad``): -49.7 and -42.4 dB at tt, -51.3 and -42.6 dB at
        ss_cold, -46.1 and -40.2 dB at ff_cold. THD over seven settings at ff_cold and ss_cold
-       (``make thd-sweep``): worst -41.8 dB at 10 kHz at ff_cold and -42.6 dB at 25 kHz at ss_cold
+       (``make thd-sweep``, schematic): worst -41.7 dB at 10 kHz at ff_cold and -43.0 dB at 25 kHz at
+       ss_cold
    * - GD3
      - A gate that has not settled when the func bench measures hides a 25 to 35% f0 error
      - medium
      - The func bench ramps the DAC pins with VDD. The gate lines are poly, 42 to 50 MOhm.
-     - ``settle`` (schematic, ``signoff sim signoff/bpf.toml settle``), time to 1% of the final f0
-       after power-up and after full-range VC steps: at most 1.68 ms at tt, 1.78 ms at ss_cold and
-       1.54 ms at ff_hot
+     - ``settle`` (extraction, ``signoff sim signoff/bpf.toml settle``), time to 1% of the final f0
+       after power-up and after full-range VC steps: at most 1.75 ms at tt, 1.82 ms at ss_cold and
+       1.58 ms at ff_hot
    * - GD4
      - The 5 pF MIM unit was too large for the gate drive, and the cells kept wire estimates
      - medium
      - C1 and C2 are forty 25 um units each, and the gate drive uses the same unit. The cells inside
        the core carry no wire estimates.
-     - ``signoff run signoff/core.toml`` (lvs, pex, spec): LVS matches with no ideal element in the core's cells, and the extraction adds 13.1 pF of
+     - ``signoff run signoff/core.toml`` (lvs, pex, spec): LVS matches with no ideal element in the core's cells, and the extraction adds 10.6 pF of
        wiring
    * - GD5
      - A ratio of n/2 of the midpoint cancels only half of the even-order term

@@ -36,43 +36,43 @@ of VC. R0, the bandwidth quad `quad_narrow`, keeps plain gates on VBP and VBN.
 
 ## Results
 
-The schematic columns come from the spec check of `signoff run signoff/bpf.toml` as CI runs it
-(corners tt, ss_cold and ff_hot, 20 mismatch samples at tt for tune and ac, 10 for thd). The tt
-column is the typical corner at 3.3 V and 27 C, and the worst column the worst of the three
-corners. The extracted column is the worst of the same three corners on the Magic extraction of
-the drawn core, with bias and mid-rail around it as schematics. Its f0 and noise figures come
-from `signoff run signoff/core.toml` in CI. The others come from one bench at one corner on the
-extraction (`make extracted`, outside CI), and name their corner. No figure comes from the model
-yet.
+Every row of `signoff/bpf.toml` runs on the Magic extraction of the drawn core (capacitance only),
+with bias and mid-rail around it as schematics. The extracted columns come from the spec check of
+`signoff run signoff/bpf.toml` as CI runs it (corners tt, ss_cold and ff_hot, 20 mismatch samples
+at tt for tune and ac, 10 for thd). The tt column is the typical corner at 3.3 V and 27 C, and
+the worst column the worst of the three corners. The schematic column is the worst of the same
+three corners from the last CI run on the schematic, before the core was drawn into `bpf.toml`
+and before the phase-lead resistors went from 0.84 kOhm to 1.12 kOhm (design notes, Head
+resistance of the phase-lead resistors). No figure comes from the model yet.
 
-| Figure | Limit | tt, schematic | Worst, schematic | Extracted core |
+| Figure | Limit | tt, extracted | Worst, extracted | Worst, schematic |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.05 kHz | 6.09 kHz, ff_hot | 5.88 kHz, ff_hot |
-| f0 at VC = VDD/2 | at least 40 kHz | 66.8 kHz | 44.3 kHz, ss_cold | 43.6 kHz, ss_cold |
-| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1066 Hz | 1781 Hz, ff_hot | not run |
-| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.5 kHz | 13.0 kHz, ss_cold | not run |
-| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.37 dB | -0.45 dB, ss_cold | not run |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 92.6 uV | 116.2 uV, ff_hot | 114.2 uV, ff_hot |
-| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.9 dB | -44.0 dB, ss_cold | -46.2 dB at 10 kHz and -44.9 dB at 20 kHz, ss_cold, partial run on an earlier drawing |
-| THD in the worst of 10 mismatch samples, tt | at most -40 dB | -42.9 dB | tt only | not run |
-| supply current at idle | at most 200 uA | 137 uA | tt only | not run |
-| ring ratio after a kick | at most 0.3 | 0.005 | 0.043, ff_hot | 2.25, ff_hot, missed |
-| largest gain from 1 MHz to 100 MHz | at most -20 dB | -61.6 dB | -55.6 dB, ff_hot | -56.8 dB, ff_hot |
-| f0 against its law | at most 5% | 1.15% | tt only | 4.16%, tt |
-| bandwidth against its law | at most 5% | 4.32% | tt only | 5.50%, tt, missed |
-| tone at f0 after power-up | -1 dB to +1 dB | -0.10 dB | -0.69 dB, ss_cold | -0.93 dB, ss_cold |
-| f0 from a best-fit line in VC (stretch) | at most 5% | 30.0% | 33.7%, ff_hot | not run |
+| f0 at VC = 0.7 V | at most 10 kHz | 4.00 kHz | 6.00 kHz, ff_hot | 6.09 kHz, ff_hot |
+| f0 at VC = VDD/2 | at least 40 kHz | 65.7 kHz | 43.6 kHz, ss_cold | 44.3 kHz, ss_cold |
+| f0 at VC = VDD/2, worst of 20 mismatch samples | at least 40 kHz | 64.5 kHz | tt only | tt only |
+| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1129 Hz | 1795 Hz, ff_hot | 1781 Hz, ff_hot |
+| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.2 kHz | 12.8 kHz, ss_cold | 13.0 kHz, ss_cold |
+| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.75 dB | -0.76 dB, ss_cold | -0.45 dB, ss_cold |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 91.1 uV | 114.0 uV, ff_hot | 116.2 uV, ff_hot |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.4 dB | -43.5 dB, ss_cold | -44.0 dB, ss_cold |
+| THD in the worst of 10 mismatch samples | at most -40 dB | -40.6 dB | tt only | -42.9 dB |
+| supply current at idle | at most 200 uA | 137.6 uA | tt only | 137 uA |
+| ring ratio after a kick | at most 0.3 | 0.003 | 0.196, ff_hot | 0.043, ff_hot |
+| largest gain from 1 MHz to 100 MHz | at most -20 dB | -60.3 dB | -56.6 dB, ff_hot | -55.6 dB, ff_hot |
+| f0 against its law | at most 5% | 2.75% | tt only | 1.15% |
+| bandwidth against its law | at most 5% | 8.28%, missed | tt only | 4.32% |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.22 dB | -0.85 dB, ss_cold | -0.69 dB, ss_cold |
+| f0 from a best-fit line in VC (stretch) | at most 5% | 30.7% | 34.2%, ff_hot | 33.7%, ff_hot |
 
-Every binding row is met on the schematic at the three corners and in mismatch, but for the two
-model rows, which wait for the Verilog-A model and stand on the pending list. On the extraction
-of the drawn core the loop oscillates at the top of the range at ff_hot and the bandwidth law
-misses at tt, so the channel rows stay on the schematic in CI and on the pending list for the
-extraction. The tone gain at ss_cold has the least margin, and on the extraction only 0.07 dB.
-The stretch row on the f0 line is missed, because the law bends where the top pairs of the f0
-quads turn on. The project's own configuration `signoff/crossings.toml` adds five crossings of the
-specification's ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low), each with the rows
+Every binding row is met on the extraction at the three corners and in mismatch but two. The
+bandwidth law misses at tt, because the phase lead that keeps the loop from ringing up at ff_hot
+over-damps it at tt, and the model rows wait for the Verilog-A model. Both stand on the pending
+list. The ring-down at ff_hot and THD in mismatch have the least margin. The stretch row on the
+f0 line is missed, because the law bends where the top pairs of the f0 quads turn on. The
+project's own configuration `signoff/crossings.toml` adds five crossings of the specification's
+ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low) on the schematic, each with the rows
 that it threatens. The design notes give every channel figure at each crossing, under Crossings,
-and the figures on the extraction, under Channel benches on the extraction.
+and the trade on the extraction, under Bandwidth law against the ring-down on the extraction.
 
 ## Layout
 
@@ -80,28 +80,29 @@ and the figures on the extraction, under Channel benches on the extraction.
 poly resistor and MIM capacitor is drawn by the kit's own Magic generator, and the script places
 them in rows and wires them with straight drops onto one channel of met2 tracks under each row.
 A net that meets several channels crosses the rows between them on met3 risers, each in the gap
-nearest its pins. Devices that share a body share a tap ring, each source-tied follower sits in
-its own well, and the quads' main pairs share one p-well in deep n-well and one n-well at VCM,
-with R1 and R2 finger by finger in turn and dummies at both ends. The top pairs of R1 and R2 sit
-in a p-well in deep n-well tied to VSS and in an n-well at VDD. Mirror pairs of the CFOA that
-share a gate and a body are interdigitated. The degenerated Z-mirror pairs and their cascodes
-(MP1 and MP2, MN1 and MN2, MPC1 and MPC2, MNC1 and MNC2) have their bodies on their own sources,
-so each device sits in its own well beside its partner, not interdigitated with it.
-C1 and C2 are arrays of forty 25 um units each. The gate drives' 164 mm of poly stand beside them
-as 4.1 mm lines of forty 102.5 um segments, and each element takes the first row with room.
-The core measures 706.6 um by 677.5 um (478,700 um2).
+nearest its pins. Each CFOA has a row of its own, its elements ordered to keep its mirror and
+follower nets short, and the X nets keep the tracks beside them free. Devices that share a body
+share a tap ring, each source-tied follower sits in its own well, and the quads' main pairs share
+one p-well in deep n-well and one n-well at VCM, with R1 and R2 finger by finger in turn and
+dummies at both ends. The top pairs of R1 and R2 sit in a p-well in deep n-well tied to VSS and in
+an n-well at VDD. Mirror pairs of the CFOA that share a gate and a body are interdigitated. The
+degenerated Z-mirror pairs and their cascodes (MP1 and MP2, MN1 and MN2, MPC1 and MPC2, MNC1 and
+MNC2) have their bodies on their own sources, so each device sits in its own well beside its
+partner, not interdigitated with it. Transistors take fingers of up to 40 um. C1 and C2 are arrays
+of forty 25 um units each. The gate drives' 164 mm of poly stand beside them as forty 4.1 mm
+lines, each bent into one snake of forty 102.5 um segments, and each element takes the first row
+with room. The core measures 744.3 um by 662.5 um (493,100 um2).
 
-The figures below come from `signoff run signoff/core.toml` in CI, on the Magic extraction of the
-layout (capacitance only) with bias and mid-rail around it as schematics. DRC finds no error in
-the KLayout deck or in Magic's full rules, LVS matches 274 devices and 12 ports, and the
-extraction adds 13.1 pF of wiring capacitance. The planted drawing fault, met3 drops without
-their via2, is caught by LVS.
+The figures below come from `signoff run signoff/core.toml`, on the same extraction. DRC finds no
+error in the KLayout deck or in Magic's full rules, LVS matches the layout to the schematic, and
+the extraction adds 10.6 pF of wiring capacitance.
+The planted drawing fault, met3 drops without their via2, is caught by LVS.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 3.90 kHz | 3.11 kHz | 5.88 kHz |
-| f0 at VC = VDD/2 | at least 40 kHz | 65.5 kHz | 43.6 kHz | 81.7 kHz |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 90.9 uV | 82.9 uV | 114.2 uV |
+| f0 at VC = 0.7 V | at most 10 kHz | 4.00 kHz | 3.19 kHz | 6.00 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 65.7 kHz | 43.6 kHz | 82.0 kHz |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 91.1 uV | 85.3 uV | 114.0 uV |
 
 ![drawn core](doc/core_layout.png)
 
@@ -134,7 +135,7 @@ Magic and netgen, which signoff runs.
 | `make test` | sets up and runs the tests of the measurement package |
 | `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch |
 | `make core` | `signoff run signoff/core.toml`, DRC, LVS and extraction of the drawn core, with its rows on the extraction |
-| `make extracted BENCH=thd CORNER=tt` | one channel bench at one corner on the extraction of the drawn core (`benches/extracted.toml`), a record kept out of CI for its length |
+| `make extracted BENCH=tune CORNER=ss_hot` | one channel bench at one corner on the extraction, including the crossings ss_hot and ss_cold_hv (`benches/extracted.toml`) |
 | `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
 | `make thd-sweep` | THD at seven f0 settings from 10 to 40 kHz at ff_cold and ss_cold (`benches/thd_sweep.toml`), a record kept out of CI for its length |
 | `bash .ci/run` | the build, the tests and `signoff run` on every configuration in `signoff/`, as CI runs them, then prints `signoff/pending` |

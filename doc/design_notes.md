@@ -176,18 +176,22 @@ plan's -46 dB target, against -46.6 dB for attempt 2.
 worst. It runs the thd bench's setting, `benches/tone.sp` with its post in `benches/tone.py`, at
 seven f0 targets. Each trims f0, trims the bandwidth to 4 kHz there and trims f0 again, then takes
 THD at 100 mV peak over ten periods after 1 ms of settling.
-Attempt 3, schematic, after the finer bandwidth search described under the next heading:
+The present design (phase-lead resistors at 1.12 kOhm and no wire estimates in the cells),
+schematic, from `make thd-sweep`:
 
 | f0 (kHz) | VC at ff_cold (V) | THD at ff_cold (dB) | VC at ss_cold (V) | THD at ss_cold (dB) |
 |---|---|---|---|---|
-| 10 | 0.984 | -41.8 | 1.129 | -44.8 |
-| 15 | 1.070 | -42.7 | 1.235 | -44.3 |
-| 20 | 1.140 | -43.6 | 1.329 | -44.1 |
-| 25 | 1.206 | -45.2 | 1.408 | -42.6 |
-| 30 | 1.271 | -46.7 | 1.465 | -42.9 |
-| 35 | 1.333 | -46.0 | 1.509 | -43.4 |
-| 40 | 1.382 | -44.7 | 1.547 | -43.8 |
+| 10 | 0.982 | -41.7 | 1.128 | -44.8 |
+| 15 | 1.068 | -42.7 | 1.233 | -44.4 |
+| 20 | 1.138 | -43.6 | 1.327 | -44.3 |
+| 25 | 1.204 | -45.2 | 1.406 | -43.0 |
+| 30 | 1.268 | -47.0 | 1.463 | -43.3 |
+| 35 | 1.330 | -46.5 | 1.508 | -43.9 |
+| 40 | 1.380 | -45.3 | 1.545 | -44.7 |
 
+Attempt 3, with the earlier lead resistors and the cells' wire estimates, gave a worst of
+-41.8 dB at 10 kHz at ff_cold and -42.6 dB at 25 kHz at ss_cold, after the finer bandwidth search
+described under the next heading.
 An earlier form of the sweep, which trimmed the bandwidth once at 20 kHz, gave a worst of
 -41.8 dB at 10 kHz at ff_cold and -40.3 dB at 25 kHz at ss_cold with attempt 2.
 
@@ -500,13 +504,14 @@ beside the MIM device itself. This lowers f0 by about 4.7% against its law. The 
 now drawn with met4 over a fifth of the top plate (the generator's `ccov` at 20), which leaves
 14 fF a unit. The same runs then give 4.0% on f0 (met), 5.8% on the bandwidth and -1.02 dB of
 tone gain at ss_cold. The last two rows had 0.56% and 0.01 dB of margin on the schematic, so
-`bpf.toml` does not list the core's layout yet, and `signoff/core.toml` alone judges the
+`bpf.toml` did not list the core's layout then, and `signoff/core.toml` alone judged the
 extracted core.
 
 ## Channel benches on the extraction
 
-The channel rows of `signoff/bpf.toml` stay on the schematic in CI, because a bench on the
-extraction of the core is slow, and the thd bench runs past signoff's 30-minute time-out there.
+This section and the next describe the drawing that came before "Simulation time of the extracted
+core". On that drawing the channel rows of `signoff/bpf.toml` stayed on the schematic in CI,
+because a bench on the extraction of the core was slow, and the thd bench ran past signoff's 30-minute time-out there.
 The gate drives alone add about 1,600 poly segments, each with its own node and coupling
 capacitance. The configuration `benches/extracted.toml` lists the core's
 layout and runs one bench at one corner (`make extracted BENCH=B CORNER=C`), on the drawing of the
@@ -541,7 +546,8 @@ W2, 503 fF on OUT, 244 fF on X2 and 30 to 100 fF between each W output and the l
 of its own follower. The next section separates which of them costs the phase. The bandwidth law
 at tt reads 5.50%, because at VC0 = 0.7 V the extracted core's bandwidth is 1043 Hz against the
 law's 989 Hz. The first drawing read 5.8% there. These rows, and the channel rows on the
-extraction generally, stay on the pending list until the couplings found below are cut.
+extraction generally, stayed on the pending list, and the sections from "Simulation time of the
+extracted core" on describe what followed.
 
 ## Where the extracted core loses its phase at ff_hot
 
@@ -616,3 +622,105 @@ cancel the lag at ff_hot, but the extracted bandwidth at tt is already 5.5% abov
 lead resistor is the value traded between these two rows in "Phase lead against corners". Less poly
 degeneration in the mirrors would shrink the swing on d and e but costs the noise it was put there
 for.
+
+## Simulation time of the extracted core
+
+The extraction of the earlier drawing held 2,688 devices and 7,184 capacitors, against 131 devices
+on the schematic. Each of the forty gate-drive lines was drawn as forty straight segments joined by
+met1, which Magic extracts as forty resistors with a node between each pair, and each large CFOA
+device was cut into fingers of at most 10 um. Copies of the func deck run to 0.3 ms separate the
+two causes. The extraction as it was took 42.8 s, the schematic 2.8 s, the same netlist with each
+device's parallel fingers merged 18.1 s, with each series chain of poly segments merged 29.5 s, and
+with both 5.1 s.
+
+The drawing now bends every 0.35 um poly line whose segments are at least 20 um long into one
+snake (the kit generator's own snake form), which Magic extracts as a single device. A 4.1 mm gate
+line then reads 4100.9 um against its 4100 um. The transistors take fingers of up to 40 um. The
+extraction now holds 268 transistors and 103 poly resistors. The CFOA's degenerating resistors of
+1 um width stay straight segments joined by met1, because their snakes extracted 1.1% short, past
+LVS's tolerance. On the extraction, one bench at one corner now takes 37 s (func at tt), 43 s
+(stab at ff_hot), 78 s (tune at tt) and under 5 minutes (thd at tt, 30 minutes and more before).
+The whole of `signoff run signoff/bpf.toml`, every row at three corners with the mismatch samples
+on the extraction, took 17 minutes with `-j 6`.
+
+## Each CFOA in a row of its own
+
+With the faster extraction, the stab bench at ff_hot gave a ring ratio of 0.45 on the extraction
+(`signoff sim benches/extracted.toml stab --corner ff_hot -j 1 --samples 0`, lead resistors as
+drawn at that time, see the next section). Each CFOA then filled more than one row, and the second
+CFOA began in the row where the first ended, so their inner nets shared a channel. Removing only
+the 230 fF of coupling between the two CFOAs' inner nets from a copy of that run gave 0.20.
+`layout/core.py` now gives each CFOA a row of its own, 760 um wide, and orders its elements to
+shorten its nets, moving one element at a time while the sum of the nets' spans falls, with the
+mirror and Y-follower nets weighted four times. The same run then gave 0.18.
+
+## Head resistance of the phase-lead resistors
+
+The drawing cut every resistor into an even number of segments, so that both ends lay at the
+bottom, and the 2.5 um phase-lead resistors became two segments of 1.25 um. The kit's poly model
+adds a head resistance of about 220 Ohm to every device at this width, so the drawn lead resistors
+were 1.12 kOhm against 0.84 kOhm on the schematic. LVS adds the lengths of series segments and
+found no fault. A resistor shorter than one segment is now drawn as one segment, with its upper
+head brought down beside the body on met1. With the lead resistors at their schematic value, the
+extraction rang up at ff_hot, 2.34, and the bandwidth law at tt read 5.60%. The extra 0.28 kOhm
+had been what kept the loop stable, so the schematic now carries that value, 1.41 um by 3.7 um or
+1.12 kOhm, drawn as one segment.
+
+## Bandwidth law against the ring-down on the extraction
+
+On the extraction no value of the lead resistors meets both law_bw_tt and stab_ring. The runs below
+are `signoff sim signoff/bpf.toml law --corner tt` and `stab --corner ff_hot` with `-j 1 --samples 0`
+on the extraction, and copies of those runs with the lead resistors' length edited in the
+extracted netlist.
+
+| Drawing | Lead resistor | Bandwidth against its law, tt | Ring ratio, ff_hot |
+|---|---|---|---|
+| schematic | 2.5 um, 0.84 kOhm | 4.32% | 0.043 |
+| CFOA in own row | 2.5 um, 0.84 kOhm | 5.60% | 2.34 |
+| CFOA in own row | 3.7 um, 1.12 kOhm | 8.95% | 0.176 |
+| CFOAs side by side, three rows each | 2.5 um | 6.97% | 1.75 |
+| CFOAs side by side, three rows each | 2.9 um | 8.08% | 0.76 |
+| CFOAs side by side, three rows each | 3.2 um | 8.92% | 0.36 |
+| CFOAs side by side, three rows each | 3.5 um | 9.76% | 0.17 |
+| CFOA in own row, X nets between free tracks | 3.7 um, 1.12 kOhm | 8.28% | 0.196 |
+
+Every knob tried moves both rows along about the same line, in which each percent taken off the
+bandwidth error multiplies the ring ratio by about 2.2. That holds for the lead resistors, for
+100 fF added at the mirror output nodes s2 or t2, and for removing the wiring capacitance of the
+W-follower nets from a copy of the run. It holds because the law is read at 14 kHz and the ring
+at 82 kHz, and each of these acts as a phase that grows with f. Only a change that costs phase at
+ff_hot and not at tt moves off the line.
+
+Copies of the ff_hot stab run with parts of the corner changed show where the difference lies.
+With the lead resistors at 1.12 kOhm, the copy as it stands reads 0.21 at 82 kHz (the bench itself
+0.196). With the poly and MIM at their typical values it reads 0.022 at 72 kHz, with the
+temperature at 27 C 0.009 at 93 kHz, and with typical transistors 0.058 at 74 kHz, so the heat is
+what rings the loop. With every wiring capacitor removed the copy reads 0.002, so it is the wiring
+that turns the heat into a ring-up. The likely mechanism, reasoned and not simulated apart, is
+that the CFOAs' inner nodes are driven by transistors in weak inversion, whose transconductance
+falls as the temperature rises, so the lag of each wired node grows at ff_hot, while the lead of
+a poly resistor in series with a MIM capacitor falls there, where the poly and MIM are low.
+
+The X nodes sum the quad currents at tens of kilohms, and 33 fF of coupling from W2 onto X1 acted
+as a capacitor across R1, which widened the band at tt. X1 and X2 now keep both neighbouring
+tracks free (`GUARDED` in `layout/core.py`), which left 18 fF and took the law from 8.95% to 8.28%.
+
+The row law_bw_tt stays on the pending list at 8.28% (on the extraction at tt, with the ring ratio
+at ff_hot 0.196). Three drawings of the core (the MIM top plates, the risers and track spacing,
+and the CFOA rows with the X guard) and the lead values above are its recorded attempts on the
+extraction. What would move off the line is a lead that rises with temperature as the CFOAs' lag
+does, or a CFOA whose inner currents rise with temperature. An n+ diffusion resistor for the lead
+(1.4e-3/K and 10% low at its low corner, against 0.5e-3/K and 15% low for the poly) would give
+about 13% more lead at ff_hot against tt, which is not enough alone. Neither was tried.
+
+## Supply current on the extraction
+
+The idd post found each block's supply terminals by walking the netlist, and stopped at the first
+device of the extraction, a `sky130_fd_pr__res_high_po_0p35`, which the kit defines as a wrapper
+around the plain poly card. It now reads those wrappers. It also took each MOS drain current
+with the sign of the schematic's orientation. ngspice reports the current in the direction in
+which the channel conducts, and the extraction names drain and source of a finger at random, so
+the core's current summed to 40.2 uA against 79.7 uA. A channel can only draw current from the
+supply rail, so the post now takes the magnitude of that current at a supply terminal. On the
+extraction at tt the blocks then add up to 137.6 uA, with 79.7 uA in the core, 47.7 uA in the
+mid-rail buffer and 10.2 uA in the bias.
