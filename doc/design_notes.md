@@ -636,7 +636,7 @@ with both 5.1 s.
 The drawing now bends every 0.35 um poly line whose segments are at least 20 um long into one
 snake (the kit generator's own snake form), which Magic extracts as a single device. A 4.1 mm gate
 line then reads 4100.9 um against its 4100 um. The transistors take fingers of up to 40 um. The
-extraction now holds 268 transistors and 103 poly resistors. The CFOA's degenerating resistors of
+extraction now holds 268 transistors and 101 poly resistors. The CFOA's degenerating resistors of
 1 um width stay straight segments joined by met1, because their snakes extracted 1.1% short, past
 LVS's tolerance. On the extraction, one bench at one corner now takes 37 s (func at tt), 43 s
 (stab at ff_hot), 78 s (tune at tt) and under 5 minutes (thd at tt, 30 minutes and more before).
@@ -687,8 +687,8 @@ extracted netlist.
 Every knob tried moves both rows along about the same line, in which each percent taken off the
 bandwidth error multiplies the ring ratio by about 2.2. That holds for the lead resistors, for
 100 fF added at the mirror output nodes s2 or t2, and for removing the wiring capacitance of the
-W-follower nets from a copy of the run. It holds because the law is read at 14 kHz and the ring
-at 82 kHz, and each of these acts as a phase that grows with f. Only a change that costs phase at
+W-follower nets from a copy of the run. This is to be expected, because the law is read at 14 kHz
+and the ring at 82 kHz, and each of these acts as a phase that grows with f. Only a change that costs phase at
 ff_hot and not at tt moves off the line.
 
 Copies of the ff_hot stab run with parts of the corner changed show where the difference lies.
