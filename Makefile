@@ -26,7 +26,7 @@ layout: venv
 layout-png: layout
 	$(RUN) layout/render.py build/gds/bpf_core.gds doc/core_layout.png
 
-signoff: venv
+signoff: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bpf.toml
 
 core: venv layout

@@ -133,7 +133,7 @@ Magic and netgen, which signoff runs.
 | `make layout` | draws the core, `build/gds/bpf_core.gds`, from the kit's device generators (part of `make all`) |
 | `make layout-png` | renders that GDS into `doc/core_layout.png` |
 | `make test` | sets up and runs the tests of the measurement package |
-| `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch |
+| `make signoff` | `signoff run signoff/bpf.toml`, every bench at every corner with mismatch, on the extraction of the drawn core |
 | `make core` | `signoff run signoff/core.toml`, DRC, LVS and extraction of the drawn core, with its rows on the extraction |
 | `make extracted BENCH=tune CORNER=ss_hot` | one channel bench at one corner on the extraction, including the crossings ss_hot and ss_cold_hv (`benches/extracted.toml`) |
 | `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
