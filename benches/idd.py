@@ -16,13 +16,12 @@ DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5": MOS,
     "sky130_fd_pr__pfet_g5v0d10v5": MOS,
     "sky130_fd_pr__res_high_po": ("r0", "r1", "b"),
-    "sky130_fd_pr__res_high_po_0p35": ("r0", "r1", "b"),
-    "sky130_fd_pr__res_high_po_1p41": ("r0", "r1", "b"),
     "sky130_fd_pr__cap_mim_m3_1": ("c0", "c1"),
 }
 
 # The extraction names a poly resistor by its width, a kit wrapper around the plain card.
 WRAPPED = ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_1p41")
+DEVICES.update({name: DEVICES["sky130_fd_pr__res_high_po"] for name in WRAPPED})
 
 
 def logical_lines(path):
