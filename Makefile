@@ -2,9 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png signoff core crossings extracted thd-sweep ci clean
+.PHONY: all venv test response layout layout-png model signoff core crossings extracted thd-sweep ci clean
 
-all: venv layout
+all: venv layout model
 
 venv: $(VENV)/done
 
@@ -23,10 +23,16 @@ response: venv
 layout: venv
 	$(RUN) layout/core.py build/gds/bpf_core.gds
 
+model: build/model/bpf.osdi
+
+build/model/bpf.osdi: model/bpf.va
+	mkdir -p build/model
+	openvaf model/bpf.va -o $@
+
 layout-png: layout
 	$(RUN) layout/render.py build/gds/bpf_core.gds doc/core_layout.png
 
-signoff: venv layout
+signoff: venv layout model
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bpf.toml
 
 core: venv layout
