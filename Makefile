@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png model signoff core crossings extracted thd-sweep ci clean
+.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep ci clean
 
 all: venv layout model
 
@@ -28,6 +28,13 @@ model: build/model/bpf.osdi
 build/model/bpf.osdi: model/bpf.va
 	mkdir -p build/model
 	openvaf model/bpf.va -o $@
+
+# the model fitted at each corner, then its f0 grid and dynamic range, into build/model-records.txt
+model-records: venv layout model
+	for corner in tt ss_cold ff_hot; do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/bpf.toml model --corner $$corner -j 1 --samples 0 --out build/model-$$corner || exit 1; \
+	done
+	$(RUN) -m benches.model_records build/model-records.txt $(foreach corner,tt ss_cold ff_hot,build/model-$(corner)/spec/model/$(corner))
 
 layout-png: layout
 	$(RUN) layout/render.py build/gds/bpf_core.gds doc/core_layout.png

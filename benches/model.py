@@ -16,6 +16,7 @@ SOURCE = ROOT / "model/bpf.va"
 START = 0.5
 STEP = 0.05
 TABLE_MIDDLE = 14
+TONE = 0.1
 
 # the specified span, about 10 to 40 kHz and 2 to 8 kHz at tt
 GRID_VC = (1.0, 1.2, 1.45)
@@ -183,12 +184,19 @@ def fit(folder, capacitance, ports):
     def value(name, point=20e3):
         return model.at(frequency, plot[name], point)
 
-    table = records(folder / "blocks.txt", ("quadone", "quad", "narrow", "susceptance", "supply", "level"))
+    table = records(folder / "blocks.txt", ("quadone", "quad", "narrow", "susceptance", "tone", "supply", "level"))
     parameters = {"vstart": START, "vstep": STEP}
     for prefix, kind in (("ga", "quadone"), ("gb", "quad"), ("gc", "narrow")):
         rows = [(int(index), float(control), float(conductance)) for index, control, conductance in table[kind]]
         for index, conductance in enumerate(model.conductance_table(rows, START, STEP)):
             parameters[f"{prefix}{index:02d}"] = conductance
+
+    # quadratic and cubic terms of the f0 quads from the tone's harmonics
+    tones = [(int(row[0]), *map(float, row[1:])) for row in table["tone"]]
+    quadratic, cubic = model.nonlinear_tables(tones, START, STEP, TONE)
+    for index in range(model.TABLE_POINTS):
+        parameters[f"qa{index:02d}"] = quadratic[index]
+        parameters[f"ka{index:02d}"] = cubic[index]
 
     # floors, leads and the integrating capacitors, wiring added
     parameters["gfloor"] = float(np.mean([abs(value(f"i(vfloor{k})").real) for k in (1, 2)]))

@@ -74,7 +74,7 @@ ac dec 20 1k 1meg
 write blocks_ac.raw
 destroy all
 
-* quad conductances at 20 kHz, all quads on the same control points
+* quad conductances at 20 kHz, all quads on the same control points, and R2's compression
 let index = 0
 while index < 27
   let vc = 0.5 + 0.05*index
@@ -93,6 +93,18 @@ while index < 27
   echo "quadone $&index $&vc $&gquadone" >> blocks.txt
   echo "quad $&index $&vc $&gquad" >> blocks.txt
   echo "narrow $&index $&vc $&gnarrow" >> blocks.txt
+  setplot const
+  destroy all
+
+  * R2's copy under a 100 mV peak tone, two periods after its gates settle
+  tran 100n 1.1m 1m 100n
+  linearize
+  let phase = 2*pi*20k*time
+  let current = -i(vqa)
+  let first = 2*mean(current*sin(phase))
+  let second = 2*mean(current*cos(2*phase))
+  let third = 2*mean(current*sin(3*phase))
+  echo "tone $&index $&vc $&first $&second $&third" >> blocks.txt
   setplot const
   destroy all
   let index = index + 1

@@ -31,8 +31,12 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
   parameter real gc09 = 0, gc10 = 0, gc11 = 0, gc12 = 0, gc13 = 0, gc14 = 0, gc15 = 0, gc16 = 0, gc17 = 0;
   parameter real gc18 = 0, gc19 = 0, gc20 = 0, gc21 = 0, gc22 = 0, gc23 = 0, gc24 = 0, gc25 = 0, gc26 = 0;
 
-  // cubic compression of the f0 quads' current, i = g v (1 - k v^2), on the same points
-  // k of R1 and R2, in 1/V^2
+  // quadratic and cubic terms of the f0 quads' current, i = g v (1 + a v - k v^2), a in 1/V and
+  // k in 1/V^2 on the same points, v taken from the terminal whose signal the gates follow
+  // k is negative where the current expands with the swing, as it does over most of the range.
+  parameter real qa00 = 0, qa01 = 0, qa02 = 0, qa03 = 0, qa04 = 0, qa05 = 0, qa06 = 0, qa07 = 0, qa08 = 0;
+  parameter real qa09 = 0, qa10 = 0, qa11 = 0, qa12 = 0, qa13 = 0, qa14 = 0, qa15 = 0, qa16 = 0, qa17 = 0;
+  parameter real qa18 = 0, qa19 = 0, qa20 = 0, qa21 = 0, qa22 = 0, qa23 = 0, qa24 = 0, qa25 = 0, qa26 = 0;
   parameter real ka00 = 0, ka01 = 0, ka02 = 0, ka03 = 0, ka04 = 0, ka05 = 0, ka06 = 0, ka07 = 0, ka08 = 0;
   parameter real ka09 = 0, ka10 = 0, ka11 = 0, ka12 = 0, ka13 = 0, ka14 = 0, ka15 = 0, ka16 = 0, ka17 = 0;
   parameter real ka18 = 0, ka19 = 0, ka20 = 0, ka21 = 0, ka22 = 0, ka23 = 0, ka24 = 0, ka25 = 0, ka26 = 0;
@@ -103,7 +107,7 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
     end
   endfunction
 
-  real vc, vc0, g1, g2, g0, k, v1, v2, kt;
+  real vc, vc0, g1, g2, g0, a, k, v1, v2, kt;
 
   analog begin
     kt = 4 * `P_K * $temperature;
@@ -123,6 +127,10 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
       gc00, gc01, gc02, gc03, gc04, gc05, gc06, gc07, gc08,
       gc09, gc10, gc11, gc12, gc13, gc14, gc15, gc16, gc17,
       gc18, gc19, gc20, gc21, gc22, gc23, gc24, gc25, gc26);
+    a = lookup(vc, vstart, vstep,
+      qa00, qa01, qa02, qa03, qa04, qa05, qa06, qa07, qa08,
+      qa09, qa10, qa11, qa12, qa13, qa14, qa15, qa16, qa17,
+      qa18, qa19, qa20, qa21, qa22, qa23, qa24, qa25, qa26);
     k = lookup(vc, vstart, vstep,
       ka00, ka01, ka02, ka03, ka04, ka05, ka06, ka07, ka08,
       ka09, ka10, ka11, ka12, ka13, ka14, ka15, ka16, ka17,
@@ -143,7 +151,7 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
     V(xs1, ref) <+ white_noise(enx * enx, "x1");
     V(port1) <+ rx1 * I(port1) + lx1 * ddt(I(port1));
     v1 = V(w2, x1);
-    I(w2, x1) <+ g1 * v1 * (1 - k * v1 * v1) + gfloor * v1;
+    I(w2, x1) <+ g1 * v1 * (1 + a * v1 - k * v1 * v1) + gfloor * v1;
     I(w2, x1) <+ cr1 * ddt(V(w2, x1));
     I(w2, x1) <+ white_noise(kt * (g1 + gfloor), "r1");
     I(VSS, z1) <+ alpha1 * (I(port1) - tz1 * ddt(I(port1)));
@@ -163,7 +171,7 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
     V(port2) <+ rx2 * I(port2) + lx2 * ddt(I(port2));
     I(x2, VSS) <+ cx2 * ddt(V(x2, VSS));
     v2 = V(x2, VCM);
-    I(x2, VCM) <+ g2 * v2 * (1 - k * v2 * v2) + gfloor * v2;
+    I(x2, VCM) <+ g2 * v2 * (1 + a * v2 - k * v2 * v2) + gfloor * v2;
     I(x2, VCM) <+ cr2 * ddt(V(x2, VCM));
     I(x2, VCM) <+ white_noise(kt * (g2 + gfloor), "r2");
     I(VSS, z2) <+ alpha2 * (I(port2) - tz2 * ddt(I(port2)));

@@ -169,6 +169,29 @@ def conductance_table(rows: list[tuple[int, float, float]], start: float, step: 
     return table
 
 
+def nonlinear_tables(
+    rows: list[tuple[int, float, float, float, float]], start: float, step: float, amplitude: float
+) -> tuple[list[float], list[float]]:
+    """a and k of i = g v (1 + a v - k v^2) at each control point, from a tone's harmonics.
+
+    With v = A sin(wt) the current holds g (A - 3 k A^3 / 4) sin(wt), -g a A^2 / 2 cos(2wt) and
+    g k A^3 / 4 sin(3wt). Rows give the first sine, the second cosine and the third sine terms.
+    """
+    firsts = conductance_table([(index, control, first) for index, control, first, _, _ in rows], start, step)
+    signs = {index: math.copysign(1.0, first) for index, _, first, _, _ in rows}
+    quadratic, cubic = [math.nan] * TABLE_POINTS, [math.nan] * TABLE_POINTS
+    for index, _, first, second, third in rows:
+        if not (math.isfinite(second) and math.isfinite(third)):
+            raise FitError(f"point {index} has harmonics {second} and {third}")
+        if firsts[index] == 0:
+            raise FitError(f"point {index} carries no current at the tone")
+        ratio_second = signs[index] * second / firsts[index]
+        ratio_third = signs[index] * third / firsts[index]
+        cubic[index] = 4 * ratio_third / (amplitude**2 * (1 + 3 * ratio_third))
+        quadratic[index] = -2 * ratio_second * (1 - 3 * cubic[index] * amplitude**2 / 4) / amplitude
+    return quadratic, cubic
+
+
 def delay(frequency, transfer, f_low: float, f_high: float) -> tuple[float, float]:
     """Gain and first-order delay of a transfer near unity, from its phase between f_low and f_high.
 
