@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png signoff core crossings extracted thd-sweep ci clean
+.PHONY: all venv test response layout layout-png signoff core crossings extracted thd-sweep datasheet ci clean
 
 all: venv layout
 
@@ -45,6 +45,20 @@ thd-sweep: venv
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/thd_sweep.toml thd_sweep --corner $$corner -j 1 --samples 0 --out build/thd-sweep-$$corner || exit 1; \
 	  cat build/thd-sweep-$$corner/spec/thd_sweep/$$corner/post.log; \
 	done
+
+# The datasheet reads the sign-off runs under SIGNOFF and adds its own runs on the extraction,
+# one bench at one corner each (make -j 2 datasheet runs two at a time).
+SIGNOFF ?= build/signoff
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),bw_sweep-$(corner) thd_sweep-$(corner) settle-$(corner) vcmgen-$(corner)) idd-ss_cold idd-ff_hot
+DATASHEET_SOURCES := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/datasheet.toml layout/*.py)
+
+build/datasheet/%.done: $(DATASHEET_SOURCES) | layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/datasheet.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) -j 1 --samples 0 --out build/datasheet/$*
+	touch $@
+
+datasheet: venv $(DATASHEET_RUNS:%=build/datasheet/%.done)
+	$(RUN) -m tools.datasheet $(SIGNOFF)/bpf --sweeps build/datasheet --crossings $(SIGNOFF)/crossings --out doc | tee build/datasheet/datasheet.txt
 
 ci:
 	bash .ci/run
