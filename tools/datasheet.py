@@ -27,6 +27,15 @@ class InputError(Exception):
     pass
 
 
+class Figures(dict):
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise InputError(f"{self.path} has no {name}")
+
+
 def need(path):
     path = Path(path)
     if not path.is_file():
@@ -42,7 +51,7 @@ def run_folder(root, bench, corner):
 
 
 def post(folder):
-    figures = {}
+    figures = Figures(folder / "post.log")
     for line in need(folder / "post.log").read_text().splitlines():
         name, equals, value = line.partition(" = ")
         if equals and " " not in name.strip():
@@ -54,10 +63,7 @@ def post(folder):
 
 
 def figure(folder, name):
-    figures = post(folder)
-    if name not in figures:
-        raise InputError(f"{folder / 'post.log'} has no {name}")
-    return figures[name]
+    return post(folder)[name]
 
 
 def table(path):
@@ -239,10 +245,7 @@ def thd_sweep(folder):
     figures = post(folder)
     points = []
     for target, frequency, control, _ in rows:
-        name = f"thd_{int(target) // 1000}k_db"
-        if name not in figures:
-            raise InputError(f"{folder / 'post.log'} has no {name}")
-        points.append((float(frequency), float(control), figures[name]))
+        points.append((float(frequency), float(control), figures[f"thd_{int(target) // 1000}k_db"]))
     return points
 
 
@@ -403,16 +406,16 @@ def print_settings(run, sweeps, thd):
     print("| Corner | VCM - VREF (mV) | output resistance at 20 kHz (Ohm) | VCM noise at 20 kHz (nV/rtHz) |")
     print("|---|---|---|---|")
     for corner in CORNERS:
-        log = need(sweep_folder(sweeps, "vcmgen", corner) / "run.log").read_text()
-        figures = {}
-        for line in log.splitlines():
+        path = need(sweep_folder(sweeps, "vcmgen", corner) / "run.log")
+        figures = Figures(path)
+        for line in path.read_text().splitlines():
             name, equals, value = line.partition(" = ")
-            if equals:
-                figures[name.strip()] = value.split()[0]
-        try:
-            print(f"| {corner} | {float(figures['vcm_offset_mv']):.1f} | {float(figures['rout_ohm']):.0f} | {float(figures['vcm_noise_nv']):.1f} |")
-        except (KeyError, ValueError):
-            raise InputError(f"{sweep_folder(sweeps, 'vcmgen', corner) / 'run.log'} lacks a vcmgen figure") from None
+            if equals and " " not in name.strip():
+                try:
+                    figures[name.strip()] = float(value.split()[0])
+                except ValueError:
+                    raise InputError(f"{path}: unreadable line {line!r}") from None
+        print(f"| {corner} | {figures['vcm_offset_mv']:.1f} | {figures['rout_ohm']:.0f} | {figures['vcm_noise_nv']:.1f} |")
 
 
 def main(argv=None):

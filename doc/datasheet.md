@@ -1,0 +1,358 @@
+# piri-tune datasheet
+
+piri-tune is an electronically tunable, low-noise band-pass channel on SKY130 for a
+resonant-sensor interface. It passes a MEMS resonator's tone and rejects broadband noise and
+drift. The circuit is a two-CFOA band-pass biquad with grounded MIM capacitors C1 and C2, whose
+three resistors are voltage-controlled MOS quads. The differential control VC (pins VFP and VFN)
+sets the centre frequency f0 from 10 kHz to 40 kHz, and the differential control VC0 (pins VBP
+and VBN) sets the bandwidth from 2 kHz to 8 kHz. The gain at f0 is unity. Every device is a
+g5v0d10v5 transistor or a kit resistor or capacitor.
+
+```
+                          VFP VFN (f0)                      VBP VBN (bandwidth)
+                             |                                     |
+   IN -------------------------------------------[ R0 quad_narrow || R0F ]--+
+                                                                             |
+   VREF -> Y1 [ CFOA1 ] X1 <-----[ R1 quad || R1F ]<---- W2                  Z1 -- Rc -- C1
+                        Z1 ------------------------------------------------- +--> Y2
+                        W1 --> OUT
+   Z1 ---> Y2 [ CFOA2 ] X2 ----->[ R2 quad || R2F ]----> VCM
+                        Z2 -- Rc -- C2,  W2 --> R1
+```
+
+The transfer function is H(s) = (s/(R0 C1)) / (s^2 + s/(R0 C1) + 1/(C1 C2 R1 R2)), so
+f0 = 1/(2 pi sqrt(C1 C2 R1 R2)) and the -3 dB bandwidth is 1/(2 pi R0 C1). C1 and C2 are 50 pF
+each, drawn as forty 25 um MIM units. R1F, R2F and R0F are res_high_po floors of 0.8 MOhm, 0.8 MOhm
+and 3.5 MOhm, which keep the loop alive and damped with the quads off. Rc is the 1.12 kOhm
+phase-lead resistor in series with each capacitor. The bias block mirrors the 5 uA IBIAS current
+into the CFOAs, and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
+
+The f0 quads R1 and R2 each have a main part, two nMOS and two pMOS with their wells at VCM, and
+a top part, two nMOS on VSS and two pMOS in an n-well at VDD, which the body effect holds off until
+the upper part of the range. Each gate takes its DC from VFP or VFN through a poly line of about
+40 MOhm, and MIM dividers put 0.68 of the moving terminal's signal on the n gates and 0.60 on the p
+gates. R0, the bandwidth quad, has plain gates on VBP and VBN.
+
+## Sources of the figures
+
+Every figure below names its run and its view. No figure comes from the behavioural model yet.
+The extracted view is the Magic extraction of the drawn core `bpf_core` (capacitance only), with
+the bias and vcmgen blocks simulated from their schematics around it.
+
+| Run | Command | View |
+|---|---|---|
+| sign-off | `signoff run signoff/bpf.toml`, the CI run of commit 594d243, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
+| crossings | `signoff run signoff/crossings.toml`, the same CI run | schematic |
+| core | `signoff run signoff/core.toml`, the same CI run (DRC, LVS, extraction) | drawn core |
+| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` | extracted, but schematic for the vcmgen block bench |
+
+The sign-off tool labels the rows of the sign-off run "met on the schematic", although that
+configuration simulates the extraction of the core. The pending list carries this as a tool row.
+
+The corners of the specification and the crossings of its ranges are these.
+
+| Corner | Process | VDD | Temperature | Poly and MIM |
+|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical |
+| ss_cold | ss | 3.15 V | -40 C | high |
+| ff_hot | ff | 3.45 V | 105 C | low |
+| ss_hot (crossing) | ss | 3.15 V | 105 C | high |
+| ff_cold (crossing) | ff | 3.45 V | -40 C | low |
+| ff_hot_lv (crossing) | ff | 3.15 V | 105 C | low |
+| ss_cold_hv (crossing) | ss | 3.45 V | -40 C | high |
+| ss_hot_low (crossing) | ss | 3.15 V | 105 C | low |
+
+## Pins
+
+The cell `bpf` holds the core, the bias block and the mid-rail generator.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | input | signal, at DC on VCM |
+| OUT | output | band-pass output |
+| VCM | output | buffered mid-rail, the reference of the control DACs and of the front end |
+| VFP, VFN | input | f0 control, VCM + VC and VCM - VC, for R1 and R2 |
+| VBP, VBN | input | bandwidth control, VCM + VC0 and VCM - VC0, for R0 |
+| IBIAS | input | bias current, sunk into the chip |
+| VDD, VSS | supply | positive supply and ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VDD | 3.15 | 3.3 | 3.45 | V | |
+| Temperature | -40 | 27 | 105 | C | |
+| IBIAS | | 5 | | uA | into the drain of an nMOS diode to VSS |
+| VC, f0 control | 0.7 | | VDD/2 | V | VFP - VCM = VCM - VFN |
+| VC0, bandwidth control | 0.7 | | VDD/2 | V | VBP - VCM = VCM - VBN |
+| Control DAC source resistance | | 10 | | kOhm | each pin, as simulated |
+| Signal source resistance | | 1 | | kOhm | as simulated |
+| Input amplitude at f0 | | | 100 | mV peak | the distortion rows |
+| Load on OUT | | 10 pF to VSS, 1 MOhm to VCM | | | as simulated |
+
+Every bench drives the four control pins from sources referenced to the VCM pin and the input from
+a 1 kOhm source returned to VCM, and loads OUT as above (`benches/fixture.sp`).
+
+## Tuning laws
+
+Each quad conducts G = k (2 VC - VT), with VT = Vthn + |Vthp|, once it is on. Since R1 and R2
+take the same control, f0 is proportional to their conductance. The top part of each f0 quad
+turns on towards the top of the range and adds its own k, so the f0 law is two lines that meet
+at the top part's threshold. Over the specified span of 10 kHz to 40 kHz it is fitted as
+
+f0 = k_main (2 VC - VT_main) + k_top max(0, 2 VC - VT_top)
+
+in relative error to the tune bench's eight points between the 10 kHz and 40 kHz settings. The
+floors are folded into the main line, so the law holds inside the span only. Below 10 kHz the
+floors take over, and f0 at VC = 0.7 V lies between 3.2 kHz and 6.1 kHz over the corners and
+crossings.
+
+| Corner | Run | k_main (kHz/V) | VT_main (V) | k_top (kHz/V) | VT_top (V) | Largest error |
+|---|---|---|---|---|---|---|
+| tt | sign-off, extracted | 22.61 | 1.587 | 32.54 | 2.584 | 2.0% |
+| ss_cold | sign-off, extracted | 25.05 | 1.868 | 30.28 | 2.811 | 1.7% |
+| ff_hot | sign-off, extracted | 20.03 | 1.228 | 25.45 | 2.207 | 2.7% |
+| ss_hot | crossings, schematic | 17.92 | 1.541 | 21.15 | 2.440 | 1.5% |
+| ff_cold | crossings, schematic | 27.49 | 1.601 | 11.85 | 2.149 | 2.2% |
+| ff_hot_lv | crossings, schematic | 20.87 | 1.239 | 27.38 | 2.164 | 2.4% |
+| ss_cold_hv | crossings, schematic | 25.20 | 1.861 | 26.33 | 2.844 | 2.0% |
+| ss_hot_low | crossings, schematic | 18.06 | 1.314 | 26.51 | 2.354 | 2.3% |
+
+The bandwidth law at f0 = 20 kHz is a line above 3 kHz,
+
+BW = k0 (2 VC0 - V0),
+
+fitted in relative error to the points of the datasheet's bw_sweep run (twelve equal VC0 steps
+from 0.7 V to VDD/2 with f0 trimmed to 20 kHz at the nominal VC0) whose bandwidth is at least
+3 kHz. Below 3 kHz R0 turns on gradually beside its floor, and the narrowest bandwidth, at
+VC0 = 0.7 V, is 0.92 kHz to 1.80 kHz. A setting near 2 kHz is therefore best found by a trim.
+
+| Corner | Run | k0 (kHz/V) | V0 (V) | Valid from VC0 | Largest error |
+|---|---|---|---|---|---|
+| tt | datasheet, extracted | 9.13 | 1.621 | 1.045 V | 0.7% |
+| ss_cold | datasheet, extracted | 10.13 | 1.898 | 1.098 V | 2.6% |
+| ff_hot | datasheet, extracted | 8.17 | 1.289 | 0.886 V | 1.6% |
+
+The trim searches of the sign-off run (extracted) found the controls below for the
+specification's points. VC for 20 kHz is searched at the nominal VC0 of 1.03 V, and each VC0 at
+that VC.
+
+| Corner | VC for 10 kHz | VC for 20 kHz | VC for 40 kHz | VC0 for 2 kHz | VC0 for 4 kHz | VC0 for 8 kHz |
+|---|---|---|---|---|---|---|
+| tt | 1.012 V | 1.233 V | 1.446 V | 0.882 V | 1.029 V | 1.248 V |
+| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.019 V | 1.151 V | 1.345 V |
+| ff_hot | 0.861 V | 1.094 V | 1.317 V | 0.728 V | 0.892 V | 1.131 V |
+
+The law bench checks each law against the quad equation at tt, with each quad's own resistance
+measured in the same deck. On the extraction f0 keeps within 2.75% of its law (at most 5%), and
+the bandwidth misses by 8.28% (at most 5%), because the phase lead that keeps the loop from
+ringing up at ff_hot widens the band at tt. This row stands on the pending list.
+
+![f0 against VC and bandwidth against VC0](datasheet_laws.png)
+
+f0 against VC from the tune bench of the sign-off run at tt, ss_cold and ff_hot (extracted, points,
+with the fitted law over the span as a solid line) and at the five crossings (crossings run,
+schematic, dashed). Bandwidth against VC0 at f0 = 20 kHz from the datasheet's bw_sweep runs
+(extracted), with the fitted line dotted. The dotted horizontal lines mark 10 kHz and 40 kHz, and
+2 kHz and 8 kHz.
+
+## Electrical characteristics
+
+Every row of the specification's limits, from the sign-off run on the extraction. Min and max are
+taken over tt, ss_cold and ff_hot, or over the mismatch samples at tt where the row names them.
+Typ is the tt figure without mismatch.
+
+| Parameter | Conditions | Limit | Min | Typ | Max | Worst at |
+|---|---|---|---|---|---|---|
+| f0, lowest setting | VC = 0.7 V | at most 10 kHz | 3.19 kHz | 4.00 kHz | 6.00 kHz | ff_hot |
+| f0, highest setting | VC = VDD/2 | at least 40 kHz | 43.63 kHz | 65.67 kHz | 82.00 kHz | ss_cold |
+| f0, lowest setting, 20 mismatch samples | VC = 0.7 V, tt | at most 10 kHz | 3.962 kHz | 3.995 kHz | 4.061 kHz | sample 7 |
+| f0, highest setting, 20 mismatch samples | VC = VDD/2, tt | at least 40 kHz | 64.52 kHz | 65.67 kHz | 66.41 kHz | sample 16 |
+| f0 against a best-fit line in VC (stretch) | 10 to 40 kHz | at most 5% | 25.7% | 30.7% | 34.2% | ff_hot |
+| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 918 Hz | 1129 Hz | 1795 Hz | ff_hot |
+| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.83 kHz | 15.22 kHz | 17.37 kHz | ss_cold |
+| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.26% | 0.32% | ss_cold |
+| Gain at f0 | bandwidth 2, 4 and 8 kHz, f0 = 20 kHz, worst of the three | -1 dB to +1 dB | -0.76 dB | -0.75 dB | -0.23 dB | ss_cold |
+| Gain at f0, 20 mismatch samples | nominal controls, tt | -1 dB to +1 dB | -0.24 dB | -0.21 dB, mean | -0.18 dB | sample 18 |
+| Output noise | 1 to 100 kHz, f0 = 20 kHz, bandwidth 4 kHz | at most 150 uV | 85.3 uV | 91.1 uV | 114.0 uV | ff_hot |
+| Output noise (stretch) | as above | at most 90 uV | 85.3 uV | 91.1 uV | 114.0 uV | ff_hot |
+| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -45.4 dB | -45.4 dB | -43.5 dB | ss_cold |
+| THD, 10 mismatch samples | as above, tt | at most -40 dB | -46.3 dB | -45.4 dB | -40.6 dB | sample 6 |
+| Supply current at idle | tt only | at most 200 uA | | 137.6 uA | | tt |
+| f0 against its law | tt only, three VC settings | at most 5% | | 2.75% | | tt |
+| Bandwidth against its law | tt only, three VC0 settings | at most 5% | | 8.28%, missed | | tt |
+| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.85 dB | -0.22 dB | +0.01 dB | ss_cold |
+| Rejection of the f0/10 tone | as above | at least 20 dB | 30.5 dB | 31.1 dB | 31.1 dB | ff_hot |
+| Ring ratio after a kick | VC = VDD/2, VC0 = 0.7 V, envelope at 2 ms over 1 ms | at most 0.3 | 0.003 | 0.003 | 0.196 | ff_hot |
+| Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.0 dB | -60.3 dB | -56.6 dB | ff_hot |
+| Model f0 against the transistors | every corner | at most 3% | | not built | | |
+| Model bandwidth against the transistors | every corner | at most 5% | | not built | | |
+| Untrimmed f0 spread, sigma over mean (reported) | nominal controls, tt, 20 samples | none | | 0.65% | | |
+| Untrimmed output offset from VCM, mean -/+ 3 sigma (reported) | nominal controls, tt, 20 samples | none | -24.9 mV | | +19.0 mV | |
+
+The core run repeats f0 at both ends of VC and the output noise on the same extraction, with the
+same figures. The nominal controls are VC = 1.10 V and VC0 = 1.03 V, about 14 kHz and 4 kHz at tt.
+
+At the crossings the project's own rows give these figures (crossings run, schematic). Each is
+the row that the crossing threatens.
+
+| Parameter | Limit | ss_hot | ff_cold | ff_hot_lv | ss_cold_hv | ss_hot_low |
+|---|---|---|---|---|---|---|
+| f0 at VC = 0.7 V | at most 10 kHz | 3.53 kHz | | 6.09 kHz | | 5.74 kHz |
+| f0 at VC = VDD/2 | at least 40 kHz | 43.94 kHz | | | | |
+| f0 at VC = VDD/2, worst of 10 mismatch samples | at least 40 kHz | 43.44 kHz | | | | |
+| Narrowest bandwidth | at most 2 kHz | 1127 Hz | | | | |
+| Widest bandwidth | at least 8 kHz | 9.56 kHz | | | | |
+| f0 shift with VC0 | at most 5% | 0.38% | | | | |
+| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.83 dB | -0.64 dB | | -0.89 dB | |
+| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -47.2 dB | -46.1 dB |
+| Tone at f0 after power-up | -1 dB to +1 dB | | -0.02 dB | | -0.79 dB | |
+| Rejection of the f0/10 tone | at least 20 dB | | | 30.7 dB | | |
+| f0 against a best-fit line in VC (stretch) | at most 5% | 33.4% | 12.6% | 35.8% | 21.3% | 39.3% |
+
+## Frequency response
+
+![response at tt](datasheet_response.png)
+
+|H| at tt from the sign-off run (extracted). On the left, five of the tune bench's VC settings at
+the nominal VC0 of 1.03 V. On the right, the bw bench's VC0 settings with f0 trimmed to 20 kHz,
+the control ends and the searches for 2, 4 and 8 kHz.
+
+## Noise
+
+![output noise density](datasheet_noise.png)
+
+Output noise density at OUT with f0 trimmed to 20 kHz and the bandwidth to 4 kHz, from the
+sign-off run's noise bench at tt, ss_cold and ff_hot (extracted). The integrated figure from
+1 kHz to 100 kHz is 85.3 uV to 114.0 uV against the specification's 150 uV. The largest single
+share at tt is 21 uV, from one nMOS of the core.
+
+## Distortion
+
+The datasheet's thd_sweep runs (extracted) trim f0 to seven settings, trim the bandwidth to 4 kHz
+there and trim f0 again, then take THD at 100 mV peak over ten periods after 1 ms of settling.
+They run the thd bench's own setting, so they agree with the sign-off run at 10, 20 and 40 kHz.
+
+| f0 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 kHz | -48.1 dB | -44.8 dB | -44.2 dB |
+| 15 kHz | -48.6 dB | -44.2 dB | -46.4 dB |
+| 20 kHz | -48.4 dB | -44.1 dB | -45.2 dB |
+| 25 kHz | -45.7 dB | -42.8 dB | -43.2 dB |
+| 30 kHz | -44.5 dB | -42.9 dB | -43.1 dB |
+| 35 kHz | -44.7 dB | -43.1 dB | -43.7 dB |
+| 40 kHz | -45.4 dB | -43.5 dB | -44.4 dB |
+
+The worst THD lies between the thd bench's settings, at 25 kHz to 30 kHz where the top parts of
+R1 and R2 have turned on, 0.7 dB to 1.2 dB above the worst of 10, 20 and 40 kHz. The worst figure over
+the range is -42.8 dB, at 25 kHz at ss_cold. In mismatch the worst sample at tt reads -40.6 dB at
+10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold (crossings
+run, schematic).
+
+![THD against f0](datasheet_thd.png)
+
+THD at 100 mV peak at f0 with the bandwidth trimmed to 4 kHz. The lines are the datasheet's
+thd_sweep runs (extracted) at seven f0 settings, the crosses the sign-off run's ten mismatch
+samples at tt (extracted) and the open squares the crossings run at ff_cold, ff_hot_lv,
+ss_cold_hv and ss_hot_low (schematic), each at the thd bench's 10, 20 and 40 kHz.
+
+## Supply current
+
+The idd bench averages the supply current from 2.5 ms to 3 ms after power-up and splits it by
+block. The limit of 200 uA binds at tt only.
+
+| Corner | Run | Core | vcmgen | bias | Total |
+|---|---|---|---|---|---|
+| tt | sign-off, extracted | 79.7 uA | 47.7 uA | 10.2 uA | 137.6 uA |
+| ss_cold | datasheet, extracted | 82.2 uA | 41.9 uA | 10.1 uA | 134.3 uA |
+| ff_hot | datasheet, extracted | 135.2 uA | 54.1 uA | 10.2 uA | 199.6 uA |
+
+At ff_hot the current is 0.4 uA under 200 uA.
+
+## Start-up and settling
+
+The settle bench ramps VDD and the control pins together over 10 us with VC = 0.7 V, steps VC to
+VDD/2 at 6 ms and back to 0.7 V at 12 ms with 10 us edges, and demodulates f0 from the phase of
+a 50 mV tone at each end's f0. Each time is the end of the last two-period window whose f0 lies
+more than 1% from its final value, so it can read up to two periods of the tone long. The
+plan's budget is 5 ms at every corner.
+
+| Event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| power-up, VC = 0.7 V | 1.75 ms | 1.06 ms | 1.58 ms |
+| VC from 0.7 V to VDD/2 | 1.28 ms | 1.82 ms | 0.91 ms |
+| VC from VDD/2 to 0.7 V | 1.65 ms | 1.59 ms | 1.48 ms |
+
+These are the datasheet's settle runs (extracted). The time is set by the gate nets of R1 and R2,
+which charge through their 40 MOhm lines. The func bench powers the channel up in the same way and
+records its tone from 1.3 ms on (the tone rows above).
+
+## Application notes
+
+Control DACs. The four control pins draw no DC current. VBP and VBN go straight to R0's gates,
+and VFP and VFN reach the gates of R1 and R2 through the gate drives' 40 MOhm poly lines. Every
+bench drives each pin through 10 kOhm, and no other source resistance was simulated. In the noise
+bench at tt the four 10 kOhm resistors add under 0.01 uV to the output noise. The DACs must be
+referenced to the VCM pin, because the quads see VC as the difference from VCM. At tt the f0 law
+gives 45 kHz per volt of VC at 10 kHz, so an error of 10 mV in VC moves f0 there by about 4.5%.
+After a step of VC, f0 takes up to 1.8 ms to settle within 1%, whatever the DAC's own speed.
+
+VCM loading. VCM is the far end of R2 and the return of the output load, of the front end and
+of the control DACs, so its output resistance is in series with R2. The plan's budget is at most
+5 kOhm. The vcmgen block bench (datasheet run, schematic of vcmgen and bias, loaded by 1 MOhm
+and 10 pF) gives the figures below. A 2 uA step into VCM overshoots by 1.2% to 2.0%.
+
+| Corner | VCM offset from VDD/2 | Output resistance at 20 kHz | VCM noise at 20 kHz |
+|---|---|---|---|
+| tt | +9.4 mV | 1765 Ohm | 21.1 nV/rtHz |
+| ss_cold | +17.5 mV | 1630 Ohm | 16.2 nV/rtHz |
+| ff_hot | -1.4 mV | 1945 Ohm | 27.7 nV/rtHz |
+
+Any further load on VCM adds its signal current times this resistance to R2's far end and to
+the reference of IN, and a DC load moves VCM by its current times the same resistance. No
+load beyond the benches' own was simulated. VCM settles
+within 1 mV about 1.1 ms after a 10 us supply ramp at ss_cold (design notes, Mid-rail start-up,
+schematic).
+
+Input. IN sits at VCM for DC. The benches drive it from 1 kOhm, which adds to R0 in the bandwidth
+law. The untrimmed output offset from VCM is -24.9 mV to +19.0 mV (mean -/+ 3 sigma of 20 samples
+at tt, sign-off run, extracted).
+
+Bias. IBIAS takes 5 uA into an nMOS diode to VSS. The pin carries no block current, since the
+bias block mirrors it into its own gate lines.
+
+## Layout
+
+`layout/core.py` draws `bpf_core` with klayout.db from the kit's own Magic device generators. The
+core measures 744.3 um by 662.5 um (493,100 um2). DRC finds no violation in the KLayout deck or in
+Magic's full rules, LVS matches 274 devices and 12 ports, and the extraction adds 10.55 pF of
+wiring capacitance (core run). Antenna rules were not run, and the density rules are not
+applied to this cell. Each CFOA has a row of its own, the quads' main pairs of R1 and R2
+are interdigitated with dummies at both ends, C1 and C2 are arrays of forty 25 um units each, and
+the gate drives' 164 mm of poly stand beside them as forty snaked lines. The bias and vcmgen
+blocks are not drawn.
+
+![drawn core](core_layout.png)
+
+## Behavioural model
+
+Not yet built. The rows model_f0 (the model's f0 within 3% of the transistors' at each corner)
+and model_bw (its bandwidth within 5%) are not measured, and the model's dynamic range is not
+given yet.
+
+## Open items
+
+The pending list holds every row not yet met and every part not yet built.
+
+| Item | State | Best figure |
+|---|---|---|
+| Bandwidth against its law at tt | missed on the extraction | 8.28% against 5%, with the ring ratio at ff_hot at 0.196 |
+| Model f0 and bandwidth rows | the Verilog-A model and its bench are not built | none |
+| Verilog-A model, fitted per corner | not built | none |
+| Planted circuit fault that moves a figure of the model | not built | none |
+| f0 error budget in Python | not built | none |
+| Row labels of the sign-off tool | the tool labels extracted rows as schematic | not a figure |
+
+Two stretch rows are missed and gate nothing. The f0 line misses by 25.7% to 34.2% at the corners
+and 12.6% to 39.3% at the crossings, because the law bends where the top parts of R1 and R2 turn
+on. The output noise is 85.3 uV to 114.0 uV against the stretch row's 90 uV.
