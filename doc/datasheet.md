@@ -25,7 +25,7 @@ f0 = 1/(2 pi sqrt(C1 C2 R1 R2)) and the -3 dB bandwidth is 1/(2 pi R0 C1). C1 an
 each, drawn as forty 25 um MIM units. R1F, R2F and R0F are res_high_po floors of 0.8 MOhm, 0.8 MOhm
 and 3.5 MOhm, which keep the loop alive and damped with the quads off. Rc is the 1.12 kOhm
 phase-lead resistor in series with each capacitor. The bias block mirrors the 5 uA IBIAS current
-into the CFOAs, and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
+into the gate lines NB and PB of the CFOAs and the mid-rail buffer, and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
 
 The f0 quads R1 and R2 each have a main part, two nMOS and two pMOS with their wells at VCM, and
 a top part, two nMOS on VSS and two pMOS in an n-well at VDD, which the body effect holds off until
@@ -44,7 +44,7 @@ the bias and vcmgen blocks simulated from their schematics around it.
 | sign-off | `signoff run signoff/bpf.toml`, the CI run of commit 594d243, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
 | crossings | `signoff run signoff/crossings.toml`, the same CI run | schematic |
 | core | `signoff run signoff/core.toml`, the same CI run (DRC, LVS, extraction) | drawn core |
-| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` | extracted, but schematic for the vcmgen block bench |
+| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 594d243 | extracted, but schematic for the vcmgen block bench |
 
 The sign-off tool labels the rows of the sign-off run "met on the schematic", although that
 configuration simulates the extraction of the core. The pending list carries this as a tool row.
@@ -87,8 +87,9 @@ The cell `bpf` holds the core, the bias block and the mid-rail generator.
 | VC0, bandwidth control | 0.7 | | VDD/2 | V | VBP - VCM = VCM - VBN |
 | Control DAC source resistance | | 10 | | kOhm | each pin, as simulated |
 | Signal source resistance | | 1 | | kOhm | as simulated |
-| Input amplitude at f0 | | | 100 | mV peak | the distortion rows |
-| Load on OUT | | 10 pF to VSS, 1 MOhm to VCM | | | as simulated |
+| Input amplitude at f0 | | 100 | | mV peak | as the distortion rows |
+| Load capacitance on OUT, to VSS | | 10 | | pF | as simulated |
+| Load resistance on OUT, to VCM | | 1 | | MOhm | as simulated |
 
 Every bench drives the four control pins from sources referenced to the VCM pin and the input from
 a 1 kOhm source returned to VCM, and loads OUT as above (`benches/fixture.sp`).
@@ -244,10 +245,10 @@ They run the thd bench's own setting, so they agree with the sign-off run at 10,
 | 40 kHz | -45.4 dB | -43.5 dB | -44.4 dB |
 
 The worst THD lies between the thd bench's settings, at 25 kHz to 30 kHz where the top parts of
-R1 and R2 have turned on, 0.7 dB to 1.2 dB above the worst of 10, 20 and 40 kHz. The worst figure over
-the range is -42.8 dB, at 25 kHz at ss_cold. In mismatch the worst sample at tt reads -40.6 dB at
-10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold (crossings
-run, schematic).
+R1 and R2 have turned on, 0.7 dB to 1.2 dB above the worst of 10, 20 and 40 kHz. The worst
+figure over the range is -42.8 dB, at 25 kHz at ss_cold. In mismatch the worst sample at tt reads
+-40.6 dB at 10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold
+(crossings run, schematic).
 
 ![THD against f0](datasheet_thd.png)
 
@@ -309,10 +310,9 @@ and 10 pF) gives the figures below. A 2 uA step into VCM overshoots by 1.2% to 2
 | ff_hot | -1.4 mV | 1945 Ohm | 27.7 nV/rtHz |
 
 Any further load on VCM adds its signal current times this resistance to R2's far end and to
-the reference of IN, and a DC load moves VCM by its current times the same resistance. No
-load beyond the benches' own was simulated. VCM settles
-within 1 mV about 1.1 ms after a 10 us supply ramp at ss_cold (design notes, Mid-rail start-up,
-schematic).
+the reference of IN, and a DC load moves VCM by its current times the same resistance. No load
+beyond the benches' own was simulated. VCM settles within 1 mV about 1.1 ms after a 10 us supply
+ramp at ss_cold (design notes, Mid-rail start-up, schematic).
 
 Input. IN sits at VCM for DC. The benches drive it from 1 kOhm, which adds to R0 in the bandwidth
 law. The untrimmed output offset from VCM is -24.9 mV to +19.0 mV (mean -/+ 3 sigma of 20 samples
@@ -353,6 +353,7 @@ The pending list holds every row not yet met and every part not yet built.
 | f0 error budget in Python | not built | none |
 | Row labels of the sign-off tool | the tool labels extracted rows as schematic | not a figure |
 
-Two stretch rows are missed and gate nothing. The f0 line misses by 25.7% to 34.2% at the corners
-and 12.6% to 39.3% at the crossings, because the law bends where the top parts of R1 and R2 turn
-on. The output noise is 85.3 uV to 114.0 uV against the stretch row's 90 uV.
+Two stretch rows are missed and gate nothing. f0 lies up to 25.7% to 34.2% from its best-fit line
+in VC at the corners and 12.6% to 39.3% at the crossings, against 5%, because the law bends where
+the top parts of R1 and R2 turn on. The output noise is 85.3 uV to 114.0 uV against the stretch
+row's 90 uV.
