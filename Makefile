@@ -53,7 +53,7 @@ DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),bw_sweep-$(corner) thd_sweep-$(corner) settle-$(corner) vcmgen-$(corner)) idd-ss_cold idd-ff_hot
 DATASHEET_SOURCES := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/datasheet.toml layout/*.py)
 
-build/datasheet/%.done: $(DATASHEET_SOURCES) | layout
+build/datasheet/%.done: $(DATASHEET_SOURCES) | venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/datasheet.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) -j 1 --samples 0 --out build/datasheet/$*
 	touch $@
 

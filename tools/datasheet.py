@@ -20,7 +20,7 @@ SPAN = (10e3, 40e3)
 BW_LINE_FROM = 3e3
 THD_TARGETS = (10000, 20000, 40000)
 SETTLE_EVENTS = ("powerup", "up", "down")
-PNG = {"dpi": 90, "pil_kwargs": {"optimize": True}}
+PNG = {"dpi": 90, "pil_kwargs": {"optimize": True}, "metadata": {"Software": "tools/datasheet.py, make datasheet"}}
 
 
 class InputError(Exception):
