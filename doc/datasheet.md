@@ -49,7 +49,7 @@ the bias and vcmgen blocks simulated from their schematics around it.
 `make datasheet SIGNOFF=FOLDER` runs the datasheet's own runs into `build/datasheet/` and then
 `tools/datasheet.py`, which reads the raw files and logs of the sign-off and crossings output folders
 under FOLDER (by default `build/signoff`, which `make signoff` and `make crossings` fill) and of its
-own runs. It draws the four plots below and prints every table of figures here, the fitted laws
+own runs. It draws the four plots below and prints the figures of the tables here, the fitted laws
 included, to `build/datasheet/datasheet.txt`. This edition read the CI output of commit 594d243.
 
 The sign-off tool labels the rows of the sign-off run "met on the schematic", although that
