@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png signoff core crossings extracted thd-sweep ci clean
+.PHONY: all venv test response layout layout-png signoff core crossings extracted thd-sweep budget ci clean
 
 all: venv layout
 
@@ -45,6 +45,11 @@ thd-sweep: venv
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/thd_sweep.toml thd_sweep --corner $$corner -j 1 --samples 0 --out build/thd-sweep-$$corner || exit 1; \
 	  cat build/thd-sweep-$$corner/spec/thd_sweep/$$corner/post.log; \
 	done
+
+budget: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/budget/corners > build/budget-corners.log
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 20 --out build/budget/samples > build/budget-samples.log
+	$(RUN) -m piri.budget build/budget/corners build/budget/samples
 
 ci:
 	bash .ci/run
