@@ -47,8 +47,9 @@ thd-sweep: venv
 	done
 
 budget: venv layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/budget/corners > build/budget-corners.log
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 20 --out build/budget/samples > build/budget-samples.log
+	mkdir -p build/budget
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/budget/corners > build/budget/corners.log || { cat build/budget/corners.log; exit 1; }
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 20 --out build/budget/samples > build/budget/samples.log || { cat build/budget/samples.log; exit 1; }
 	$(RUN) -m piri.budget build/budget/corners build/budget/samples
 
 ci:

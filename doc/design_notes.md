@@ -724,3 +724,95 @@ the core's current summed to 40.2 uA against 79.7 uA. A channel can only draw cu
 supply rail, so the post now takes the magnitude of that current at a supply terminal. On the
 extraction at tt the blocks then add up to 137.6 uA, with 79.7 uA in the core, 47.7 uA in the
 mid-rail buffer and 10.2 uA in the bias.
+
+## f0 error budget
+
+`piri/budget.py` predicts f0 at the nominal controls (VC = 1.10 V, VC0 = 1.03 V) from the law
+f0 = 1/(2 pi sqrt(C1 C2 R1 R2)), and its shift at each corner and its spread in mismatch from the
+spreads of its terms. Each R is its quad beside its floor, in series with the X port it feeds and
+with the W2 port (R1) or the VCM pin (R2). Each C is its forty-unit MIM array, the extracted wiring
+on its Z and c nets, and the CFOA port capacitance on the Z net (Z1 also carries Y2). Each quad's
+G is k (2 VC - VT), where k is half the slope of G over VC +/- 25 mV and VT is where that local
+line reaches zero, so the top pairs and the gate drive are inside both.
+
+The block terms come from `benches/budget.sp`, a plain deck run through `benches/budget.toml`,
+which includes `signoff/bpf.toml` and adds this bench without a row. It holds R1 and R2 replicas
+with their own gate drives, their floors, both CFOAs on one bias, the mid-rail buffer and both MIM
+arrays, all schematic. It also moves each threshold group of the R1 replica by 5 mV (delvto) and
+its mobility by 1% (mulu0) for the sensitivities, and prints every quad device's delvto for the
+mismatch draws. The wiring is every capacitor of the extracted netlist from z1 or c1 (z2 or c2)
+to any other net, couplings counted as to ground. The measured f0 comes from the channel's own ac
+bench on the same extraction. `make budget` runs both benches at tt, ss_cold and ff_hot and in 20
+mismatch samples at tt, then prints the tables, in 1.5 minutes at `-j 2`. Its extraction and its
+ac samples are those of the CI run of 594d243 (the same netlist, and the same f0 in every sample).
+
+| Term at tt | R1 and C1 | R2 and C2 |
+|---|---|---|
+| quad G | 3.363 uS | 3.367 uS |
+| quad k, VT | 7.76 uS/V, 1.766 V | 7.76 uS/V, 1.766 V |
+| floor G | 1.253 uS | 1.253 uS |
+| X port, and W2 port or VCM pin | 6381 Ohm, 2071 Ohm | 6381 Ohm, 1758 Ohm |
+| MIM array, wiring, CFOA ports | 50.60 pF, 1.019 pF, 0.126 pF | 50.60 pF, 0.778 pF, 0.116 pF |
+
+At tt, 1% more k in one quad raises f0 by 0.35%, as the ideal law gives. The slope of ln f0 against
+one quad's thresholds is -0.76/V for its main n pair and -0.89/V for its main p pair, against
+-0.81/V for each in the ideal law, and under 0.02/V for the top pairs, which are still off at
+1.10 V at tt.
+
+| Shift from tt, 100 ln(f0 / f0 at tt) | ss_cold | ff_hot |
+|---|---|---|
+| quad thresholds | -31.56 | +12.17 |
+| MIM arrays | -11.42 | +12.15 |
+| quad k | -1.33 | +13.48 |
+| R1 terminals off VCM | +2.24 | +0.34 |
+| floors | -1.73 | +2.14 |
+| CFOA X ports, W2 port and VCM pin | +0.46 | -0.61 |
+| wiring and CFOA ports | 0.00 | -0.01 |
+| interaction of the terms | -0.93 | -0.22 |
+| predicted | -44.28 | +39.44 |
+| measured on the extraction | -44.79 | +39.50 |
+
+The law gives 13713 Hz at tt, 8807 Hz at ss_cold and 20343 Hz at ff_hot, against 13671 Hz, 8736 Hz
+and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. The budget leaves
+out the capacitance of R0's quad and floor on Z1, the phase-lead resistors, the CFOAs' excess phase
+and Z-port loss, and treats the couplings as grounded. Which of these holds the rest was not run
+apart. The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
+Interpolated in ln f0 between their points, they give 13623 Hz at tt and 20323 Hz at ff_hot, and
+8812 Hz extrapolated at ss_cold, within 0.9% of the ac bench.
+
+The first law, with R1's terminals at VCM, read 1.1% low at ss_cold. In the channel R1's terminals
+sit at X1, which follows VREF, while its gates and its main wells take VCM. The mid-rail buffer
+holds VCM 17.5 mV above VREF at ss_cold (9.4 mV at tt and -1.4 mV at ff_hot in the block bench),
+and the R1 replica with its terminals moved to the channel's X1 potential gives 6.4% more G at
+ss_cold. The ideal law, with the n and p pairs balanced, has no such term. The simulated pairs are
+not balanced, and the slope of ln G against the terminals' offset from VCM is +0.16/V at tt and
+-3.3/V at ss_cold. R2's terminals, X2 and VCM, stay together, because Z2 integrates until X2 meets
+VCM.
+
+| Mismatch at tt | sigma of ln x | sigma of f0 / f0 |
+|---|---|---|
+| R1 quad thresholds | 1.22% | 0.427% |
+| R2 quad thresholds | 1.22% | 0.428% |
+| CFOA1 and CFOA2 X ports | 4.5% and 4.0% | 0.064% and 0.057% |
+| R1 terminals off VCM | 0.12% | 0.043% |
+| VCM pin | 10.9% | 0.043% |
+| floors, W2 port, MIM arrays, CFOA ports | | under 0.02% each |
+| quad k and wiring | none | none |
+| predicted | | 0.614% |
+| measured on the extraction | | 0.654% |
+
+The quads' thresholds carry 97% of the variance. The budget takes each device's delvto draw from
+the samples (3.0 mV in the main n pair, 6.5 mV in the main p pair, 2.7 and 10.2 mV in the top
+pairs) and each group's sensitivity from the bench. This predicts 1.22% in ln G of a quad, of
+which the main p pair gives 1.17%, and the replicas' own G spreads by 0.99% and 1.33%. Quad k does
+not spread in mismatch, because the kit's g5v0d10v5 cards draw only delvto there, and the
+extraction's wiring does not spread at all.
+
+The prediction and the measurement agree within what 20 samples resolve, about 16% of a sigma.
+With 60 samples (`signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 60`, and
+the same with `--schematic` for the ac bench) the budget predicts 0.590%, against 0.552% on the
+extraction and 0.645% on the schematic. With 20 samples the schematic of the present core gives
+0.820%, as the last schematic CI run did. The schematic and the extraction list their
+devices in another order, so the same seed is likely to give each device another draw, and 0.82%
+against 0.65% then differs by the draws, not by the design. The 3.9% of the first schematic was
+not rerun here.
