@@ -272,7 +272,7 @@ def read_wiring(path, nets) -> float:
     found = 0
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if not fields or not fields[0][0] in "Cc":
+        if not fields or fields[0][0] not in "Cc":
             continue
         if len(fields) != 4:
             raise BudgetError(f"{path}:{number}: capacitor line {line[:80]!r} is not NAME NET NET VALUE")

@@ -773,10 +773,14 @@ one quad's thresholds is -0.76/V for its main n pair and -0.89/V for its main p 
 | measured on the extraction | -44.79 | +39.50 |
 
 The law gives 13713 Hz at tt, 8807 Hz at ss_cold and 20343 Hz at ff_hot, against 13671 Hz, 8736 Hz
-and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. The budget leaves
-out the capacitance of R0's quad and floor on Z1, the phase-lead resistors, the CFOAs' excess phase
-and Z-port loss, and treats the couplings as grounded. Which of these holds the rest was not run
-apart. The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
+and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. Copies of the
+ac run at tt, run on their own in ngspice, test two of the budget's simplifications. With every
+extracted capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.58% in ln f0, against the 1.74%
+that the budget's grounded couplings give, so the wiring term is about 0.16% too large. With the
+phase-lead resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. The rest of the gap, about 0.5%
+at tt, was not traced. The budget leaves out the device capacitance of R0's quad and floor on Z1,
+the CFOAs' excess phase and Z-port loss, and any DC voltage across R1 that would let its
+signal-following gates change its small-signal conductance. The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
 Interpolated in ln f0 between their points, they give 13623 Hz at tt and 20323 Hz at ff_hot, and
 8812 Hz extrapolated at ss_cold, within 0.9% of the ac bench.
 
