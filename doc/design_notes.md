@@ -775,8 +775,8 @@ one quad's thresholds is -0.76/V for its main n pair and -0.89/V for its main p 
 The law gives 13713 Hz at tt, 8807 Hz at ss_cold and 20343 Hz at ff_hot, against 13671 Hz, 8736 Hz
 and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. Copies of the
 ac run at tt, run on their own in ngspice, test two of the budget's simplifications. With every
-extracted capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.58% in ln f0, against the 1.74%
-that the budget's grounded couplings give, so the wiring term is about 0.16% too large. With the
+extracted capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.57% in ln f0, against the 1.76%
+that the budget's grounded couplings give, so the wiring term is about 0.18% too large. With the
 phase-lead resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. The rest of the gap, about 0.5%
 at tt, was not traced. The budget leaves out the device capacitance of R0's quad and floor on Z1,
 the CFOAs' excess phase and Z-port loss, and any DC voltage across R1 that would let its
