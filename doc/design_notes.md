@@ -777,10 +777,11 @@ and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high
 ac run at tt, run on their own in ngspice, test two of the budget's simplifications. With every
 extracted capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.57% in ln f0, against the 1.76%
 that the budget's grounded couplings give, so the wiring term is about 0.18% too large. With the
-phase-lead resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. The rest of the gap, about 0.5%
-at tt, was not traced. The budget leaves out the device capacitance of R0's quad and floor on Z1,
-the CFOAs' excess phase and Z-port loss, and any DC voltage across R1 that would let its
-signal-following gates change its small-signal conductance. The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
+phase-lead resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. A copy of the block run at tt
+with the DC voltage that the channel holds across each quad (1.6 mV on R1 and -1.1 mV on R2, read
+from the ac run's operating point) gives 0.19% and 0.10% more G, which would lift the law by
+another 0.1%. The rest of the gap, about 0.6% at tt, was not traced. The budget leaves out the
+device capacitance of R0's quad and floor on Z1 and the CFOAs' excess phase and Z-port loss. The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
 Interpolated in ln f0 between their points, they give 13623 Hz at tt and 20323 Hz at ff_hot, and
 8812 Hz extrapolated at ss_cold, within 0.9% of the ac bench.
 
