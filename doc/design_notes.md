@@ -727,24 +727,24 @@ mid-rail buffer and 10.2 uA in the bias.
 
 ## f0 error budget
 
-`piri/budget.py` predicts f0 at the nominal controls (VC = 1.10 V, VC0 = 1.03 V) from the law
-f0 = 1/(2 pi sqrt(C1 C2 R1 R2)), and its shift at each corner and its spread in mismatch from the
-spreads of its terms. Each R is its quad beside its floor, in series with the X port it feeds and
-with the W2 port (R1) or the VCM pin (R2). Each C is its forty-unit MIM array, the extracted wiring
-on its Z and c nets, and the CFOA port capacitance on the Z net (Z1 also carries Y2). Each quad's
-G is k (2 VC - VT), where k is half the slope of G over VC +/- 25 mV and VT is where that local
-line reaches zero, so the top pairs and the gate drive are inside both.
+`piri/budget.py` predicts f0 at the nominal controls (VC = 1.10 V, VC0 = 1.03 V) from the law f0 =
+1/(2 pi sqrt(C1 C2 R1 R2)), and its shift at each corner and its spread in mismatch from the spreads
+of its terms. Each R is its quad beside its floor, in series with the X port it feeds and with the
+W2 port (R1) or the VCM pin (R2). Each C is its forty-unit MIM array, the extracted wiring on its Z
+and c nets, and the CFOA port capacitance on the Z net (Z1 also carries Y2). Each quad's G is k (2
+VC - VT), where k is half the slope of G over VC +/- 25 mV and VT is where that local line reaches
+zero, so the top pairs and the gate drive are inside both.
 
-The block terms come from `benches/budget.sp`, a plain deck run through `benches/budget.toml`,
-which includes `signoff/bpf.toml` and adds this bench without a row. It holds R1 and R2 replicas
-with their own gate drives, their floors, both CFOAs on one bias, the mid-rail buffer and both MIM
-arrays, all schematic. It also moves each threshold group of the R1 replica by 5 mV (delvto) and
-its mobility by 1% (mulu0) for the sensitivities, and prints every quad device's delvto for the
-mismatch draws. The wiring is every capacitor of the extracted netlist from z1 or c1 (z2 or c2)
-to any other net, couplings counted as to ground. The measured f0 comes from the channel's own ac
-bench on the same extraction. `make budget` runs both benches at tt, ss_cold and ff_hot and in 20
-mismatch samples at tt, then prints the tables, in 1.5 minutes at `-j 2`. Its extraction and its
-ac samples are those of the CI run of 594d243 (the same netlist, and the same f0 in every sample).
+The block terms come from `benches/budget.sp`, a plain deck run through `benches/budget.toml`, which
+includes `signoff/bpf.toml` and adds this bench without a row. It holds R1 and R2 replicas with
+their own gate drives, their floors, both CFOAs on one bias, the mid-rail buffer and both MIM
+arrays, all schematic. It also moves each threshold group of the R1 replica by 5 mV (delvto) and its
+mobility by 1% (mulu0) for the sensitivities, and prints every quad device's delvto for the mismatch
+draws. The wiring is every capacitor of the extracted netlist from z1 or c1 (z2 or c2) to any other
+net, couplings counted as to ground. The measured f0 comes from the channel's own ac bench on the
+same extraction. `make budget` runs both benches at tt, ss_cold and ff_hot and in 20 mismatch
+samples at tt, then prints the tables, in 1.5 minutes at `-j 2`. Its extraction and its ac samples
+are those of the CI run of 594d243 (the same netlist, and the same f0 in every sample).
 
 | Term at tt | R1 and C1 | R2 and C2 |
 |---|---|---|
@@ -756,8 +756,8 @@ ac samples are those of the CI run of 594d243 (the same netlist, and the same f0
 
 At tt, 1% more k in one quad raises f0 by 0.35%, as the ideal law gives. The slope of ln f0 against
 one quad's thresholds is -0.76/V for its main n pair and -0.89/V for its main p pair, against
--0.81/V for each in the ideal law, and under 0.02/V for the top pairs, which are still off at
-1.10 V at tt.
+-0.81/V for each in the ideal law, and under 0.02/V for the top pairs, which are still off at 1.10 V
+at tt.
 
 | Shift from tt, 100 ln(f0 / f0 at tt) | ss_cold | ff_hot |
 |---|---|---|
@@ -773,26 +773,28 @@ one quad's thresholds is -0.76/V for its main n pair and -0.89/V for its main p 
 | measured on the extraction | -44.79 | +39.50 |
 
 The law gives 13713 Hz at tt, 8807 Hz at ss_cold and 20343 Hz at ff_hot, against 13671 Hz, 8736 Hz
-and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. Copies of the
-ac run at tt, run on their own in ngspice, test two of the budget's simplifications. With every
-extracted capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.57% in ln f0, against the 1.76%
-that the budget's grounded couplings give, so the wiring term is about 0.18% too large. With the
-phase-lead resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. A copy of the block run at tt
-with the DC voltage that the channel holds across each quad (1.6 mV on R1 and -1.1 mV on R2, read
-from the ac run's operating point) gives 0.19% and 0.10% more G, which would lift the law by
-another 0.1%. The rest of the gap, about 0.6% at tt, was not traced. The budget leaves out the
-device capacitance of R0's quad and floor on Z1 and the CFOAs' excess phase and Z-port loss. The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
+and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. Copies of the ac
+run at tt, run on their own in ngspice, test the budget's simplifications. With every extracted
+capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.57% in ln f0, against the 1.76% that the
+budget's grounded couplings give, so the wiring term is about 0.18% too large. With the phase-lead
+resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. A copy of the block run at tt with the DC
+voltage that the channel holds across each quad (1.6 mV on R1 and -1.1 mV on R2, read from the ac
+run's operating point) gives 0.19% and 0.10% more G, which would lift the law by another 0.1%. The
+rest of the gap, about 0.6% at tt, was not traced. The budget leaves out the device capacitance of
+R0's quad and floor on Z1 and the CFOAs' excess phase and Z-port loss.
+
+The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
 Interpolated in ln f0 between their points, they give 13623 Hz at tt and 20323 Hz at ff_hot, and
 8812 Hz extrapolated at ss_cold, within 0.9% of the ac bench.
 
-The first law, with R1's terminals at VCM, read 1.1% low at ss_cold. In the channel R1's terminals
-sit at X1, which follows VREF, while its gates and its main wells take VCM. The mid-rail buffer
-holds VCM 17.5 mV above VREF at ss_cold (9.4 mV at tt and -1.4 mV at ff_hot in the block bench),
-and the R1 replica with its terminals moved to the channel's X1 potential gives 6.4% more G at
-ss_cold. The ideal law, with the n and p pairs balanced, has no such term. The simulated pairs are
-not balanced, and the slope of ln G against the terminals' offset from VCM is +0.16/V at tt and
--3.3/V at ss_cold. R2's terminals, X2 and VCM, stay together, because Z2 integrates until X2 meets
-VCM.
+A first version of the law, with R1's terminals at VCM, read 1.1% low at ss_cold. In the channel
+R1's terminals sit at X1, which follows VREF, while its gates and its main wells take VCM. The
+mid-rail buffer holds VCM 17.5 mV above VREF at ss_cold (9.4 mV at tt and -1.4 mV at ff_hot in the
+block bench), and the R1 replica with its terminals moved to the channel's X1 potential gives 6.4%
+more G at ss_cold. The ideal law, with the n and p pairs balanced, has no such term. The simulated
+pairs are not balanced, and the slope of ln G against the terminals' offset from VCM is +0.16/V at
+tt and -3.3/V at ss_cold. R2's terminals, X2 and VCM, stay together, because Z2 integrates until X2
+meets VCM.
 
 | Mismatch at tt | sigma of ln x | sigma of f0 / f0 |
 |---|---|---|
@@ -806,18 +808,17 @@ VCM.
 | predicted | | 0.614% |
 | measured on the extraction | | 0.654% |
 
-The quads' thresholds carry 97% of the variance. The budget takes each device's delvto draw from
-the samples (3.0 mV in the main n pair, 6.5 mV in the main p pair, 2.7 and 10.2 mV in the top
-pairs) and each group's sensitivity from the bench. This predicts 1.22% in ln G of a quad, of
-which the main p pair gives 1.17%, and the replicas' own G spreads by 0.99% and 1.33%. Quad k does
-not spread in mismatch, because the kit's g5v0d10v5 cards draw only delvto there, and the
-extraction's wiring does not spread at all.
+The quads' thresholds carry 97% of the variance. The budget takes each device's delvto draw from the
+samples (3.0 mV in the main n pair, 6.5 mV in the main p pair, 2.7 and 10.2 mV in the top pairs) and
+each group's sensitivity from the bench. This predicts 1.22% in ln G of a quad, of which the main p
+pair gives 1.17%, and the replicas' own G spreads by 0.99% and 1.33%. Quad k does not spread in
+mismatch, because the kit's g5v0d10v5 cards draw only delvto there, and the extraction's wiring does
+not spread at all.
 
-The prediction and the measurement agree within what 20 samples resolve, about 16% of a sigma.
-With 60 samples (`signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 60`, and
-the same with `--schematic` for the ac bench) the budget predicts 0.590%, against 0.552% on the
-extraction and 0.645% on the schematic. With 20 samples the schematic of the present core gives
-0.820%, as the last schematic CI run did. The schematic and the extraction list their
-devices in another order, so the same seed is likely to give each device another draw, and 0.82%
-against 0.65% then differs by the draws, not by the design. The 3.9% of the first schematic was
-not rerun here.
+The prediction and the measurement agree within what 20 samples resolve, about 16% of a sigma. With
+60 samples (`signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 60`, and the same
+with `--schematic` for the ac bench) the budget predicts 0.590%, against 0.552% on the extraction
+and 0.645% on the schematic. With 20 samples the schematic of the present core gives 0.820%, as the
+last schematic CI run did. The schematic and the extraction list their devices in another order, so
+the same seed is likely to give each device another draw, and 0.82% against 0.65% then differs by
+the draws, not by the design. The 3.9% of the first schematic was not rerun here.
