@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet ci clean
+.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget ci clean
 
 all: venv layout model
 
@@ -72,6 +72,12 @@ build/datasheet/%.done: $(DATASHEET_SOURCES) | venv layout
 
 datasheet: venv $(DATASHEET_RUNS:%=build/datasheet/%.done)
 	$(RUN) -m tools.datasheet $(SIGNOFF)/bpf --sweeps build/datasheet --crossings $(SIGNOFF)/crossings --out doc | tee build/datasheet/datasheet.txt
+
+budget: venv layout
+	mkdir -p build/budget
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/budget/corners > build/budget/corners.log || { cat build/budget/corners.log; exit 1; }
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 20 --out build/budget/samples > build/budget/samples.log || { cat build/budget/samples.log; exit 1; }
+	$(RUN) -m piri.budget build/budget/corners build/budget/samples
 
 ci:
 	bash .ci/run
