@@ -160,7 +160,9 @@ so.
      - low
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
-     - ``idd``: 137.6 uA at tt, of which 79.7 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias
+     - ``idd``: 137.6 uA at tt, of which 79.7 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias. The
+       datasheet's idd runs on the extraction give 134.3 uA at ss_cold and 199.6 uA at ff_hot, with
+       the same split (``make datasheet``)
    * - RV8
      - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
      - low
@@ -205,3 +207,54 @@ so.
      - low
      - The ratio is taken of the moving terminal, on separate n and p nets
      - ``quad`` (schematic): n share 0.677 and p share 0.602 at tt, 0.678 and 0.604 at ff_cold
+
+Checks of the model and the f0 budget
+-------------------------------------
+
+The Verilog-A model and the f0 error budget were each set against the extracted channel, node by
+node for the model and term by term for the budget, before their figures were taken. The third
+table holds what those comparisons found. Each figure names its run, and the design notes give
+the runs in full under Behavioural model and f0 error budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - MB1
+     - A model with Y1 on VCM reads the bandwidth 5.6% wide at 40 kHz at tt, because VCM carries
+       2.5% of OUT through the mid-rail follower while Y1 sits on the quiet tap VREF
+     - high
+     - The model takes Y1, the follower references and the Z losses from a quiet VREF and drives
+       VCM from it through the pin resistance
+     - ``signoff sim signoff/bpf.toml model --corner C --samples 0``: bandwidth within 1.69% at tt,
+       1.20% at ss_cold and 3.60% at ff_hot of the extracted core
+   * - MB2
+     - R1's terminals sit at VREF plus CFOA1's X offset, 8.4 mV under VCM at tt and 17.5 mV at
+       ss_cold, while its gates and main wells follow VCM. A quad table taken at VCM puts the
+       model's f0 1.4% high at 40 kHz and the budget's f0 1.1% low at ss_cold
+     - medium
+     - R1 has a table of its own in the model and a term of its own in the budget, each from a copy
+       of the quad with its channel at X1's level
+     - ``model``: f0 within 0.31% at tt, 0.30% at ss_cold and 0.36% at ff_hot. ``make budget``:
+       the shift to ss_cold predicted within 0.51% of ln f0, of which +2.24% from R1's level
+   * - MB3
+     - Port terms fitted on the schematic CFOA give the model 3.4 mrad more loop lag at 40 kHz than
+       the drawn core has, and a bandwidth 5.5% narrow at tt, because the schematic gives each
+       finger the junction area of a lone device
+     - high
+     - The model bench cuts each drawn CFOA out of the extraction, devices and wiring, and fits its
+       ports on that
+     - ``model``: as MB1
+   * - MB4
+     - The model's THD at 100 mV is 2.4 to 7.1 dB lower than the extracted core's at tt, since the
+       CFOAs' own even order is not in it, so its dynamic range reads high by up to that much
+     - low
+     - None. The dynamic range is a record, not a row, and the datasheet and design notes state the
+       difference beside it
+     - ``make model-records``: 63.4 dB to 65.5 dB at tt. ``thd`` at tt on the extraction:
+       -48.1, -48.4 and -45.4 dB at 10, 20 and 40 kHz

@@ -43,7 +43,8 @@ at tt for tune and ac, 10 for thd). The tt column is the typical corner at 3.3 V
 the worst column the worst of the three corners. The schematic column is the worst of the same
 three corners from the last CI run on the schematic, before the core was drawn into `bpf.toml`
 and before the phase-lead resistors went from 0.84 kOhm to 1.12 kOhm (design notes, Head
-resistance of the phase-lead resistors). No figure comes from the model yet.
+resistance of the phase-lead resistors). The two model rows compare the Verilog-A model with the
+extracted core (section Model).
 
 | Figure | Limit | tt, extracted | Worst, extracted | Worst, schematic |
 |---|---|---|---|---|
@@ -63,16 +64,40 @@ resistance of the phase-lead resistors). No figure comes from the model yet.
 | bandwidth against its law | at most 5% | 8.28%, missed | tt only | 4.32% |
 | tone at f0 after power-up | -1 dB to +1 dB | -0.22 dB | -0.85 dB, ss_cold | -0.69 dB, ss_cold |
 | f0 from a best-fit line in VC (stretch) | at most 5% | 30.7% | 34.2%, ff_hot | 33.7%, ff_hot |
+| model f0 against the transistors, worst of a grid of VC and VC0 | at most 3% | 0.31% | 0.36%, ff_hot | not run |
+| model bandwidth against the transistors, same grid | at most 5% | 1.69% | 3.60%, ff_hot | not run |
 
-Every binding row is met on the extraction at the three corners and in mismatch but two. The
+Every binding row is met on the extraction at the three corners and in mismatch but one. The
 bandwidth law misses at tt, because the phase lead that keeps the loop from ringing up at ff_hot
-over-damps it at tt, and the model rows wait for the Verilog-A model. Both stand on the pending
-list. The ring-down at ff_hot and THD in mismatch have the least margin. The stretch row on the
+over-damps it at tt, and it stands on the pending list. The model rows come from `signoff sim
+signoff/bpf.toml model --corner C --samples 0` on this commit, which CI runs as part of the whole
+configuration. The ring-down at ff_hot and THD in mismatch have the least margin. The stretch row on the
 f0 line is missed, because the law bends where the top pairs of the f0 quads turn on. The
 project's own configuration `signoff/crossings.toml` adds five crossings of the specification's
 ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low) on the schematic, each with the rows
 that it threatens. The design notes give every channel figure at each crossing, under Crossings,
 and the trade on the extraction, under Bandwidth law against the ring-down on the extraction.
+
+## Model
+
+`model/bpf.va` is a Verilog-A model of `bpf`, the node equations with each quad's conductance
+from a table over its control, the CFOA port terms, the output noise and the quads' quadratic and
+cubic current terms. `make model` compiles it with OpenVAF. The sign-off bench `model`
+(`benches/model.py`) fits it at each corner from block runs: the two drawn CFOAs cut out of the
+extraction, the schematic quads with their gate drives, and the floors, phase-lead resistors and
+MIM arrays copied from the extraction. It then runs the model and the extracted channel on a grid
+of VC from 1.0 to 1.45 V and VC0 from 0.9 to 1.25 V and prints the worst f0 and bandwidth errors.
+`make model-records` runs the long records on the model alone, the whole f0 grid in VC and the
+dynamic range at 10, 20 and 40 kHz (60.7 dB to 65.6 dB over the corners). The planted slip
+`tests/faults/quad_top_pmos_long.patch`, the top pMOS pair of the f0 quad at ten times its length,
+moves the model's quad tables and its f0 at the top of the range by 2.8%, and `f0_high` catches it.
+
+`piri/budget.py` is the f0 error budget (`make budget`). It adds the spreads of the quads' k and
+thresholds, the CFOA X ports and the wiring into a predicted f0 spread, 0.61% at tt against the
+0.65% that 20 mismatch samples give on the extraction, and into the corner shifts, within 0.51% of
+ln f0 at ss_cold and ff_hot. `doc/datasheet.md` is the datasheet, with its curves made by
+`make datasheet` from the sign-off runs. The design notes give the model's fit, its failures and
+its records, and the budget's terms.
 
 ## Layout
 
@@ -120,9 +145,10 @@ The planted drawing fault, met3 drops without their via2, is caught by LVS.
 
 ## Set-up and use
 
-The project needs ngspice (45), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make,
-Python 3.11 with `venv`, and `signoff`, the sign-off tool that runs every bench at the
-specification's corners and judges each figure. The Python packages (numpy, scipy, matplotlib,
+The project needs ngspice (45), OpenVAF, which compiles the Verilog-A model for ngspice, the
+sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 with `venv`, and
+`signoff`, the sign-off tool that runs every bench at the specification's corners and judges each
+figure. The Python packages (numpy, scipy, matplotlib,
 pytest and klayout, pinned in `requirements.txt`) are installed by make into `build/venv`. The
 drawing needs Magic, whose kit generators draw the devices, and the drawn core's checks need
 Magic and netgen, which signoff runs.
@@ -137,6 +163,10 @@ Magic and netgen, which signoff runs.
 | `make core` | `signoff run signoff/core.toml`, DRC, LVS and extraction of the drawn core, with its rows on the extraction |
 | `make extracted BENCH=tune CORNER=ss_hot` | one channel bench at one corner on the extraction, including the crossings ss_hot and ss_cold_hv (`benches/extracted.toml`) |
 | `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
+| `make model` | compiles the Verilog-A model, `build/model/bpf.osdi` (part of `make all`) |
+| `make model-records` | fits the model at tt, ss_cold and ff_hot and writes its f0 grid and dynamic range to `build/model-records.txt`, a record kept out of CI for its length |
+| `make budget` | the f0 error budget from block runs and the ac bench at the corners and in 20 mismatch samples |
+| `make datasheet` | the datasheet's own sweeps on the extraction, then its plots and figures from the sign-off runs under `build/signoff` (about 45 minutes) |
 | `make thd-sweep` | THD at seven f0 settings from 10 to 40 kHz at ff_cold and ss_cold (`benches/thd_sweep.toml`), a record kept out of CI for its length |
 | `bash .ci/run` | the build, the tests and `signoff run` on every configuration in `signoff/`, as CI runs them, then prints `signoff/pending` |
 
@@ -151,10 +181,11 @@ reason and best figure, and every part not built yet.
 | Path | Holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
-| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share |
-| `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit |
+| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations |
+| `model/` | the Verilog-A model `bpf.va` |
+| `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit; the model fit and netlist reader (`model.py`) and the f0 error budget (`budget.py`) |
 | `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |
 | `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), the locked limits `bpf.limits.toml` and `core.limits.toml`, `crossings.toml` (the project's own crossings), `pending` |
 | `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
-| `tools/` | the main job's script |
-| `doc/` | design review table, design notes, plots |
+| `tools/` | the main job's script and the datasheet's figure script |
+| `doc/` | datasheet, design review table, design notes, plots |

@@ -35,7 +35,8 @@ gates. R0, the bandwidth quad, has plain gates on VBP and VBN.
 
 ## Sources of the figures
 
-Every figure below names its run and its view. No figure comes from the behavioural model yet.
+Every figure below names its run and its view. The behavioural model's figures are in their own
+section and rows, each marked as the model's.
 The extracted view is the Magic extraction of the drawn core `bpf_core` (capacitance only), with
 the bias and vcmgen blocks simulated from their schematics around it.
 
@@ -44,6 +45,7 @@ the bias and vcmgen blocks simulated from their schematics around it.
 | sign-off | `signoff run signoff/bpf.toml`, the CI run of commit 594d243, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
 | crossings | `signoff run signoff/crossings.toml`, the same CI run | schematic |
 | core | `signoff run signoff/core.toml`, the same CI run (DRC, LVS, extraction) | drawn core |
+| model | `make model-records`, which runs `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0` at tt, ss_cold and ff_hot and then the model alone | model, compared with the extracted core |
 | datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 594d243 | extracted, but schematic for the vcmgen block bench |
 
 `make datasheet SIGNOFF=FOLDER` runs the datasheet's own runs into `build/datasheet/` and then
@@ -192,13 +194,17 @@ Typ is the tt figure without mismatch.
 | Rejection of the f0/10 tone | as above | at least 20 dB | 30.5 dB | 31.1 dB | 31.1 dB | ff_hot |
 | Ring ratio after a kick | VC = VDD/2, VC0 = 0.7 V, envelope at 2 ms over 1 ms | at most 0.3 | 0.003 | 0.003 | 0.196 | ff_hot |
 | Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.0 dB | -60.3 dB | -56.6 dB | ff_hot |
-| Model f0 against the transistors | every corner | at most 3% | | not built | | |
-| Model bandwidth against the transistors | every corner | at most 5% | | not built | | |
+| Model f0 against the transistors, worst of a 3 by 3 grid of VC and VC0 | every corner, model run | at most 3% | 0.30% | 0.31% | 0.36% | ff_hot |
+| Model bandwidth against the transistors, same grid | every corner, model run | at most 5% | 1.20% | 1.69% | 3.60% | ff_hot |
 | Untrimmed f0 spread, sigma over mean (reported) | nominal controls, tt, 20 samples | none | | 0.65% | | |
 | Untrimmed output offset from VCM, mean -/+ 3 sigma (reported) | nominal controls, tt, 20 samples | none | -24.9 mV | | +19.0 mV | |
 
 The core run repeats f0 at both ends of VC and the output noise on the same extraction, with the
 same figures. The nominal controls are VC = 1.10 V and VC0 = 1.03 V, about 14 kHz and 4 kHz at tt.
+The f0 error budget (`make budget`, schematic blocks with the extracted wiring, design notes
+section f0 error budget) predicts a spread of 0.61% at the nominal controls against the 0.65%
+measured, with the quad thresholds carrying 97% of its variance, and the shifts to ss_cold and
+ff_hot within 0.51% of ln f0.
 
 At the crossings the project's own rows give these figures (crossings run, schematic). Each is
 the row that the crossing threatens.
@@ -342,9 +348,37 @@ blocks are not drawn.
 
 ## Behavioural model
 
-Not yet built. The rows model_f0 (the model's f0 within 3% of the transistors' at each corner)
-and model_bw (its bandwidth within 5%) are not measured, and the model's dynamic range is not
-given yet.
+`model/bpf.va` is a Verilog-A model of the cell `bpf` with the same pins, compiled for ngspice by
+OpenVAF (`make model` writes `build/model/bpf.osdi`). It holds the channel's node equations with
+each quad's conductance from a table over its control, the floors, the phase-lead resistors, the
+CFOA port impedances, current gain, Z-node loss and lags, the W loads, the VCM pin resistance,
+the output noise of the resistors, Z mirrors and X followers, and the quadratic and cubic terms
+of the f0 quads' current. It is fitted at each corner by the sign-off bench `model` from block runs
+of the two drawn CFOAs cut from the extraction, of the schematic quads with their gate drives, and
+of the passive parts copied from the extraction, with the extracted wiring capacitance added. It
+is not valid outside 0.5 V to 1.8 V of VC and VC0, where its tables end.
+
+The model follows the extracted core within 0.36% in f0 and 3.60% in bandwidth over VC of 1.0 to
+1.45 V and VC0 of 0.9 to 1.25 V at tt, ss_cold and ff_hot (model run, table above). The
+records below come from the model alone at VC0 = 1.03 V (model run). The dynamic range is the
+output's rms at the input level that gives -40 dB THD, over the output noise from 1 kHz to 100 kHz.
+
+| Corner | f0 | Bandwidth | Output noise | Input at -40 dB THD | Dynamic range |
+|---|---|---|---|---|---|
+| tt | 10 kHz | 3.96 kHz | 89.0 uV | 214 mV | 63.7 dB |
+| tt | 20 kHz | 4.04 kHz | 88.7 uV | 313 mV | 65.5 dB |
+| tt | 40 kHz | 4.29 kHz | 101.3 uV | 448 mV | 63.4 dB |
+| ss_cold | 10 kHz | 2.07 kHz | 97.9 uV | 255 mV | 62.8 dB |
+| ss_cold | 20 kHz | 2.16 kHz | 104.4 uV | 391 mV | 63.7 dB |
+| ss_cold | 40 kHz | 2.43 kHz | 135.9 uV | 700 mV | 60.7 dB |
+| ff_hot | 10 kHz | 6.34 kHz | 90.5 uV | 212 mV | 64.0 dB |
+| ff_hot | 20 kHz | 6.32 kHz | 90.0 uV | 281 mV | 65.6 dB |
+| ff_hot | 40 kHz | 6.18 kHz | 105.0 uV | 340 mV | 63.4 dB |
+
+The model's THD at 100 mV is 2.4 dB to 7.1 dB lower than the extracted core's at tt, because the
+CFOAs' own even order is not in it, so these dynamic ranges are high by up to that much at 40 kHz.
+Its noise at 20 kHz at tt is 2.7% under the noise bench's on the extraction. The design notes,
+section Behavioural model, give the fit and its failures.
 
 ## Open items
 
@@ -353,10 +387,6 @@ The pending list holds every row not yet met and every part not yet built.
 | Item | State | Best figure |
 |---|---|---|
 | Bandwidth against its law at tt | missed on the extraction | 8.28% against 5%, with the ring ratio at ff_hot at 0.196 |
-| Model f0 and bandwidth rows | the Verilog-A model and its bench are not built | none |
-| Verilog-A model, fitted per corner | not built | none |
-| Planted circuit fault that moves a figure of the model | not built | none |
-| f0 error budget in Python | not built | none |
 | Row labels of the sign-off tool | the tool labels extracted rows as schematic | not a figure |
 
 Two stretch rows are missed and gate nothing. f0 lies up to 25.7% to 34.2% from its best-fit line

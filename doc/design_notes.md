@@ -449,7 +449,8 @@ The gate drives add 164 mm of 0.35 um poly and fourteen MIM units. Drawn as fort
 and C2, and each element goes into the first row with room that it makes at most a quarter
 taller, in place of always the last row. C1 and C2 come before the gate drives, whose lines then
 fill the rest of their row and two more rows, and the MIM units of the gate drives fill a row
-beside a floor of R0. The core measures 740.4 um by 567.9 um (420,460 um2). With the kit model's
+beside a floor of R0. That drawing measured 740.4 um by 567.9 um (420,460 um2), before each CFOA took a
+row of its own (section Each CFOA in a row of its own). With the kit model's
 head resistance of about 0.7 kOhm a segment, the longer segments also bring each drawn line from
 about 3% to under 1% over its schematic value.
 
@@ -822,3 +823,101 @@ and 0.645% on the schematic. With 20 samples the schematic of the present core g
 last schematic CI run did. The schematic and the extraction list their devices in another order, so
 the same seed is likely to give each device another draw, and 0.82% against 0.65% then differs by
 the draws, not by the design. The 3.9% of the first schematic was not rerun here.
+
+## Behavioural model
+
+`model/bpf.va` is the channel as its node equations, compiled by OpenVAF (`make model`). It keeps
+the pins of `bpf`. Each quad is a conductance read from a 27-point table over its control, from
+0.5 V to 1.8 V in 50 mV steps, with linear interpolation between points. R1 and R2 have a table
+each, R0 a third, and the f0 quads carry a quadratic and a cubic term, each from a table on the
+same points, for the dynamic range. Beside them sit the floors, the phase-lead resistors in
+series with C1 and C2, the Z-node conductance and capacitance, the X and W port impedances, the
+X-to-Z current gain, the followers' gains, the W loads, the VCM pin resistance, and noise from
+the resistors, the Z mirrors and the X followers. Each CFOA lag enters as a first-order term
+1 - s t.
+
+The `model` bench of `signoff/bpf.toml` (`benches/model.py`) fits the model at its corner and
+compares it with the transistors. It runs three kinds of block. Each drawn CFOA is cut from the
+extracted core, with every device on its nets and its wiring (`piri.model.carve`), and runs the
+port setups of `benches/model_cfoa.sp` with the W load it has in the channel. The schematic
+quads, with their gate drives, run over the table's points in `benches/model_blocks.sp`. R1's
+copy sits at X1's DC level, R2's at VCM, and each gets a 100 mV tone for the nonlinear terms. The
+floors, the phase-lead resistors and the MIM arrays are copied device by device from the
+extraction into the same deck. The wiring capacitance of the Z, c, X2, W2 and OUT nets comes from
+the extracted netlist. The bench then runs the model and the extracted channel at VC of 1.0,
+1.2 and 1.45 V and VC0 of 0.9, 1.05 and 1.25 V, about 10 to 40 kHz and 2 to 8 kHz at tt, and
+prints the worst errors. It takes under 2 minutes a corner.
+
+| Corner | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst |
+|---|---|---|---|
+| tt | 0.31% | 1.69% | VC = 1.45 V, VC0 = 0.9 V, 40.4 kHz and 2.42 kHz |
+| ss_cold | 0.30% | 1.20% | VC = 1.0 V, VC0 = 0.9 V, 5.61 kHz and 1.01 kHz |
+| ff_hot | 0.36% | 3.60% | VC = 1.45 V, VC0 = 0.9 V, 55.3 kHz and 3.68 kHz |
+
+These come from `signoff sim signoff/bpf.toml model --corner C --samples 0`, model against the
+extracted core. The model's bandwidth is wider than the transistors' at the top of the range at
+ff_hot, where Q is highest and 1 mrad of loop phase moves the bandwidth by about 1.5%.
+
+### Mid-rail where the first CFOA needs VREF
+
+The first fit held Y1 on VCM. At 40 kHz at tt the model's bandwidth was 5.6% wide and its f0 0.8%
+high. VCM carries 2.5% of OUT through the follower's 1.76 kOhm, because R2 and the loads return to
+it, while Y1 sits on the quiet divider tap VREF. Node voltages of the extracted channel, read at
+40 kHz and set against the model's equations, showed X1 off by that share. The model now takes
+Y1, the follower references and the Z-node losses from a quiet VREF and drives VCM from it
+through its pin resistance.
+
+### R1's channel level
+
+With Y1 on VREF the model's f0 read 1.4% high at 40 kHz and its Z1 injection 1.2% over what the
+extracted Z1 node absorbed. R1's terminals sit at X1, which is VREF plus CFOA1's X offset, 8.4 mV
+under the VCM that its gate lines follow at tt, and the top pairs take that offset on one side
+only. R1 now has a table of its own, run with its channel at X1's level, which the bench sets from
+the mid-rail block's offset and the drawn CFOA1's X offset.
+
+### Schematic CFOAs in a model of the drawn channel
+
+Fitted from the schematic CFOA, with the extracted wiring added on its nets, the model met f0 but
+its bandwidth was 5.5% narrow at 40 kHz at tt. The residuals of the node equations at 40 kHz
+added up to 3.4 mrad more loop lag in the model than in the drawn channel, most of it in the
+Z-current copy and the W2 follower. The schematic gives every device the junction area of a lone
+device, while the drawn fingers share their diffusions. The bench now cuts each drawn CFOA out of
+the extraction and fits its ports from that, which took the worst bandwidth error at tt to 1.69%.
+
+### Records from the model
+
+`make model-records` fits the model at tt, ss_cold and ff_hot and then runs the model alone
+(`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
+10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
+reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The run of this commit gave the
+figures below. The dynamic range is the output's rms at -40 dB THD over the output noise.
+
+| Corner | f0 | VC | Bandwidth | Output noise | THD at 100 mV in | Input at -40 dB THD | Dynamic range |
+|---|---|---|---|---|---|---|---|
+| tt | 10 kHz | 1.012 V | 3.96 kHz | 89.0 uV | -50.5 dB | 214 mV | 63.7 dB |
+| tt | 20 kHz | 1.233 V | 4.04 kHz | 88.7 uV | -51.7 dB | 313 mV | 65.5 dB |
+| tt | 40 kHz | 1.448 V | 4.29 kHz | 101.3 uV | -52.5 dB | 448 mV | 63.4 dB |
+| ss_cold | 10 kHz | 1.131 V | 2.07 kHz | 97.9 uV | -50.0 dB | 255 mV | 62.8 dB |
+| ss_cold | 20 kHz | 1.332 V | 2.16 kHz | 104.4 uV | -50.3 dB | 391 mV | 63.7 dB |
+| ss_cold | 40 kHz | 1.551 V | 2.43 kHz | 135.9 uV | -52.0 dB | 700 mV | 60.7 dB |
+| ff_hot | 10 kHz | 0.862 V | 6.34 kHz | 90.5 uV | -52.4 dB | 212 mV | 64.0 dB |
+| ff_hot | 20 kHz | 1.095 V | 6.32 kHz | 90.0 uV | -53.9 dB | 281 mV | 65.6 dB |
+| ff_hot | 40 kHz | 1.317 V | 6.18 kHz | 105.0 uV | -53.0 dB | 340 mV | 63.4 dB |
+
+The model's noise at 20 kHz at tt, 88.7 uV, is 2.7% under the noise bench's 91.1 uV on the
+extraction at the same f0 and a 4 kHz bandwidth. Its distortion is lower than the transistors'.
+The thd bench on the extraction at tt gives -48.1, -48.4 and -45.4 dB at 10, 20 and 40 kHz, mostly
+second harmonic (-49.9, -49.0 and -45.9 dB), where the model gives -50.5, -51.7 and -52.5 dB. The
+model's even order comes from the quad tables alone, and the rest comes from the CFOAs' class-AB
+followers and mirrors, which the model keeps linear. The dynamic range above is therefore a few
+dB high at 40 kHz. The noise and THD columns are not gated by any row.
+
+### The planted quad slip and the model
+
+The fault `tests/faults/quad_top_pmos_long.patch` draws the f0 quad's top pMOS pair at l=15 in
+place of 1.5. `signoff sim signoff/bpf.toml tune --corner ss_cold` on a patched copy, its layout
+drawn again, gives 37.4 kHz at VC = VDD/2 against the 40 kHz of f0_high, and `[[fault]]` in
+`bpf.toml` catches it there. The model bench on the same copy at ss_cold fits R2's table at
+13.1 uS where the unfaulted cell gives 15.4 uS at VC = 1.55 V, and at 22.6 uS where it gives 33.6 uS
+at 1.8 V. The model's f0 at VC = 1.45 V falls from 28.3 kHz to 27.5 kHz, by 2.8%. It still follows
+the faulted transistors within 0.30% in f0 and 1.12% in bandwidth.
