@@ -890,7 +890,24 @@ the extraction and fits its ports from that, which took the worst bandwidth erro
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
 reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The run of this commit gave the
-figures below. The dynamic range is the output's rms at -40 dB THD over the output noise.
+figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
+
+| VC | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.7 V | 4.00 kHz | 3.18 kHz | 5.98 kHz |
+| 0.8 V | 4.63 kHz | 3.26 kHz | 8.07 kHz |
+| 0.9 V | 6.39 kHz | 3.80 kHz | 11.31 kHz |
+| 1.0 V | 9.52 kHz | 5.59 kHz | 15.31 kHz |
+| 1.1 V | 13.65 kHz | 8.72 kHz | 20.24 kHz |
+| 1.2 V | 18.26 kHz | 13.12 kHz | 27.55 kHz |
+| 1.3 V | 24.17 kHz | 18.23 kHz | 37.96 kHz |
+| 1.4 V | 33.98 kHz | 24.20 kHz | 49.59 kHz |
+| 1.5 V | 46.83 kHz | 33.51 kHz | 60.64 kHz |
+| VDD/2 | 65.57 kHz | 43.54 kHz | 82.03 kHz |
+
+Outside the grid that the model bench judges, the model's f0 at VC = 0.7 V and VDD/2 is within
+0.3% of the tune bench's on the extraction (4.00, 3.19 and 6.00 kHz, and 65.7, 43.6 and
+82.0 kHz). The dynamic range below is the output's rms at -40 dB THD over the output noise.
 
 | Corner | f0 | VC | Bandwidth | Output noise | THD at 100 mV in | Input at -40 dB THD | Dynamic range |
 |---|---|---|---|---|---|---|---|
