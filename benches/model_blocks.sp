@@ -1,4 +1,4 @@
-* model blocks at the corner: quad tables, floors, capacitors, CFOA ports and mid-rail
+* model blocks at the corner: quad tables, floors, capacitors and mid-rail
 * The model bench includes this deck after the corner's header, the cells, parts.sp (the passive
 * devices it copies from the extracted core) and the .csparam x_offset of the drawn CFOA1.
 .csparam vddc={vdd}
