@@ -240,15 +240,28 @@ def port_impedance(frequency, impedance):
     return at_20k.real + 1j * at_20k.imag * np.asarray(frequency) / 20e3
 
 
+def controls(vc, vc0):
+    return f"alter vfp dc = {vc}\nalter vfn dc = {-vc}\nalter vbp dc = {vc0}\nalter vbn dc = {-vc0}\n"
+
+
 def grid_control(points):
-    lines = [".control", "set num_threads=1"]
-    for (i, j), (vc, vc0) in points.items():
-        lines += [
-            f"alter vfp dc = {vc}", f"alter vfn dc = {-vc}",
-            f"alter vbp dc = {vc0}", f"alter vbn dc = {-vc0}",
-            "ac dec 200 1k 1meg", f"write grid_{i}_{j}.raw v(out)", "destroy all",
-        ]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    steps = "".join(
+        controls(vc, vc0) + f"ac dec 200 1k 1meg\nwrite grid_{i}_{j}.raw v(out)\ndestroy all\n"
+        for (i, j), (vc, vc0) in points.items()
+    )
+    return ".control\nset num_threads=1\n" + steps + ".endc\n.end\n"
+
+
+def behaviour(title, card, supply, temperature):
+    # the fixture of the channel benches with the model standing in for bpf
+    return (
+        f"{title}\n.control\npre_osdi {OSDI}\n.endc\n"
+        f".param vdd={supply}\n.temp {temperature}\n"
+        + card
+        + ".subckt bpf IN OUT VCM VFP VFN VBP VBN IBIAS VDD VSS\n"
+        "nmodel IN OUT VCM VFP VFN VBP VBN IBIAS VDD VSS bpfmodel\n.ends bpf\n"
+        + fixture()
+    )
 
 
 def main():
@@ -281,16 +294,8 @@ def main():
         f".include {header}\n.include {netlist}\n.include {ROOT / 'cells/bpf.spice'}\n"
         + fixture() + control
     )
-    behaviour = (
-        "model grid on the model\n"
-        ".control\n" f"pre_osdi {OSDI}\n" ".endc\n"
-        f".param vdd={os.environ['SIGNOFF_VDD']}\n.temp {os.environ['SIGNOFF_TEMP']}\n"
-        + card
-        + ".subckt bpf IN OUT VCM VFP VFN VBP VBN IBIAS VDD VSS\n"
-        "nmodel IN OUT VCM VFP VFN VBP VBN IBIAS VDD VSS bpfmodel\n.ends bpf\n"
-        + fixture() + control
-    )
-    ngspice(folder / "behaviour", "grid", behaviour, outputs)
+    fitted = behaviour("model grid on the model", card, os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"])
+    ngspice(folder / "behaviour", "grid", fitted + control, outputs)
     ngspice(folder / "transistors", "grid", transistors, outputs)
 
     # compare at every grid point

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.common import resonance_of
-from benches.model import OSDI, fixture, ngspice
+from benches.model import behaviour, controls, ngspice
 from piri import distortion, noise, raw
 
 NOMINAL_VC0 = 1.03
@@ -27,19 +27,8 @@ def corner_of(folder):
 
 def deck(folder, title, control):
     temperature, supply = corner_of(folder)
-    return (
-        f"{title}\n.control\npre_osdi {OSDI}\n.endc\n"
-        f".param vdd={supply}\n.temp {temperature}\n"
-        + (folder / "model_card.sp").read_text()
-        + ".subckt bpf IN OUT VCM VFP VFN VBP VBN IBIAS VDD VSS\n"
-        "nmodel IN OUT VCM VFP VFN VBP VBN IBIAS VDD VSS bpfmodel\n.ends bpf\n"
-        + fixture()
-        + ".control\nset num_threads=1\n" + control + ".endc\n.end\n"
-    )
-
-
-def controls(vc, vc0):
-    return f"alter vfp dc = {vc}\nalter vfn dc = {-vc}\nalter vbp dc = {vc0}\nalter vbn dc = {-vc0}\n"
+    card = (folder / "model_card.sp").read_text()
+    return behaviour(title, card, supply, temperature) + ".control\nset num_threads=1\n" + control + ".endc\n.end\n"
 
 
 def f0_grid(folder, work):

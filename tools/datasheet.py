@@ -50,16 +50,20 @@ def run_folder(root, bench, corner):
     return folder
 
 
-def post(folder):
-    figures = Figures(folder / "post.log")
-    for line in need(folder / "post.log").read_text().splitlines():
+def printed(path):
+    figures = Figures(path)
+    for line in need(path).read_text().splitlines():
         name, equals, value = line.partition(" = ")
         if equals and " " not in name.strip():
             try:
                 figures[name.strip()] = float(value.split()[0])
             except ValueError:
-                raise InputError(f"{folder / 'post.log'}: unreadable line {line!r}") from None
+                raise InputError(f"{path}: unreadable line {line!r}") from None
     return figures
+
+
+def post(folder):
+    return printed(folder / "post.log")
 
 
 def figure(folder, name):
@@ -406,15 +410,7 @@ def print_settings(run, sweeps, thd):
     print("| Corner | VCM - VREF (mV) | output resistance at 20 kHz (Ohm) | VCM noise at 20 kHz (nV/rtHz) |")
     print("|---|---|---|---|")
     for corner in CORNERS:
-        path = need(sweep_folder(sweeps, "vcmgen", corner) / "run.log")
-        figures = Figures(path)
-        for line in path.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals and " " not in name.strip():
-                try:
-                    figures[name.strip()] = float(value.split()[0])
-                except ValueError:
-                    raise InputError(f"{path}: unreadable line {line!r}") from None
+        figures = printed(sweep_folder(sweeps, "vcmgen", corner) / "run.log")
         print(f"| {corner} | {figures['vcm_offset_mv']:.1f} | {figures['rout_ohm']:.0f} | {figures['vcm_noise_nv']:.1f} |")
 
 
