@@ -12,7 +12,6 @@ import numpy as np
 from piri import raw, response
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "quad", "quad_narrow", "gatedrive", "cfoa", "vcmgen", "bpf_core", "bpf"]
 VDD = 3.3
 CONTROLS = [0.7, 1.175, VDD / 2]
 
@@ -20,11 +19,7 @@ CONTROLS = [0.7, 1.175, VDD / 2]
 def deck(folder):
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = ["typical-corner response at three f0 settings", f".lib {library} tt", ".temp 27", f".param vdd={VDD}"]
-    lines += [f".include {ROOT / 'cells' / cell}.spice" for cell in CELLS]
-
-    # the tune bench's fixture, without its control block
-    bench = (ROOT / "benches/tune.sp").read_text().split("\n.control")[0].splitlines()[1:]
-    lines += [line for line in bench if not line.startswith(".include")]
+    lines += [f".include {ROOT / 'benches/fixture.sp'}"]
 
     lines += [".control", "set num_threads=1"]
     for index, control in enumerate(CONTROLS):
