@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import noise as bench
 from piri import NoiseShareError, integrated, read_plot, shares
+from piri.noise import device_path, flatten, place, subcircuits
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -109,3 +112,99 @@ def test_rc_low_pass_noise(cases):
 
     expected = np.sqrt(4 * BOLTZMANN * KELVIN * 1e3 / (1 + (spectrum.scale / corner) ** 2))
     np.testing.assert_allclose(spectrum["onoise_spectrum"], expected, rtol=0.01)
+
+
+# placing the shares of an extracted netlist
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def placing_case():
+    deck = (CASES / "placing_deck.spice").read_text() + "\n" + (CASES / "placing_extracted.spice").read_text()
+    return subcircuits(deck), subcircuits((CASES / "placing_schematic.spice").read_text())
+
+
+def test_subcircuits_read_continuations_and_skip_control():
+    cells, _ = placing_case()
+
+    assert sorted(cells) == ["", "block", "fixture"]
+    assert [element.name for element in cells[""][1]] == ["rin", "xdut"]
+    resistor = next(element for element in cells["block"][1] if element.name == "x3")
+    assert resistor.nets == ["VSS", "net_10_5_n3", "VSS"]
+    assert resistor.model == "sky130_fd_pr__res_high_po"
+
+
+def test_flatten_names_devices_by_path_and_nets_as_the_extraction_does():
+    _, schematic = placing_case()
+    devices = {device.name: device for device in flatten(schematic, "block")}
+
+    assert devices["xs1.xmn"].nets == ["mid", "IN", "xs1_s", "VSS"]
+    assert devices["xs2.xrs"].nets == ["xs2_s", "VSS", "VSS"]
+    assert devices["xr2"].nets == ["tap", "VSS", "VSS"]
+
+
+def test_place_joins_fingers_segments_and_chains():
+    cells, schematic = placing_case()
+    placed = place(flatten(cells, "block"), flatten(schematic, "block"))
+
+    assert placed["x0"] == placed["x1"] == "xs1.xmn"
+    assert placed["x2"] == placed["x3"] == "xs1.xrs"
+    assert placed["x4"] == "xs1.xmp"
+    assert placed["x7"] == "xs2.xmp"
+    assert placed["x8"] == "xr1+xr2"
+    assert placed["x9"] == placed["x10"] == "xma+xmb"
+    assert placed["x11"] == "xc"
+    assert placed["x12"] is None
+    assert "cw0" not in placed
+
+
+@pytest.mark.parametrize("entry, path", [
+    ("m.xdut.xcore.x5.msky130_fd_pr__nfet_g5v0d10v5", ["xdut", "xcore", "x5"]),
+    ("r.xdut.xcore.x8.x0.rbody", ["xdut", "xcore", "x8"]),
+    ("r.xdut.rbias", ["xdut", "rbias"]),
+    ("rin", ["rin"]),
+])
+def test_device_path(entry, path):
+    cells, _ = placing_case()
+    top = {element.name: element for element in cells[""][1]}
+
+    assert device_path(entry, cells, top) == path
+
+
+def test_shares_by_device_keep_the_unplaced_and_add_up():
+    cells, schematic = placing_case()
+    shares = {
+        "m.xdut.xcore.x0.msky130_fd_pr__nfet_g5v0d10v5": 3e-6,
+        "m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5": 4e-6,
+        "r.xdut.xcore.x2.rbody": 1e-6,
+        "r.xdut.xcore.x2.rhead": 1e-6,
+        "r.xdut.xcore.x8.x0.rbody": 2e-6,
+        "m.xdut.xcore.x12.msky130_fd_pr__pfet_g5v0d10v5": 5e-7,
+        "r.xdut.rbias": 1e-7,
+        "rin": 2e-7,
+    }
+    power = bench.by_device(shares, cells, schematic)
+
+    assert power["xdut.xcore.xs1.xmn"] == pytest.approx(25e-12)
+    assert power["xdut.xcore.xs1.xrs"] == pytest.approx(2e-12)
+    assert power["xdut.xcore.xr1+xdut.xcore.xr2"] == pytest.approx(4e-12)
+    assert power["unplaced xdut.xcore.x12 on OUT OUT OUT VDD"] == pytest.approx(0.25e-12)
+    assert power["xdut.rbias"] == pytest.approx(1e-14)
+    assert sum(power.values()) == pytest.approx(sum(value**2 for value in shares.values()))
+    assert bench.shown("xdut.xcore.xr1+xdut.xcore.xr2") == "xr1+xr2"
+
+
+@pytest.mark.parametrize("label, block", [
+    ("xdut.xcore.xa1.xmn2", "Z mirrors"),
+    ("xdut.xcore.xa2.xmrn", "bias lines"),
+    ("xdut.xcore.xa2.xmns", "bias sources"),
+    ("xdut.xcore.xa1.xmfaw", "followers"),
+    ("xdut.xcore.xr1.xmn1a+xdut.xcore.xr1.xmn1b", "quads"),
+    ("xdut.xcore.xr0f1+xdut.xcore.xr0f2", "floors"),
+    ("xdut.xbias.xmn2", "bias"),
+    ("xdut.xvcm.xmky", "vcmgen"),
+    ("rin", "bench"),
+    ("unplaced xdut.xcore.x12 on OUT OUT OUT VDD", "unplaced"),
+])
+def test_blocks(label, block):
+    assert bench.block_of(label) == block
