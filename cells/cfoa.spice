@@ -24,7 +24,7 @@ XMPA pa pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.5
 
 * y level shift up, long-l source so the follower current does not move with Y
 * twice the replica current, so the x-stage gate sees half the source resistance
-XMSA a pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMSA a paquiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMFA q Y a a sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 * cascode with its gate on b, so the follower keeps about the vsd of its source copy
 XMCA VSS b q q sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
@@ -68,7 +68,7 @@ XMNS h PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 XMNO t2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * z level shift up, same scheme as the y level shift
-XMSAW aw pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMSAW aw paquiet VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMFAW qw Z aw aw sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 XMCAW VSS bw qw qw sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
 
@@ -87,4 +87,18 @@ XMWPC VSS bw kp kp sky130_fd_pr__pfet_g5v0d10v5 w=684 l=0.5 ad=198.36 as=198.36 
 * mirror loop compensation, small since the gate drives are fast
 XCD VDD d sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCE e VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* low-pass on the follower mirror line, 7.3 MOhm into 19.6 pF, a pole near 1.1 kHz
+* pa carries the noise of the replicas, their sinks and the na/pa mirror into the level-shift sources
+* Above the pole the resistor's own noise falls as 1/(R C^2), so the MIM takes about two thirds of the area.
+XRPA pa paquiet VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+* 35 um units, which share a row with the transistors where one large plate would not
+XCPA1 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA2 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA3 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA4 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA5 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA6 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA7 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCPA8 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends cfoa
