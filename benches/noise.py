@@ -16,8 +16,8 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 # the bias lines drive into a signal node; a low-pass on their gates leaves their own channel noise.
 CFOA_BLOCKS = {
     "Z mirrors": "xrp1 xrp2 xmp1 xmp2 xmpc1 xmpc2 xmpf xrn1 xrn2 xmn1 xmn2 xmnc1 xmnc2 xmnd xcd xce",
-    "bias lines": "xmrn xmbn xmrp xmrpc xmbp xmfk xmsk xmra xmkr xmna xmnm xmpa xrpa"
-                  " xcpa1 xcpa2 xcpa3 xcpa4 xcpa5 xcpa6 xcpa7 xcpa8",
+    "bias lines": "xmrn xmbn xmrp xmrpc xmbp xmfk xmsk xmra xmkr xmna xmnm xmpa xrpa "
+                  + " ".join(f"xcpa{unit}" for unit in range(1, 17)),
     "bias sources": "xmpb xmns xmno xmsa xmsaw xmsb xmsbw",
     "followers": "xmfa xmca xmfb xmxn xmxp xmxpc xmfaw xmcaw xmfbw xmwn xmwp xmwnc xmwpc",
 }

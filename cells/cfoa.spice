@@ -88,17 +88,25 @@ XMWPC VSS bw kp kp sky130_fd_pr__pfet_g5v0d10v5 w=684 l=0.5 ad=198.36 as=198.36 
 XCD VDD d sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCE e VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* low-pass on the follower mirror line, 7.3 MOhm into 19.6 pF, a pole near 1.1 kHz
+* low-pass on the follower mirror line, 8.0 MOhm into 20.2 pF, a pole near 1.0 kHz
 * pa carries the noise of the replicas, their sinks and the na/pa mirror into the level-shift sources
 * Above the pole the resistor's own noise falls as 1/(R C^2), so the MIM takes about two thirds of the area.
 XRPA pa paquiet VSS sky130_fd_pr__res_high_po w=0.35 l=8000
-* 35 um units, which share a row with the transistors where one large plate would not
-XCPA1 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA2 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA3 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA4 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA5 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA6 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA7 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCPA8 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 25 um units share the rows with the transistors, where larger plates moved more of the CFOA's wiring
+XCPA1 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA2 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA3 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA4 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA5 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA6 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA7 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA8 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA9 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA10 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA11 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA12 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA13 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA14 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA15 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCPA16 paquiet VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends cfoa
