@@ -938,3 +938,116 @@ drawn again, gives 37.4 kHz at VC = VDD/2 against the 40 kHz of f0_high, and `[[
 13.1 uS where the unfaulted cell gives 15.4 uS at VC = 1.55 V, and at 22.6 uS where it gives 33.6 uS
 at 1.8 V. The model's f0 at VC = 1.45 V falls from 28.3 kHz to 27.5 kHz, by 2.8%. It still follows
 the faulted transistors within 0.30% in f0 and 1.12% in bandwidth.
+
+## Noise shares named on the extraction
+
+On the extraction the noise post printed each share under the extracted device's name, such as
+`m.xdut.xcore.x277`, and a resistor's body and heads as two shares. The post now names each share by
+the schematic device it stands for (`xa1.xmn2`) and adds the shares by block. signoff's extraction
+already names every net whose place in the circuit is unique after the schematic net (`xa1_g`), and
+leaves `net_...` names only on the nets that the drawing adds, such as the joints between a
+resistor's segments or between series fingers, and on none of the schematic's. The post therefore
+joins the devices on each side through the nets that the other side lacks, which merges fingers,
+segments and the floor chains that the drawing makes one snake, and matches each group by its device
+kinds and its nets. A group that matches none is printed as unplaced with its nets, and devices that
+no net tells apart are named together (`xr1.xmn1a+xr1.xmn1b+...`). On the drawn core every device
+with noise is placed except the quads' shorted dummies, which the schematic lacks and which hold
+under 3 nV. Net labels in the drawing were not needed for this. The blocks are the Z mirrors, the
+bias lines (the replicas, their sinks, the na/pa mirror and the line filters), the bias sources
+(XMPB, XMNS, XMNO, XMSA, XMSAW, XMSB and XMSBW, whose gates the lines drive and whose own channel
+noise enters a signal node), the followers with the X and W stages, the quads, the floors, the phase
+leads, the gate drives, the bias cell, the mid-rail buffer and the bench's own resistors.
+`tests/test_noise.py` checks the parsing and the placing on the small case
+`tests/cases/placing_*.spice`.
+
+## Bias-line filters in the CFOAs
+
+Each CFOA takes the gate line of its two level-shift sources, XMSA and XMSAW, through a low-pass of
+8.0 MOhm of res_high_po (w = 0.35 um, l = 8000 um, one snake) into sixteen 25 um MIM units, 20.2 pF
+to VDD, with its pole near 1.0 kHz. The line is pa, the diode of the follower mirror (na, pa), and
+it carries into those sources the noise of the X-stage replicas and their sinks (XMRN, XMBN), of the
+replica copy XMRA and its cascode, of the na/pa mirror, and of the bias cell's NB diode through
+XMBN. The shares by block showed that this one line carried most of the bias lines' noise at every
+corner, so one filter a CFOA takes it.
+
+The noise row integrates 1 to 100 kHz with the channel trimmed to 20 kHz and a 4 kHz band, so a
+line's noise counts mostly between 16 and 24 kHz, where a pole near 1 kHz cuts it about twentyfold.
+Above its pole the filter passes its resistor's own noise current into the capacitor, a density of
+sqrt(4kT/R)/(2 pi f C), so for a given area the product R C^2 sets how quiet the filter is, and the
+area is best split about two to one between MIM and poly. The time constant is 0.16 ms. The core is
+742 x 772 um against 744 x 662 um before.
+
+The other lines stay unfiltered. PB gates XMNS and XMNO, which put equal currents into h and t2, so
+its noise cancels at Z, and XMBP, whose noise reaches the output through vp. XMPB is the only other
+device on NB, and its share is under 0.1 uV. On vp, which gates the 3.1 uA sinks XMSB and XMSBW, a
+filter of 10.9 MOhm into 20 pF left 5.6 to 6.1 uV of its resistor's noise a CFOA at tt, about as
+much as the line carries unfiltered once pa is filtered (XMRP 6.0 to 6.3 uV and XMBP 4.8 to 5.0 uV).
+These figures come from the noise deck run on the schematic.
+
+Output noise on the extraction (`signoff sim signoff/bpf.toml noise --corner C -j 1 --samples 0`),
+in uV, with each block's share of the noise power. "Before" is the core without the filter.
+
+| Block | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| total | 91.1 | 83.7 | 85.3 | 66.9 | 114.0 | 107.6 |
+| Z mirrors | 67.9 (55.6%) | 67.8 (65.7%) | 52.2 (37.5%) | 52.2 (60.9%) | 87.6 (59.0%) | 87.5 (66.1%) |
+| bias lines | 38.0 (17.4%) | 12.7 (2.3%) | 54.0 (40.1%) | 10.8 (2.6%) | 40.4 (12.6%) | 15.1 (2.0%) |
+| bias sources | 28.4 (9.8%) | 28.4 (11.5%) | 24.5 (8.2%) | 24.5 (13.4%) | 37.5 (10.8%) | 37.4 (12.1%) |
+| bias cell | 11.3 (1.6%) | 11.8 (2.0%) | 9.6 (1.3%) | 9.6 (2.0%) | 14.0 (1.5%) | 14.6 (1.8%) |
+| mid-rail buffer | 18.0 (3.9%) | 18.0 (4.6%) | 14.7 (3.0%) | 14.7 (4.8%) | 22.2 (3.8%) | 22.2 (4.2%) |
+| followers | 16.8 (3.4%) | 16.8 (4.0%) | 15.9 (3.5%) | 15.9 (5.6%) | 24.4 (4.6%) | 24.4 (5.2%) |
+| quads | 23.1 (6.4%) | 23.1 (7.6%) | 19.5 (5.2%) | 19.5 (8.5%) | 27.0 (5.6%) | 27.0 (6.3%) |
+| floors | 12.3 (1.8%) | 12.3 (2.2%) | 9.3 (1.2%) | 9.3 (1.9%) | 16.3 (2.0%) | 16.2 (2.3%) |
+| phase leads | 2.7 (0.1%) | 2.7 (0.1%) | 2.5 (0.1%) | 2.5 (0.1%) | 2.9 (0.1%) | 2.9 (0.1%) |
+
+The gate drives, the bench's resistors and the unplaced dummies hold under 0.4 uV each. With the
+filter the bias lines hold 2.0 to 2.6% of the noise power, under the 5% budget of "The CFOAs' lag
+against heat, and their bias noise" in "Architecture: piri-tune band-pass channel". The bias sources
+hold 11.5 to 13.4%, and no gate filter reaches them. That section's 24 to 48% counted them with the
+lines, and so counted the lines still hold 13.8% at tt, 16.0% at ss_cold and 14.1% at ff_hot, which
+misses the 5%. Their largest part is XMNS and XMNO, four shares of 12.3 to 12.7 uV at tt, thermal
+noise at 0.5 uA that their size cannot change at a given current and gate line. A source resistor on
+each PB-gated device with a matching one on the bias cell's PB diode, or less current, would lower
+it. With XMNS and XMNO at half their current (l = 16), the ring ratio at ff_hot read 0.208 on the
+extraction, and the schematic's noise at ff_hot fell from 110.1 to 107.3 uV. This change to the
+mirror's level shift was not kept for so small a gain.
+
+On the same extraction the supply current at tt is 137.6 uA as before, and the func bench at
+ss_cold, which powers the channel up and records from 1.3 ms, gives a tone gain of -0.71 dB and a
+rejection of 31.2 dB (no run without the filter was made). The ring ratio at ff_hot is 0.190 against
+0.196 before, and the bandwidth law at tt reads 8.83% against 8.28% (the f0 law 2.83% against
+2.75%). On copies of the law run with the schematic core in place of the extraction, the filter
+(then of 35 um units) added 0.13% (7.87% against 7.74% with the present lead resistors), so the rest
+comes from the redrawn CFOA rows. The first drawing of the filter used eight 35 um units (19.8 pF).
+It gave the same noise within 0.1 uV, but its rows moved more of the CFOA's wiring: the law read
+9.73% and the ring ratio 0.142, which lies about 0.5% worse in the law than the present drawing at
+an equal ring on the line of "Bandwidth law against the ring-down on the extraction". Removing the
+104 fF of extracted coupling onto its two quiet nets from a copy of its law run gave 9.36%. The
+units of 25 um were kept.
+
+The first cut had four filters on NB, PB, vp and pa, each 8.2 MOhm into one 70 um plate (9.9 pF), a
+pole near 2.0 kHz. On the schematic at tt it gave 86.4 uV, its filter resistors on vp adding more
+noise than they took away (10.9 and 12.0 uV), and the drawn core grew to 764 x 1019 um. It was not
+kept.
+
+The noise meets the stretch row's 90 uV at tt and ss_cold and misses it at ff_hot by 17.6 uV, where
+the Z mirrors hold 87.5 uV. The rest of the channel makes 62.7 uV there, so 90 uV needs the Z
+mirrors at 64.6 uV, 46% less noise power, or at 74.6 uV (27% less) if the bias sources were also
+made silent. The same section's estimate of a fifth assumed both the lines and their sources gone.
+In the mirrors, the lower pair XMN1/XMN2 makes half its noise as flicker (17.6 to 20.6 uV each at
+ff_hot on the schematic), and the four degeneration resistors 19.7 to 20.8 uV each. A first attempt
+gave the mirror devices four times their gate area at the same W/L (XMN1/XMN2 w = 10, l = 20,
+XMP1/XMP2 w = 14, l = 12) with XMNS and XMNO at half current. On the extraction at ff_hot the noise
+fell to 97.3 uV with the Z mirrors at 77.8 uV, but the loop rang up (ring ratio 1.005). With the
+lower pair at twice its area only (w = 7, l = 14), the upper at four times and XMNS and XMNO as
+before, the noise was 102.0 uV and the ring ratio 1.263. Neither was kept. The added gate
+capacitance on h, which XMND drives with 0.5 uA, and on g lags the mirror at ff_hot. On the
+schematic, 30% more degeneration on top of four times the area took the Z mirrors from 90.1 to 74.5
+uV at ff_hot, but it raises e and lowers d by about 0.1 V, where the X stage keeps about 50 mV of
+drop at ss_hot, and was not drawn. The Z mirrors thus need less flicker with no more delay on h and
+g, for instance a stronger drive of h with its current returned as XMNO does now, together with more
+margin on the ring at ff_hot from a lead that tracks the CFOAs' lag, as that section proposes.
+
+The runs, each on the extraction with `-j 1 --samples 0`: `signoff sim signoff/bpf.toml noise
+--corner tt` (and ss_cold, ff_hot), `idd --corner tt`, `law --corner tt`, `stab --corner ff_hot` and
+`func --corner ss_cold`. `signoff run signoff/core.toml` passes DRC and LVS on the drawing.
