@@ -978,11 +978,16 @@ area is best split about two to one between MIM and poly. The time constant is 0
 742 x 772 um against 744 x 662 um before.
 
 The other lines stay unfiltered. PB gates XMNS and XMNO, which put equal currents into h and t2, so
-its noise cancels at Z, and XMBP, whose noise reaches the output through vp. XMPB is the only other
-device on NB, and its share is under 0.1 uV. On vp, which gates the 3.1 uA sinks XMSB and XMSBW, a
-filter of 10.9 MOhm into 20 pF left 5.6 to 6.1 uV of its resistor's noise a CFOA at tt, about as
-much as the line carries unfiltered once pa is filtered (XMRP 6.0 to 6.3 uV and XMBP 4.8 to 5.0 uV).
-These figures come from the noise deck run on the schematic.
+that its noise largely cancels at Z, and XMBP, which sets vp. XMPB is the only other device on NB,
+and its share is under 0.1 uV. Before the filter the PB line's devices in the bias cell held under
+0.8 uV at tt, which suggests that their noise reached the output through vp and through pa in
+opposite senses (reasoned, not simulated apart). With pa filtered, vp carries XMRP (6.0 to 6.3 uV a
+CFOA), XMBP (4.8 to 5.0 uV) and the bias cell's XMN0 and XMN1 (5.0 and 5.2 uV), about 13 uV in all
+on the extraction at tt. A filter on vp, which gates the 3.1 uA sinks XMSB and XMSBW, of 10.9 MOhm
+into 20 pF left 5.6 to 6.1 uV of its resistor's noise a CFOA at tt, so it would take back only part
+of that. With filters of that size on NB and vp beside one on pa, the noise at tt read 84.8 uV
+against 85.5 uV for the pa filter alone, 0.7 uV for three times the area. The filter figures in this
+paragraph come from the noise deck run on the schematic.
 
 Output noise on the extraction (`signoff sim signoff/bpf.toml noise --corner C -j 1 --samples 0`),
 in uV, with each block's share of the noise power. "Before" is the core without the filter.
