@@ -3,6 +3,7 @@
 .include ../cells/quad.spice
 .include ../cells/quad_narrow.spice
 .include ../cells/gatedrive.spice
+.include ../cells/lead.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice
 .include ../cells/bpf_core.spice

@@ -37,94 +37,93 @@ XR1F2 r1f1 X1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
-* phase-lead resistors in series with C1 and C2
-* Their 1.12 kOhm zero at about 2.8 MHz cancels the CFOAs' excess phase, which grows with f as the lead does.
-* The value is set on the extraction, whose wiring adds lag at ff_hot. At 0.84 kOhm the drawn loop
-* rings up there, while the band at tt opens 8% past its law at 1.12 kOhm.
-XRC1 Z1 c1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.7
-XRC2 Z2 c2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.7
+* phase leads under C1 and C2
+* A triode nMOS between each capacitor's bottom plate and VSS, its gate from a replica, takes the place
+* of the 1.12 kOhm poly leads. Its resistance follows the CFOAs' 1/gm, which rises with heat, where the
+* poly fell, so the lead that keeps the drawn loop from ringing at ff_hot no longer widens the band at tt.
+XL c1 c2 PB VDD VSS lead
 
-* integrating capacitors, forty 25 um units each, top plate on the signal
+* integrating capacitors, forty 25 um units each, top plate on Z, bottom plate on its lead
 * The unit is a quarter of the earlier 50 um one so that smaller capacitors can share its array.
-XC1U1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U2 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U3 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U4 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U5 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U6 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U7 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U8 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U9 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U10 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U11 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U12 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U13 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U14 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U15 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U16 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U17 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U18 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U19 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U20 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U21 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U22 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U23 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U24 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U25 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U26 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U27 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U28 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U29 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U30 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U31 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U32 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U33 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U34 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U35 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U36 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U37 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U38 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U39 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC1U40 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U1 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U3 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U4 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U5 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U6 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U7 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U8 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U9 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U10 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U11 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U12 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U13 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U14 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U15 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U16 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U17 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U18 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U19 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U20 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U21 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U22 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U23 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U24 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U25 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U26 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U27 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U28 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U29 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U30 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U31 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U32 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U33 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U34 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U35 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U36 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U37 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U38 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U39 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC2U40 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U1 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U2 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U3 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U4 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U5 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U6 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U7 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U8 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U9 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U10 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U11 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U12 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U13 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U14 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U15 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U16 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U17 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U18 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U19 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U20 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U21 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U22 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U23 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U24 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U25 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U26 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U27 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U28 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U29 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U30 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U31 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U32 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U33 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U34 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U35 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U36 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U37 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U38 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U39 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1U40 Z1 c1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U1 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U2 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U3 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U4 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U5 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U6 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U7 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U8 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U9 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U10 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U11 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U12 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U13 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U14 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U15 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U16 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U17 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U18 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U19 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U20 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U21 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U22 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U23 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U24 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U25 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U26 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U27 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U28 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U29 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U30 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U31 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U32 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U33 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U34 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U35 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U36 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U37 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U38 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U39 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2U40 Z2 c2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .ends bpf_core
