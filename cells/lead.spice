@@ -3,16 +3,21 @@
 * replica current, a fifth of the PB diode's 5 uA
 XMS lg PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica diode near weak inversion, like the CFOA mirror devices
-* W/L of 20 at 1.1 uA leaves it in moderate inversion, where the lead rises 14% from tt to ff_hot and
-* falls 13% to ss_cold. Deeper in weak inversion the lead would follow kT/q in full and fall too far
-* at ss_cold, where the poly lead had kept the loop quiet.
-XMR lg lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* self-cascoded replica, its lower stack at about 0.1 V like the leads at zero
+* A diode-connected replica at 0.7 V saw less threshold than the leads at zero drain voltage, which
+* cost a third of the lead's rise with heat. Four 20 um devices of the leads' length in series act as
+* one narrow device at 1.1 uA, where the lead rises most from tt to ff_hot, with 16 times the area
+* of a single 5 um one against mismatch.
+XMR1 x lg x1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR2 x1 lg x2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR3 x2 lg x3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR4 x3 lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC lg lg x VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* triode leads under the capacitors' bottom plates, 41.5 times the replica, about 0.9 kOhm at tt
+* triode leads under the capacitors' bottom plates, about 0.86 kOhm at tt
 * Each sits at zero drain-source voltage with its source on VSS, so its gate overdrive does not follow
-* the signal and its conductance is the replica's transconductance scaled by the width ratio.
-XML1 C1B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=830 l=1 ad=240.7 as=240.7 pd=1660.58 ps=1660.58
-XML2 C2B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=830 l=1 ad=240.7 as=240.7 pd=1660.58 ps=1660.58
+* the signal and its conductance follows the replica's.
+XML1 C1B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=226 l=1 ad=65.54 as=65.54 pd=452.58 ps=452.58
+XML2 C2B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=226 l=1 ad=65.54 as=65.54 pd=452.58 ps=452.58
 
 .ends lead
