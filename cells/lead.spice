@@ -12,9 +12,10 @@ XMR1 x lg x1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 XMR2 x1 lg x2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMR3 x2 lg x3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMR4 x3 lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* upper device at sixteen times the stack's W/L, which holds the stack near 0.1 V
 XMC lg lg x VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* triode leads under the capacitors' bottom plates, about 0.86 kOhm at tt
+* triode leads under the capacitors' bottom plates, about 0.85 kOhm at tt
 * Each sits at zero drain-source voltage with its source on VSS, so its gate overdrive does not follow
 * the signal and its conductance follows the replica's.
 XML1 C1B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=226 l=1 ad=65.54 as=65.54 pd=452.58 ps=452.58

@@ -714,6 +714,118 @@ does, or a CFOA whose inner currents rise with temperature. An n+ diffusion resi
 (1.4e-3/K and 10% low at its low corner, against 0.5e-3/K and 15% low for the poly) would give
 about 13% more lead at ff_hot against tt, which is not enough alone. Neither was tried.
 
+## Phase leads that track the CFOAs' lag
+
+The poly leads in series with C1 and C2 are replaced by the cell `lead`. A triode nMOS sits between
+each capacitor's bottom plate and VSS, so the top plates now face Z1 and Z2 directly. With its
+source on VSS and no DC current, the lead's gate overdrive does not follow the signal, and the
+voltage across it stays under a millivolt (0.54 mV at a 100 mV tone at 20 kHz, 0.63 uA through
+0.85 kOhm). The gate comes from a replica of the leads' own device, fed 1.15 uA from PB, so the
+lead's resistance is a fixed multiple of the replica's 1/gm, which rises with heat as the CFOAs'
+weak-inversion nodes do. The first replica was a plain diode. At 0.74 V of drain voltage it saw less
+threshold than the leads at zero, and the lead rose only 14% from tt to ff_hot. A self-cascoded
+replica holds its lower device at about 0.1 V, like the leads, and rises 22%. Four 20 um devices
+in series form that lower device, with sixteen times the gate area of a single 5 um one, so that
+threshold mismatch moves the lead about a quarter as much. The leads' mismatch was not run in a
+bench of the project.
+
+Each attempt below ran `make layout` and then, on the extraction,
+`signoff sim signoff/bpf.toml law --corner tt -j 1 --samples 0 --out build/runs/NAME` and the same
+for `stab --corner ff_hot` and `stab --corner ss_cold`, NAME being a1_law_tt, a1_stab_ff and
+a1_stab_ss for the first attempt and likewise for the others. The lead values come from the block bench
+`signoff sim signoff/bpf.toml lead --corner C -j 1 --samples 0` with that attempt's cell, on the
+schematic, as the resistance at 80 kHz.
+
+| Attempt | Lead | Lead tt, ff_hot, ss_cold | law_bw_tt | Ring ff_hot | Ring ss_cold |
+|---|---|---|---|---|---|
+| before | poly 1.41/3.7 between Z and the top plate | 1.12 kOhm drawn | 8.28% | 0.196 | 0.019 |
+| 1 | diode replica 20/1, leads 830/1 | 894, 1020, 777 Ohm | 5.11% | 0.221 | 0.152 |
+| 2 | self-cascoded replica 5/1 under 80/1, leads 250/1 | 851, 1037, 679 Ohm | 4.56% | 0.179 | 0.234 |
+| 3, kept | as 2 with four 20/1 in series for the 5/1, leads 226/1 | 851, 1034, 684 Ohm | 4.63% | 0.185 | 0.228 |
+| 4 | as 3 with leads 242/1, and XMFB and XMSB of both CFOAs at 36/16 | 794, 966, 639 Ohm | 4.65% | 0.155 | 0.282 |
+
+With attempt 3, the other rows on the extraction at the corners where the lead moves them are
+
+| Bench and figure | Limit | Before | Attempt 3 |
+|---|---|---|---|
+| noise, tt | at most 150 uV | 91.06 uV | 91.09 uV |
+| noise, ff_hot | at most 150 uV | 114.0 uV | 114.03 uV |
+| idd, tt | at most 200 uA | 137.6 uA | 138.74 uA |
+| func tone gain, tt | -1 dB to +1 dB | -0.22 dB | -0.14 dB |
+| func tone gain, ss_cold | -1 dB to +1 dB | -0.85 dB | -0.74 dB |
+| bw, narrowest bandwidth, ff_hot | at most 2 kHz | 1795 Hz | 1794 Hz |
+| thd, worst of 10, 20 and 40 kHz, tt | at most -40 dB | -45.4 dB | -44.8 dB, 40 kHz |
+
+Each figure comes from `signoff sim signoff/bpf.toml BENCH --corner C -j 1 --samples 0` on the
+extraction. The noise at tt before comes from the same bench on an export of the commit before this
+work, and the other figures before are those of the README. The replica's 1.15 uA puts the supply
+current 0.7 uA over the plan's budget of 138 uA. Half the current at the same device densities
+should keep the lead's values for 0.57 uA less, which was not run. The lead devices add 2.4 uV in
+quadrature at ff_hot, their noise being that of a resistor of the same conductance.
+
+### Why no lead meets both budgets
+
+Copies of attempt 1's runs, whose extracted netlist had the lead devices replaced by plain SPICE
+resistors from each bottom plate to VSS, give the needs. At ff_hot 1012 Ohm rang at 0.242 and
+1130 Ohm at 0.059, so 0.15 needs about 1050 Ohm there, and the same reading puts attempt 3's
+1034 Ohm at 0.186 against its run's 0.185. At ss_cold 650 Ohm rang at 0.258 and 900 Ohm at 0.088,
+so 0.3 needs about 615 Ohm. At tt 907 Ohm gave 1041 Hz at VC0 = 0.7 V, and the attempts move that
+bandwidth by about 0.12 Hz an ohm.
+
+The bandwidth law has a floor of its own. The widest bandwidth (VC0 = VDD/2) read 15205 to
+15215 Hz against its law's 15821 Hz in every attempt above, 3.9% under whatever the lead, while
+the narrowest moved with it. Z1 holds about 1.0 pF of extracted wiring besides the CFOA ports,
+which a law from C1 alone does not count. So law_bw_tt cannot go under 3.9%, and the narrowest
+bandwidth comes down to that at about 0.79 kOhm at tt.
+
+At 0.79 kOhm at tt, the ring budget at ff_hot needs 1.33 times that there, and the row at ss_cold
+allows no less than 0.78 times. The kept lead rises 1.22 times and falls to 0.80. An ideal
+weak-inversion lead, following kT/q, would rise 1.26 times and fall to 0.78. The budgets call for
+a lead that stands higher, against tt, at both ff_hot and ss_cold than one proportional to absolute
+temperature. Temperature, process, supply, poly and MIM all move opposite ways at those two
+corners, so a lead that tracks any of them rises at one about as much as it falls at the other.
+Attempt 3 is the balance kept. It meets law_bw_tt with 0.37 points of margin and stab_ring with
+0.12 at ff_hot and 0.07 at ss_cold, where the poly lead missed the law by 3.3 points. The budgets
+of 4% and 0.15 are not both met.
+
+The lag itself does not come from heat alone. The block bench
+`signoff sim signoff/bpf.toml cfoa_bias --corner C -j 1 --samples 0` (one CFOA on the schematic,
+its ports at mid-rail) shows that the level shifts' currents move far more across the corners than
+the x stage's, and opposite ways at ff_hot and ss_cold. The up sources (XMSA, XMSAW) copy the
+source-copy current, which a voltage replica sets, and the down sinks (XMSB, XMSBW) are nMOS gated
+by the pMOS replica's vp.
+
+| Corner | X stage | Y and Z up sources | Y and Z down sinks |
+|---|---|---|---|
+| tt | 4.22 uA | 2.27 uA | 3.09 uA |
+| ff_hot | 4.50 uA | 12.2 uA | 1.09 uA |
+| ss_cold | 3.83 uA | 0.18 uA | 7.73 uA |
+
+So at ff_hot the node b, which drives the x-stage pMOS and both cascode gates, is slow, and at
+ss_cold the node a is. Copies of attempt 3's ff_hot run with device widths scaled in the extracted
+netlist agree. XMSB at 1.5 times its width in both CFOAs took the ring ratio from 0.185 to 0.046,
+XMSB with its follower XMFB 0.061, the mirror-gate follower's sink XMPB 0.201, and the h diode's
+sources XMNS and XMNO 0.185. That is why both corners need more lead than any lead that follows
+temperature gives. Attempt 4 took the second lever of the plan as far as device sizes go, XMFB and
+XMSB at 36/16, which holds b where it was with 1.5 times the current. At ff_hot it rang at 0.155
+with a lead 7% lower at tt, but the law stayed at 4.65%, because the quicker b node also widened
+the band at tt, and ss_cold, where a starves, rose to 0.282. It drew 141.8 uA at tt
+(`signoff sim signoff/bpf.toml idd --corner tt`), 3.1 uA more than attempt 3 against a budget of
+138 uA, so it was not kept.
+Level shifts biased from NB and PB mirrors would hold their speed at every corner. That changes the
+CFOA's bias beyond its sizes and was not tried here.
+
+An n+ diffusion lead, the plan's third lever, changes by about 1% from tt to either corner in the
+kit's card (10% corners, 1.4e-3/K), so in series with the MOS lead it would only dilute the rise
+that ff_hot needs, and it was not run. The largest couplings of the mirror and Y-follower nets on
+this extraction lie inside the wide devices' own fingers (31 fF from a to q, 28 fF from e to ex,
+19 fF from b to ex in each CFOA), where track spacing does not reach, so the drawing was left as it
+is. The row law_bw_tt now meets its limit on the extraction at tt and can leave the pending list
+once a whole sign-off run confirms it. The model bench still reads the poly leads from the
+extraction and stops with "the extracted core has no res_ device from z1 to c1"
+(`signoff sim signoff/bpf.toml model --corner tt -j 1 --samples 0`), so the model rows are not
+measured until it reads the lead cell.
+
 ## Supply current on the extraction
 
 The idd post found each block's supply terminals by walking the netlist, and stopped at the first
