@@ -755,16 +755,18 @@ With attempt 3, the other rows on the extraction at the corners where the lead m
 | func tone gain, ss_cold | -1 dB to +1 dB | -0.85 dB | -0.74 dB |
 | bw, narrowest bandwidth, ff_hot | at most 2 kHz | 1795 Hz | 1794 Hz |
 | thd, worst of 10, 20 and 40 kHz, tt | at most -40 dB | -45.36 dB, 40 kHz | -44.80 dB, 40 kHz |
+| thd, worst of 10, 20 and 40 kHz, ss_cold | at most -40 dB | -43.52 dB, 40 kHz | -42.42 dB, 40 kHz |
 
 Each figure comes from `signoff sim signoff/bpf.toml BENCH --corner C -j 1 --samples 0` on the
 extraction. The noise and THD before come from the same benches on an export of the commit before
-this work, and the other figures before are those of the README. THD at 10 and 20 kHz moved by under
-0.2 dB. At 40 kHz it rose 0.56 dB, likely from the lead's own curvature, since its resistance moves
-about 5% for 5 mV across it (lead bench) and the top of the range puts the most current through it.
-That was not separated. The replica's 1.15 uA puts the supply current 0.7 uA over the plan's budget
-of 138 uA. Half the current at the same device densities should keep the lead's values for 0.57 uA
-less, which was not run. The lead devices' shares of the noise at ff_hot come to 2.4 uV
-root-sum-square, which leaves the total as it was.
+this work, and the other figures before are those of the README. THD moved by 0.1 dB or less at 10
+kHz and by 0.2 to 0.4 dB at 20 kHz. At 40 kHz it rose 0.56 dB at tt and 1.1 dB at ss_cold, likely
+from the lead's own curvature. Its resistance moves about 5% for 5 mV across it (lead bench), the
+top of the range puts the most current through it, and kT/q is smallest at ss_cold. That was not
+separated, and THD in mismatch was not run. The replica's 1.15 uA puts the supply current 0.7 uA
+over the plan's budget of 138 uA. Half the current at the same device densities should keep the
+lead's values for 0.57 uA less, which was not run. The lead devices' shares of the noise at ff_hot
+come to 2.4 uV root-sum-square, which leaves the total as it was.
 
 ### Why no lead meets both budgets
 
