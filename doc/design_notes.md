@@ -716,25 +716,26 @@ about 13% more lead at ff_hot against tt, which is not enough alone. Neither was
 
 ## Phase leads that track the CFOAs' lag
 
-The poly leads in series with C1 and C2 are replaced by the cell `lead`. A triode nMOS sits between
-each capacitor's bottom plate and VSS, so the top plates now face Z1 and Z2 directly. With its
-source on VSS and no DC current, the lead's gate overdrive does not follow the signal, and the
-voltage across it stays under a millivolt (0.54 mV at a 100 mV tone at 20 kHz, 0.63 uA through
-0.85 kOhm). The gate comes from a replica of the leads' own device, fed 1.15 uA from PB, so the
-lead's resistance is a fixed multiple of the replica's 1/gm, which rises with heat as the CFOAs'
-weak-inversion nodes do. The first replica was a plain diode. At 0.74 V of drain voltage it saw less
-threshold than the leads at zero, and the lead rose only 14% from tt to ff_hot. A self-cascoded
-replica holds its lower device at about 0.1 V, like the leads, and rises 22%. Four 20 um devices
-in series form that lower device, with sixteen times the gate area of a single 5 um one, so that
-threshold mismatch moves the lead about a quarter as much. The leads' mismatch was not run in a
-bench of the project.
+The poly leads in series with C1 and C2 are replaced by the cell `lead`, the first of the levers in
+the architecture, section The CFOAs' lag against heat, and their bias noise. A triode nMOS sits
+between each capacitor's bottom plate and VSS, so the top plates now face Z1 and Z2 directly. With
+its source on VSS and no DC current, the lead's gate overdrive does not follow the signal, and the
+voltage across it stays under a millivolt (0.54 mV at a 100 mV tone at 20 kHz, 0.63 uA through 0.85
+kOhm). The gate comes from a replica of the leads' own device, fed 1.15 uA from PB, so the lead's
+resistance is a fixed multiple of the replica's 1/gm, which rises with heat as the CFOAs'
+weak-inversion nodes do. The first replica was a plain diode, whose drain at 0.74 V lowered its
+threshold against the leads' at zero drain voltage, and the lead rose only 14% from tt to ff_hot. A
+self-cascoded replica holds its lower device at about 0.1 V, like the leads, and rises 22%. Four 20
+um devices in series form that lower device, with sixteen times the gate area of a single 5 um one,
+so that threshold mismatch moves the lead about a quarter as much. The leads' mismatch was not run
+in a bench of the project.
 
-Each attempt below ran `make layout` and then, on the extraction,
-`signoff sim signoff/bpf.toml law --corner tt -j 1 --samples 0 --out build/runs/NAME` and the same
-for `stab --corner ff_hot` and `stab --corner ss_cold`, NAME being a1_law_tt, a1_stab_ff and
-a1_stab_ss for the first attempt and likewise for the others. The lead values come from the block bench
-`signoff sim signoff/bpf.toml lead --corner C -j 1 --samples 0` with that attempt's cell, on the
-schematic, as the resistance at 80 kHz.
+Each attempt below ran `make layout` and then, on the extraction, `signoff sim signoff/bpf.toml law
+--corner tt -j 1 --samples 0 --out build/runs/NAME` and the same for `stab --corner ff_hot` and
+`stab --corner ss_cold`, NAME being a1_law_tt, a1_stab_ff and a1_stab_ss for the first attempt and
+likewise for the others. The lead values come from the block bench `signoff sim signoff/bpf.toml
+lead --corner C -j 1 --samples 0` with that attempt's cell, on the schematic, as the resistance at
+80 kHz.
 
 | Attempt | Lead | Lead tt, ff_hot, ss_cold | law_bw_tt | Ring ff_hot | Ring ss_cold |
 |---|---|---|---|---|---|
@@ -760,13 +761,14 @@ With attempt 3, the other rows on the extraction at the corners where the lead m
 Each figure comes from `signoff sim signoff/bpf.toml BENCH --corner C -j 1 --samples 0` on the
 extraction. The noise and THD before come from the same benches on an export of the commit before
 this work, and the other figures before are those of the README. THD moved by 0.1 dB or less at 10
-kHz and by 0.2 to 0.4 dB at 20 kHz. At 40 kHz it rose 0.56 dB at tt and 1.1 dB at ss_cold, likely
-from the lead's own curvature. Its resistance moves about 5% for 5 mV across it (lead bench), the
-top of the range puts the most current through it, and kT/q is smallest at ss_cold. That was not
-separated, and THD in mismatch was not run. The replica's 1.15 uA puts the supply current 0.7 uA
-over the plan's budget of 138 uA. Half the current at the same device densities should keep the
-lead's values for 0.57 uA less, which was not run. The lead devices' shares of the noise at ff_hot
-come to 2.4 uV root-sum-square, which leaves the total as it was.
+kHz and by 0.2 to 0.4 dB at 20 kHz. At 40 kHz it rose 0.56 dB at tt and 1.1 dB at ss_cold. A copy of
+the ss_cold run whose extracted netlist had the lead devices replaced by plain 684 Ohm resistors
+gave -42.27 dB there, so the rise comes from the smaller lead at ss_cold and not from the lead's
+curvature, although its resistance moves about 5% for 5 mV across it (lead bench). THD in mismatch
+was not run. The replica's 1.15 uA puts the supply current 0.7 uA over the plan's budget of 138 uA.
+Half the current at the same device densities should keep the lead's values for 0.57 uA less, which
+was not run. The lead devices' shares of the noise at ff_hot come to 2.4 uV root-sum-square, which
+leaves the total as it was.
 
 ### Why no lead meets both budgets
 
