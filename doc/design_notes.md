@@ -763,12 +763,12 @@ extraction. The noise and THD before come from the same benches on an export of 
 this work, and the other figures before are those of the README. THD moved by 0.1 dB or less at 10
 kHz and by 0.2 to 0.4 dB at 20 kHz. At 40 kHz it rose 0.56 dB at tt and 1.1 dB at ss_cold. A copy of
 the ss_cold run whose extracted netlist had the lead devices replaced by plain 684 Ohm resistors
-gave -42.27 dB there, so the rise comes from the smaller lead at ss_cold and not from the lead's
-curvature, although its resistance moves about 5% for 5 mV across it (lead bench). THD in mismatch
-was not run. The replica's 1.15 uA puts the supply current 0.7 uA over the plan's budget of 138 uA.
-Half the current at the same device densities should keep the lead's values for 0.57 uA less, which
-was not run. The lead devices' shares of the noise at ff_hot come to 2.4 uV root-sum-square, which
-leaves the total as it was.
+gave -42.27 dB there, so the rise comes from the lead's smaller value at ss_cold or its place under
+the plate, not from its curvature, although its resistance moves about 5% for 5 mV across it (lead
+bench). THD in mismatch was not run. The replica's 1.15 uA puts the supply current 0.7 uA over the
+plan's budget of 138 uA. Half the current at the same device densities should keep the lead's values
+for 0.57 uA less, which was not run. The lead devices' shares of the noise at ff_hot come to 2.4 uV
+root-sum-square, which leaves the total as it was.
 
 ### Why no lead meets both budgets
 
