@@ -40,8 +40,8 @@ XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 * phase leads under C1 and C2
 * A triode nMOS from each capacitor's bottom plate to VSS, its gate from a replica, takes the place of
 * the 1.12 kOhm poly leads. Its resistance follows 1/gm, which rises with heat where the poly fell,
-* so the lead that keeps the drawn loop from ringing at ff_hot leaves the band at tt 4.6% past its law,
-* against 8.3% with the poly.
+* so the lead that keeps the drawn loop from ringing at ff_hot and ss_cold leaves the band at tt 4.8%
+* past its law, against 8.3% with the poly.
 XL c1 c2 PB VDD VSS lead
 
 * integrating capacitors, forty 25 um units each, top plate on Z, bottom plate on its lead

@@ -15,10 +15,11 @@ XMR4 x3 lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * upper device at sixteen times the stack's W/L, which holds the stack near 0.1 V
 XMC lg lg x VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* triode leads under the capacitors' bottom plates, about 0.85 kOhm at tt
+* triode leads under the capacitors' bottom plates, about 0.80 kOhm at tt
+* The width sets the law at tt against the ring at ff_hot and ss_cold, which both read near 0.27 here.
 * Each sits at zero drain-source voltage with its source on VSS, so its gate overdrive does not follow
 * the signal and its conductance follows the replica's.
-XML1 C1B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=226 l=1 ad=65.54 as=65.54 pd=452.58 ps=452.58
-XML2 C2B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=226 l=1 ad=65.54 as=65.54 pd=452.58 ps=452.58
+XML1 C1B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+XML2 C2B lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 .ends lead

@@ -230,9 +230,16 @@ def plan(kit, cells, devices):
     amplifiers = []
 
     # the CFOAs
+    # A CFOA's passives that touch none of its sensitive nets, the bias-line filter, are left out of
+    # the ordering of its row and follow its other elements. Ordered with them, its 8 mm of poly and
+    # sixteen MIM units stretched the mirror and follower nets.
     for name, model in kinds.items():
         if model == "cfoa":
-            amplifiers += [(name, element) for element in groups_of(kit, mos(blocks[name])) + passives(kit, blocks[name])]
+            own = [device for device in blocks[name] if "fet" in device[1] or any(net.split("_", 1)[-1] in SENSITIVE for net in device[2])]
+            filters = passives(kit, [device for device in blocks[name] if device not in own])
+            for element in filters:
+                element.trailing = True
+            amplifiers += [(name, element) for element in groups_of(kit, mos(own)) + passives(kit, own) + filters]
 
     elements = []
 
@@ -360,7 +367,10 @@ def draw(gds):
     ordered = []
     for block in dict.fromkeys(item[0] for item in built):
         members = [item for item in built if item[0] == block]
-        ordered += arranged(members, gap) if block else members
+        if block:
+            trailing = [item for item in members if getattr(item[1], "trailing", False)]
+            members = arranged([item for item in members if item not in trailing], gap) + trailing
+        ordered += members
 
     # elements into rows, each into the first row of its block with room that a stranger does not make much taller
     shelves = []
