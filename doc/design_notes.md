@@ -232,6 +232,43 @@ and 0.10 uV at ff_hot in the noise bench, which has no tone, so the modulation o
 conductance by gate noise under a signal is not in that figure. The gate nets draw no DC current,
 and no leakage onto them was simulated. Their settling is in the settle bench below.
 
+### Gate area of the main pairs in mismatch
+
+The worst of 10 mismatch samples at tt read -40.6 dB of THD at 10 kHz on the extraction, where the
+plan's budget is -42 dB. One attempt gave the main pairs more gate area at the same W/L. The n
+segments went from 0.7/10.5 um to 0.98/14.7 um, twice the area, whose conductance stays within 1% of
+the earlier segments at tt from VC = 0.65 to 1.35 V. The pMOS could not be scaled that way. A
+0.98/8.54 um device, and each other width or length tried (0.98/4.27 um twice in series, 0.74/7.9
+um, 0.74/4.5 um twice), falls in another bin of the kit's model or another part of one. At tt these
+conduct, per unit W/L, 4 to 12% off the earlier device at VC = 1.0 V, where f0 is 10 kHz, and 13 to
+26% off at VC = 0.65 V, which would move the n/p balance that nulls the even order. Each main pMOS
+therefore became two parallel strings of two 0.7/6.1 um segments, four times the area with the same
+bins. `quad_narrow` was left alone, since at f0 R0 carries only the small difference of IN and OUT.
+The core still drew (744.3 x 661.8 um against 744.3 x 662.5 um).
+
+Extraction at tt, `signoff sim signoff/bpf.toml BENCH --corner tt` with `-j 2 --samples 10` for thd
+and `-j 1 --samples 0` for law and tune. The unchanged figures of law and tune come from the same
+commands on an unchanged copy.
+
+| Figure | Unchanged | More gate area |
+|---|---|---|
+| THD, worst of 10 samples | -40.6 dB at 10 kHz (review run) | -42.4 dB at 10 kHz, HD2 -42.5 dB |
+| THD, second worst sample | under -43.8 dB (review run) | -43.4 dB at 10 kHz |
+| THD without mismatch, 10 / 20 / 40 kHz | -48.1 / -48.4 / -45.4 dB (Records from the model) | -49.7 / -48.6 / -45.5 dB |
+| law, bandwidth error at VC0 = 0.7 V | 8.28% (1071 Hz against 989 Hz) | 12.13% (1109 Hz against 989 Hz) |
+| law, f0 error | 2.75% | 2.76% |
+| tune, f0 at VC = 0.7 V and VDD/2 | 3995 Hz, 65.7 kHz | 3999 Hz, 65.3 kHz |
+| tune, f0 from a best-fit line (stretch) | 30.7% | 31.5% |
+
+In the three worst samples the THD at 10 kHz is second harmonic (HD2 and HD3 read from the raw files
+with the project's harmonic projection), and the larger pairs took the worst sample inside the
+budget. The cost is in the bandwidth law. The larger pairs add about 160 fF of gate capacitance to
+each quad, and in triode that capacitance reaches both terminals. The likely path, not separated by
+a run, is R1's X1 end, where the gate moves at 0.68 of W2, so that CFOA1 copies the charge current
+into Z1 in phase with OUT and widens the band. The narrowest bandwidth rose by 38 Hz, and law_bw_tt,
+already past its 5%, moved from 8.28% to 12.13%. The attempt is not kept. Another one needs the
+extra gate area without its coupling current in X1, or a lead that makes up the added bandwidth.
+
 ## Ringing at the top of the range at ff_hot
 
 With the gate drives of attempt 1 above, the stab bench gave a ring ratio of 0.50 at ff_hot
