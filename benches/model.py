@@ -18,9 +18,17 @@ STEP = 0.05
 TABLE_MIDDLE = 14
 TONE = 0.1
 
-# the specified span, about 10 to 40 kHz and 2 to 8 kHz at tt
-GRID_VC = (1.0, 1.2, 1.45)
-GRID_VC0 = (0.9, 1.05, 1.25)
+# about 10 to 53 kHz and 1.3 to 8 kHz at tt
+# The corner VC = 1.55 V, VC0 = 0.8 V is 40 kHz at ss_cold, the top of the range, and the highest Q of
+# the grid at every corner, where the model's bandwidth is hardest to hold.
+GRID_VC = (1.0, 1.2, 1.45, 1.55)
+GRID_VC0 = (0.8, 0.9, 1.05, 1.25)
+
+# wiring that the model keeps between its nets, not to ground
+COUPLED = {"cwz1": ("w2", "z1"), "cwx1": ("w2", "x1")}
+
+# band over which the Z and Y ports' conductance is fitted as g - h w^2
+FALL_BAND = (5e3, 100e3)
 
 FAILED = re.compile(r"error|aborted|too small|singular|not found|failed", re.IGNORECASE)
 
@@ -122,6 +130,28 @@ def records(path, kinds):
     return rows
 
 
+def coupling(lines, first, second):
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "cC" and {words[1], words[2]} == {first, second}:
+            total += model.number(words[3])
+    return total
+
+
+def falling_conductance(frequency, admittance, name):
+    # least squares of the real part against w^2 over the band
+    frequency = np.asarray(frequency, dtype=float)
+    band = (frequency >= FALL_BAND[0]) & (frequency <= FALL_BAND[1])
+    if np.count_nonzero(band) < 3:
+        sys.exit(f"{name}: fewer than three points in {FALL_BAND}")
+    omega_squared = (2 * math.pi * frequency[band]) ** 2
+    slope, intercept = np.polyfit(omega_squared, np.asarray(admittance)[band].real, 1)
+    if slope > 0:
+        sys.exit(f"{name}: conductance rises with frequency ({slope:.3g} S s^2), which the model does not hold")
+    return float(intercept), float(-slope)
+
+
 def port_fit(folder):
     plot = raw.read_plot(folder / "cfoa_ac.raw", "AC")
     frequency = plot.scale
@@ -131,6 +161,8 @@ def port_fit(folder):
     z_admittance = -model.at(frequency, plot["v(izz)"], 20e3)
     y_admittance = -model.at(frequency, plot["v(iyy)"], 20e3)
     alpha, current_delay = model.delay(frequency, -plot["v(izp)"], 5e3, 100e3)
+    z_conductance, z_fall = falling_conductance(frequency, -plot["v(izz)"], f"{folder.name} Z port")
+    _, y_fall = falling_conductance(frequency, -plot["v(iyy)"], f"{folder.name} Y port")
 
     # open-circuit follower voltages, each port's drop added back
     w_open = plot["v(wz)"] + port_impedance(frequency, plot["v(ww)"]) * plot["v(iwz)"]
@@ -160,7 +192,9 @@ def port_fit(folder):
         "lw": max(0.0, w_impedance.imag / omega),
         "alpha": alpha,
         "tz": current_delay,
-        "gz": z_admittance.real,
+        "gz": z_conductance,
+        "hz": z_fall,
+        "hy": y_fall,
         "cz": z_admittance.imag / omega,
         "cy": y_admittance.imag / omega,
         "aw": w_gain,
@@ -176,7 +210,7 @@ def port_fit(folder):
     }
 
 
-def fit(folder, capacitance, ports):
+def fit(folder, capacitance, couplings, ports):
     plot = raw.read_plot(folder / "blocks_ac.raw", "AC")
     frequency = plot.scale
     omega = 2 * math.pi * 20e3
@@ -216,15 +250,19 @@ def fit(folder, capacitance, ports):
             parameters[f"{key}{k}"] = ports[k][key]
     parameters["ax2"] = ports[2]["ax"]
     parameters["tx2"] = ports[2]["tx"]
-    parameters["cz1"] = ports[1]["cz"] + ports[2]["cy"] + capacitance.get("z1", 0.0)
+    parameters["hz1"] = ports[1]["hz"] + ports[2]["hy"]
+    parameters["hz2"] = ports[2]["hz"]
+    parameters.update(couplings)
+    parameters["cz1"] = ports[1]["cz"] + ports[2]["cy"] + capacitance.get("z1", 0.0) - couplings["cwz1"]
     parameters["cz2"] = ports[2]["cz"] + capacitance.get("z2", 0.0)
+    parameters["cx1"] = capacitance.get("x1", 0.0) - couplings["cwx1"]
     parameters["cx2"] = capacitance.get("x2", 0.0)
     parameters["rvcm"] = value("v(vcmo)").real
 
     # gate-drive load on the W outputs, from R2's gate drive in the quad block
     gate_load = (-value("i(vqs)")).imag / omega
     parameters["cw1"] = gate_load + capacitance.get("OUT", 0.0)
-    parameters["cw2"] = gate_load + capacitance.get("w2", 0.0)
+    parameters["cw2"] = gate_load + capacitance.get("w2", 0.0) - couplings["cwz1"] - couplings["cwx1"]
 
     # noise of both CFOAs alike, the mean of the two drawn ones
     for key in ("inz", "enx", "fcz"):
@@ -274,12 +312,16 @@ def main():
     text = netlist.read_text()
     core = model.subcircuit(text, "bpf_core")
     capacitance = model.wiring(core)
+    missing = {net for nets in COUPLED.values() for net in nets if net not in capacitance}
+    if missing:
+        sys.exit(f"the extracted core has no wiring on {sorted(missing)}")
+    couplings = {key: coupling(core, *nets) for key, nets in COUPLED.items()}
     found = model.devices(core)
 
     cfoas(folder, header, netlist, core, capacitance)
     ports = {k: port_fit(folder / f"cfoa{k}") for k in DRAWN}
     blocks(folder, header, netlist, found, ports[1]["x_offset"])
-    parameters = fit(folder, capacitance, ports)
+    parameters = fit(folder, capacitance, couplings, ports)
     card = model.model_card("bpfmodel", parameters)
     (folder / "model_card.sp").write_text(card)
 

@@ -7,7 +7,7 @@
 module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
   inout IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS;
   electrical IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS;
-  electrical x1, x2, xs1, xs2, z1, z2, c1, c2, w2, ws1, ws2, ref;
+  electrical x1, x2, xs1, xs2, z1, z2, c1, c2, w2, ws1, ws2, ref, u1, u2;
   branch (xs1, x1) port1;
   branch (xs2, x2) port2;
   branch (ws1, OUT) wport1;
@@ -51,7 +51,18 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
   parameter real rlead = 1.1e3 from [0:inf);
   parameter real cz1 = 0.5e-12 from [0:inf);
   parameter real cz2 = 0.5e-12 from [0:inf);
+  parameter real cx1 = 0 from [0:inf);
   parameter real cx2 = 0.2e-12 from [0:inf);
+
+  // The Z and Y ports' conductance falls as the square of frequency, gz - hz w^2 at each Z node,
+  // held from growing past tfall so that the term stays a bounded loss well above the band.
+  parameter real hz1 = 0 from [0:inf);
+  parameter real hz2 = 0 from [0:inf);
+  parameter real tfall = 100e-9 from (0:inf);
+
+  // wiring from W2 onto Z1 and X1, which the transistors see as coupling and not as load
+  parameter real cwz1 = 0 from [0:inf);
+  parameter real cwx1 = 0 from [0:inf);
 
   // the quads' own susceptance at their X ends, R1 across its terminals and R2 from X2 to VCM
   parameter real cr1 = 0 from [0:inf);
@@ -109,6 +120,9 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
 
   real vc, vc0, g1, g2, g0, a, k, v1, v2, kt;
 
+  // scale of the derivative nodes u1 and u2, so that they hold volts
+  localparam real tscale = 1e-6;
+
   analog begin
     kt = 4 * `P_K * $temperature;
 
@@ -156,6 +170,8 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
     I(w2, x1) <+ white_noise(kt * (g1 + gfloor), "r1");
     I(VSS, z1) <+ alpha1 * (I(port1) - tz1 * ddt(I(port1)));
     I(z1, ref) <+ gz1 * V(z1, ref);
+    I(u1, VSS) <+ V(u1, VSS) + tfall * ddt(V(u1, VSS)) - tscale * ddt(V(z1, ref));
+    I(z1, ref) <+ hz1 / tscale * ddt(V(u1, VSS));
     I(z1, VSS) <+ cz1 * ddt(V(z1, VSS));
     I(z1, VSS) <+ white_noise(inz * inz, "z1") + flicker_noise(inz * inz * fcz, 1, "z1_flicker");
     I(z1, c1) <+ V(z1, c1) / rlead;
@@ -176,6 +192,8 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
     I(x2, VCM) <+ white_noise(kt * (g2 + gfloor), "r2");
     I(VSS, z2) <+ alpha2 * (I(port2) - tz2 * ddt(I(port2)));
     I(z2, ref) <+ gz2 * V(z2, ref);
+    I(u2, VSS) <+ V(u2, VSS) + tfall * ddt(V(u2, VSS)) - tscale * ddt(V(z2, ref));
+    I(z2, ref) <+ hz2 / tscale * ddt(V(u2, VSS));
     I(z2, VSS) <+ cz2 * ddt(V(z2, VSS));
     I(z2, VSS) <+ white_noise(inz * inz, "z2") + flicker_noise(inz * inz * fcz, 1, "z2_flicker");
     I(z2, c2) <+ V(z2, c2) / rlead;
@@ -185,5 +203,8 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
     V(ws2, ref) <+ aw2 * (V(z2, ref) - tw2 * ddt(V(z2, ref)));
     V(wport2) <+ rw2 * I(wport2) + lw2 * ddt(I(wport2));
     I(w2, VSS) <+ cw2 * ddt(V(w2, VSS));
+    I(w2, z1) <+ cwz1 * ddt(V(w2, z1));
+    I(w2, x1) <+ cwx1 * ddt(V(w2, x1));
+    I(x1, VSS) <+ cx1 * ddt(V(x1, VSS));
   end
 endmodule

@@ -869,9 +869,10 @@ the pins of `bpf`. Each quad is a conductance read from a 27-point table over it
 each, R0 a third, and the f0 quads carry a quadratic and a cubic term, each from a table on the
 same points, for the dynamic range. Beside them sit the floors, the phase-lead resistors in
 series with C1 and C2, the Z-node conductance and capacitance, the X and W port impedances, the
-X-to-Z current gain, the followers' gains, the W loads, the VCM pin resistance, and noise from
-the resistors, the Z mirrors and the X followers. Each CFOA lag enters as a first-order term
-1 - s t.
+X-to-Z current gain, the followers' gains, the W loads, the wiring on X1 and X2, the wiring from W2
+onto Z1 and X1, the VCM pin resistance, and noise from the resistors, the Z mirrors and the X
+followers. Each CFOA lag enters as a first-order term 1 - s t. The Z and Y ports' conductance
+falls as the square of frequency, and each Z node carries that fall as gz - hz w^2.
 
 The `model` bench of `signoff/bpf.toml` (`benches/model.py`) fits the model at its corner and
 compares it with the transistors. It runs three kinds of block. Each drawn CFOA is cut from the
@@ -880,20 +881,24 @@ port setups of `benches/model_cfoa.sp` with the W load it has in the channel. Th
 quads, with their gate drives, run over the table's points in `benches/model_blocks.sp`. R1's
 copy sits at X1's DC level, R2's at VCM, and each gets a 100 mV tone for the nonlinear terms. The
 floors, the phase-lead resistors and the MIM arrays are copied device by device from the
-extraction into the same deck. The wiring capacitance of the Z, c, X2, W2 and OUT nets comes from
-the extracted netlist. The bench then runs the model and the extracted channel at VC of 1.0,
-1.2 and 1.45 V and VC0 of 0.9, 1.05 and 1.25 V, about 10 to 40 kHz and 2 to 8 kHz at tt, and
-prints the worst errors. It takes under 2 minutes a corner.
+extraction into the same deck. The wiring capacitance of the Z, c, X1, X2, W2 and OUT nets comes
+from the extracted netlist, each to ground except the coupling from W2 onto Z1 and onto X1, which
+the model keeps between its nets. The bench then runs the model and the extracted channel at VC
+of 1.0, 1.2, 1.45 and 1.55 V and VC0 of 0.8, 0.9, 1.05 and 1.25 V, about 10 to 53 kHz and 1.3 to
+8 kHz at tt, and prints the worst errors. Its corner, VC = 1.55 V and VC0 = 0.8 V, is 40 kHz at
+ss_cold, the top of the range, and the highest Q of the grid at each corner. It takes about
+4 minutes a corner.
 
-| Corner | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst |
-|---|---|---|---|
-| tt | 0.31% | 1.69% | VC = 1.45 V, VC0 = 0.9 V, 40.4 kHz and 2.42 kHz |
-| ss_cold | 0.30% | 1.20% | VC = 1.0 V, VC0 = 0.9 V, 5.61 kHz and 1.01 kHz |
-| ff_hot | 0.36% | 3.60% | VC = 1.45 V, VC0 = 0.9 V, 55.3 kHz and 3.68 kHz |
+| Corner | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst | f0 and bandwidth errors at VC = 1.55 V, VC0 = 0.8 V |
+|---|---|---|---|---|
+| tt | 0.30% | 1.90% | VC = 1.55 V, VC0 = 0.8 V, 53.5 kHz and 1.87 kHz | -0.22%, +1.90% |
+| ss_cold | 0.39% | 1.20% | VC = 1.0 V, VC0 = 0.9 V, 5.61 kHz and 1.01 kHz | -0.39%, -0.77% |
+| ff_hot | 0.36% | 3.96% | VC = 1.55 V, VC0 = 0.8 V, 65.9 kHz and 2.03 kHz | 0.00%, +3.96% |
 
-These come from `signoff sim signoff/bpf.toml model --corner C --samples 0`, model against the
-extracted core. The model's bandwidth is wider than the transistors' at the top of the range at
-ff_hot, where Q is highest and 1 mrad of loop phase moves the bandwidth by about 1.5%.
+These come from `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0 --out
+build/runs/model-C`, model against the extracted core. The model's bandwidth is wider than the
+transistors' at the top of the range, most at ff_hot, where Q is highest and 1 mrad of loop phase
+moves the bandwidth by about 1.5%.
 
 ### Mid-rail where the first CFOA needs VREF
 
@@ -920,6 +925,31 @@ added up to 3.4 mrad more loop lag in the model than in the drawn channel, most 
 Z-current copy and the W2 follower. The schematic gives every device the junction area of a lone
 device, while the drawn fingers share their diffusions. The bench now cuts each drawn CFOA out of
 the extraction and fits its ports from that, which took the worst bandwidth error at tt to 1.69%.
+
+### The top of the range at the narrowest bandwidth
+
+The grid first went up to VC = 1.45 V and down to VC0 = 0.9 V. With VC = 1.55 V and VC0 = 0.8 V
+added, the model as it stood missed model_bw at ff_hot, 8.62% (2204 Hz against 2029 Hz at
+65.9 kHz), and read 4.09% at tt and 1.52% at ss_cold. At each VC0 its excess bandwidth grew as the
+square of f0 (at ff_hot and VC0 = 0.8 V, 25, 124 and 175 Hz at 27.6, 55.3 and 65.9 kHz) and grew
+with heat, which is the mark of a loop lag that the model lacked, about 6.9 ns at ff_hot, 4 ns at
+tt and 1.2 ns at ss_cold. Node voltages of the extracted channel at ff_hot, VC = 1.55 V and
+VC0 = 0.8 V, set against the model's equations at 65.9 kHz, left 40 nS more loss at Z1 and 14 nS
+more at Z2 in the model than in the transistors. Three parts of the model account for about half
+of it, each now in the model.
+
+| Cause | Model before | Excess bandwidth removed at ff_hot, 65.9 kHz, VC0 = 0.8 V |
+|---|---|---|
+| Z and Y ports' conductance falls as the square of frequency | read at 20 kHz and held flat; at ff_hot CFOA1's Z port holds 2.9 nS at 20 kHz and -1.6 nS at 65.9 kHz, and CFOA2's Y port, on Z1, -3.8 nS | 46 Hz |
+| X1's wiring, 223 fF at ff_hot | left out; X1 moves with R1's current through rx1, 7.4 kOhm at ff_hot, and the charge it takes is missing from the current copied into Z1 | 36 Hz |
+| coupling from W2 onto Z1 (22 fF) and onto X1 (18 fF) | counted to ground | 13 Hz |
+
+Each share comes from fitting again from the block files of the same run with that part alone,
+and running the model's grid against the same transistor grid (a scratch script, not committed).
+Together they take 95 Hz off, and the rerun model bench above gives the rest. The remaining 80 Hz
+at ff_hot is not separated by a run. R1's gate nets couple 12 fF onto Z1 and 11 fF onto X1 and
+follow W2 at 0.68 and 0.60, and they stay counted to ground, and the quads' junctions at the X ends
+are not in the tables.
 
 ### Records from the model
 
