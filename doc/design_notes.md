@@ -924,7 +924,8 @@ its bandwidth was 5.5% narrow at 40 kHz at tt. The residuals of the node equatio
 added up to 3.4 mrad more loop lag in the model than in the drawn channel, most of it in the
 Z-current copy and the W2 follower. The schematic gives every device the junction area of a lone
 device, while the drawn fingers share their diffusions. The bench now cuts each drawn CFOA out of
-the extraction and fits its ports from that, which took the worst bandwidth error at tt to 1.69%.
+the extraction and fits its ports from that, which took the worst bandwidth error at tt to 1.69%
+on the three-by-three grid of that time.
 
 ### The top of the range at the narrowest bandwidth
 
@@ -1004,4 +1005,5 @@ drawn again, gives 37.4 kHz at VC = VDD/2 against the 40 kHz of f0_high, and `[[
 `bpf.toml` catches it there. The model bench on the same copy at ss_cold fits R2's table at
 13.1 uS where the unfaulted cell gives 15.4 uS at VC = 1.55 V, and at 22.6 uS where it gives 33.6 uS
 at 1.8 V. The model's f0 at VC = 1.45 V falls from 28.3 kHz to 27.5 kHz, by 2.8%. It still follows
-the faulted transistors within 0.30% in f0 and 1.12% in bandwidth.
+the faulted transistors within 0.30% in f0 and 1.12% in bandwidth. These figures come from the
+model and grid before the top corner was added, and the fault was not run again since.
