@@ -957,7 +957,8 @@ are not in the tables.
 `make model-records` fits the model at tt, ss_cold and ff_hot and then runs the model alone
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
-reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The run of this commit gave the
+reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. A run of `make model-records`
+with the model that holds the Z and Y ports' falling conductance, X1's wiring and W2's coupling gave the
 figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 
 | VC | tt | ss_cold | ff_hot |
@@ -966,7 +967,7 @@ figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 | 0.8 V | 4.63 kHz | 3.26 kHz | 8.07 kHz |
 | 0.9 V | 6.39 kHz | 3.80 kHz | 11.31 kHz |
 | 1.0 V | 9.52 kHz | 5.59 kHz | 15.31 kHz |
-| 1.1 V | 13.65 kHz | 8.72 kHz | 20.24 kHz |
+| 1.1 V | 13.65 kHz | 8.72 kHz | 20.25 kHz |
 | 1.2 V | 18.26 kHz | 13.12 kHz | 27.55 kHz |
 | 1.3 V | 24.17 kHz | 18.23 kHz | 37.96 kHz |
 | 1.4 V | 33.98 kHz | 24.20 kHz | 49.59 kHz |
@@ -980,14 +981,14 @@ Outside the grid that the model bench judges, the model's f0 at VC = 0.7 V and V
 | Corner | f0 | VC | Bandwidth | Output noise | THD at 100 mV in | Input at -40 dB THD | Dynamic range |
 |---|---|---|---|---|---|---|---|
 | tt | 10 kHz | 1.012 V | 3.96 kHz | 89.0 uV | -50.5 dB | 214 mV | 63.7 dB |
-| tt | 20 kHz | 1.233 V | 4.04 kHz | 88.7 uV | -51.7 dB | 313 mV | 65.5 dB |
-| tt | 40 kHz | 1.448 V | 4.29 kHz | 101.3 uV | -52.5 dB | 448 mV | 63.4 dB |
+| tt | 20 kHz | 1.233 V | 4.04 kHz | 88.7 uV | -51.7 dB | 312 mV | 65.5 dB |
+| tt | 40 kHz | 1.448 V | 4.27 kHz | 101.6 uV | -52.5 dB | 447 mV | 63.4 dB |
 | ss_cold | 10 kHz | 1.131 V | 2.07 kHz | 97.9 uV | -50.0 dB | 255 mV | 62.8 dB |
-| ss_cold | 20 kHz | 1.332 V | 2.16 kHz | 104.4 uV | -50.3 dB | 391 mV | 63.7 dB |
-| ss_cold | 40 kHz | 1.551 V | 2.43 kHz | 135.9 uV | -52.0 dB | 700 mV | 60.7 dB |
+| ss_cold | 20 kHz | 1.332 V | 2.15 kHz | 104.5 uV | -50.3 dB | 391 mV | 63.7 dB |
+| ss_cold | 40 kHz | 1.551 V | 2.41 kHz | 136.6 uV | -51.9 dB | 699 mV | 60.7 dB |
 | ff_hot | 10 kHz | 0.862 V | 6.34 kHz | 90.5 uV | -52.4 dB | 212 mV | 64.0 dB |
-| ff_hot | 20 kHz | 1.095 V | 6.32 kHz | 90.0 uV | -53.9 dB | 281 mV | 65.6 dB |
-| ff_hot | 40 kHz | 1.317 V | 6.18 kHz | 105.0 uV | -53.0 dB | 340 mV | 63.4 dB |
+| ff_hot | 20 kHz | 1.095 V | 6.31 kHz | 90.0 uV | -53.9 dB | 281 mV | 65.6 dB |
+| ff_hot | 40 kHz | 1.317 V | 6.14 kHz | 105.3 uV | -52.9 dB | 339 mV | 63.4 dB |
 
 The model's noise at 20 kHz at tt, 88.7 uV, is 2.7% under the noise bench's 91.1 uV on the
 extraction at the same f0 and a 4 kHz bandwidth. Its distortion is lower than the transistors'.
