@@ -246,9 +246,9 @@ therefore became two parallel strings of two 0.7/6.1 um segments, four times the
 bins. `quad_narrow` was left alone, since at f0 R0 carries only the small difference of IN and OUT.
 The core still drew (744.3 x 661.8 um against 744.3 x 662.5 um).
 
-Extraction at tt, `signoff sim signoff/bpf.toml BENCH --corner tt` with `-j 2 --samples 10` for thd
-and `-j 1 --samples 0` for law and tune. The unchanged figures of law and tune come from the same
-commands on an unchanged copy.
+The runs are on the extraction at tt, `signoff sim signoff/bpf.toml BENCH --corner tt` with `-j 2
+--samples 10` for thd and `-j 1 --samples 0` for law and tune. The unchanged figures of law and
+tune come from the same commands on an unchanged copy.
 
 | Figure | Unchanged | More gate area |
 |---|---|---|
@@ -897,8 +897,8 @@ ss_cold, the top of the range, and the highest Q of the grid at each corner. It 
 
 These come from `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0 --out
 build/runs/model-C`, model against the extracted core. The model's bandwidth is wider than the
-transistors' at the top of the range, most at ff_hot, where Q is highest and 1 mrad of loop phase
-moves the bandwidth by about 1.5%.
+transistors' at the top of the range at tt and ff_hot, most at ff_hot, where 1 mrad of loop phase
+moves the bandwidth by about 1.5% at this Q.
 
 ### Mid-rail where the first CFOA needs VREF
 
@@ -947,8 +947,8 @@ of it, each now in the model.
 
 Each share comes from fitting again from the block files of the same run with that part alone,
 and running the model's grid against the same transistor grid (a scratch script, not committed).
-Together they take 95 Hz off, and the rerun model bench above gives the rest. The remaining 80 Hz
-at ff_hot is not separated by a run. R1's gate nets couple 12 fF onto Z1 and 11 fF onto X1 and
+Together they take 95 Hz off, and the model bench run again with all three gives the table above.
+The remaining 80 Hz at ff_hot is not separated by a run. R1's gate nets couple 12 fF onto Z1 and 11 fF onto X1 and
 follow W2 at 0.68 and 0.60, and they stay counted to ground, and the quads' junctions at the X ends
 are not in the tables.
 
@@ -958,8 +958,8 @@ are not in the tables.
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
 reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. A run of `make model-records`
-with the model that holds the Z and Y ports' falling conductance, X1's wiring and W2's coupling gave the
-figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
+with the model that holds the Z and Y ports' falling conductance, X1's wiring and W2's coupling
+gave the figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 
 | VC | tt | ss_cold | ff_hot |
 |---|---|---|---|
