@@ -897,8 +897,8 @@ ss_cold, the top of the range, and the highest Q of the grid at each corner. It 
 
 These come from `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0 --out
 build/runs/model-C`, model against the extracted core. The model's bandwidth is wider than the
-transistors' at the top of the range at tt and ff_hot, most at ff_hot, where 1 mrad of loop phase
-moves the bandwidth by about 1.5% at this Q.
+transistors' at the top of the range at tt and ff_hot, most at ff_hot, where at the grid's corner
+1 mrad of loop phase moves the bandwidth by about 3%.
 
 ### Mid-rail where the first CFOA needs VREF
 
