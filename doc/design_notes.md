@@ -247,14 +247,15 @@ bins. `quad_narrow` was left alone, since at f0 R0 carries only the small differ
 The core still drew (744.3 x 661.8 um against 744.3 x 662.5 um).
 
 The runs are on the extraction at tt, `signoff sim signoff/bpf.toml BENCH --corner tt` with `-j 2
---samples 10` for thd and `-j 1 --samples 0` for law and tune. The unchanged figures of law and
-tune come from the same commands on an unchanged copy.
+--samples 10` for thd and `-j 1 --samples 0` for law and tune. The unchanged figures come from the
+same commands on an unchanged copy, its thd run with `-j 1`, and repeat the review's -40.6 dB. The
+added devices change the mismatch draws, so the samples of the two runs do not pair one to one.
 
 | Figure | Unchanged | More gate area |
 |---|---|---|
-| THD, worst of 10 samples | -40.6 dB at 10 kHz (review run) | -42.4 dB at 10 kHz, HD2 -42.5 dB |
-| THD, second worst sample | under -43.8 dB (review run) | -43.4 dB at 10 kHz |
-| THD without mismatch, 10 / 20 / 40 kHz | -48.1 / -48.4 / -45.4 dB (Records from the model) | -49.7 / -48.6 / -45.5 dB |
+| THD, worst of 10 samples | -40.6 dB at 10 kHz | -42.4 dB at 10 kHz, HD2 -42.5 dB |
+| THD, second worst sample | -43.9 dB at 10 kHz | -43.4 dB at 10 kHz |
+| THD without mismatch, 10 / 20 / 40 kHz | -48.1 / -48.4 / -45.4 dB | -49.7 / -48.6 / -45.5 dB |
 | law, bandwidth error at VC0 = 0.7 V | 8.28% (1071 Hz against 989 Hz) | 12.13% (1109 Hz against 989 Hz) |
 | law, f0 error | 2.75% | 2.76% |
 | tune, f0 at VC = 0.7 V and VDD/2 | 3995 Hz, 65.7 kHz | 3999 Hz, 65.3 kHz |
