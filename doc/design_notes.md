@@ -248,7 +248,7 @@ The core still drew (744.3 x 661.8 um against 744.3 x 662.5 um).
 
 The runs are on the extraction at tt, `signoff sim signoff/bpf.toml BENCH --corner tt` with `-j 2
 --samples 10` for thd and `-j 1 --samples 0` for law and tune. The unchanged figures come from the
-same commands on an unchanged copy, its thd run with `-j 1`, and repeat the review's -40.6 dB. The
+same commands on an unchanged copy and repeat the review's -40.6 dB. The
 added devices change the mismatch draws, so the samples of the two runs do not pair one to one.
 
 | Figure | Unchanged | More gate area |
