@@ -232,6 +232,44 @@ and 0.10 uV at ff_hot in the noise bench, which has no tone, so the modulation o
 conductance by gate noise under a signal is not in that figure. The gate nets draw no DC current,
 and no leakage onto them was simulated. Their settling is in the settle bench below.
 
+### Gate area of the main pairs in mismatch
+
+The worst of 10 mismatch samples at tt read -40.6 dB of THD at 10 kHz on the extraction, where the
+plan's budget is -42 dB. One attempt gave the main pairs more gate area at the same W/L. The n
+segments went from 0.7/10.5 um to 0.98/14.7 um, twice the area, whose conductance stays within 1% of
+the earlier segments at tt from VC = 0.65 to 1.35 V. The pMOS could not be scaled that way. A
+0.98/8.54 um device, and each other width or length tried (0.98/4.27 um twice in series, 0.74/7.9
+um, 0.74/4.5 um twice), falls in another bin of the kit's model or another part of one. At tt these
+conduct, per unit W/L, 4 to 12% off the earlier device at VC = 1.0 V, where f0 is 10 kHz, and 13 to
+26% off at VC = 0.65 V, which would move the n/p balance that nulls the even order. Each main pMOS
+therefore became two parallel strings of two 0.7/6.1 um segments, four times the area with the same
+bins. `quad_narrow` was left alone, since at f0 R0 carries only the small difference of IN and OUT.
+The core still drew (744.3 x 661.8 um against 744.3 x 662.5 um).
+
+The runs are on the extraction at tt, `signoff sim signoff/bpf.toml BENCH --corner tt` with `-j 2
+--samples 10` for thd and `-j 1 --samples 0` for law and tune. The unchanged figures come from the
+same commands on an unchanged copy and repeat the review's -40.6 dB. The
+added devices change the mismatch draws, so the samples of the two runs do not pair one to one.
+
+| Figure | Unchanged | More gate area |
+|---|---|---|
+| THD, worst of 10 samples | -40.6 dB at 10 kHz | -42.4 dB at 10 kHz, HD2 -42.5 dB |
+| THD, second worst sample | -43.9 dB at 10 kHz | -43.4 dB at 10 kHz |
+| THD without mismatch, 10 / 20 / 40 kHz | -48.1 / -48.4 / -45.4 dB | -49.7 / -48.6 / -45.5 dB |
+| law, bandwidth error at VC0 = 0.7 V | 8.28% (1071 Hz against 989 Hz) | 12.13% (1109 Hz against 989 Hz) |
+| law, f0 error | 2.75% | 2.76% |
+| tune, f0 at VC = 0.7 V and VDD/2 | 3995 Hz, 65.7 kHz | 3999 Hz, 65.3 kHz |
+| tune, f0 from a best-fit line (stretch) | 30.7% | 31.5% |
+
+In the three worst samples the THD at 10 kHz is second harmonic (HD2 and HD3 read from the raw files
+with the project's harmonic projection), and the larger pairs took the worst sample inside the
+budget. The cost is in the bandwidth law. The larger pairs add about 160 fF of gate capacitance to
+each quad, and in triode that capacitance reaches both terminals. The likely path, not separated by
+a run, is R1's X1 end, where the gate moves at 0.68 of W2, so that CFOA1 copies the charge current
+into Z1 in phase with OUT and widens the band. The narrowest bandwidth rose by 38 Hz, and law_bw_tt,
+already past its 5%, moved from 8.28% to 12.13%. The attempt is not kept. Another one needs the
+extra gate area without its coupling current in X1, or a lead that makes up the added bandwidth.
+
 ## Ringing at the top of the range at ff_hot
 
 With the gate drives of attempt 1 above, the stab bench gave a ring ratio of 0.50 at ff_hot
@@ -951,9 +989,10 @@ the pins of `bpf`. Each quad is a conductance read from a 27-point table over it
 each, R0 a third, and the f0 quads carry a quadratic and a cubic term, each from a table on the
 same points, for the dynamic range. Beside them sit the floors, the phase-lead resistors in
 series with C1 and C2, the Z-node conductance and capacitance, the X and W port impedances, the
-X-to-Z current gain, the followers' gains, the W loads, the VCM pin resistance, and noise from
-the resistors, the Z mirrors and the X followers. Each CFOA lag enters as a first-order term
-1 - s t.
+X-to-Z current gain, the followers' gains, the W loads, the wiring on X1 and X2, the wiring from W2
+onto Z1 and X1, the VCM pin resistance, and noise from the resistors, the Z mirrors and the X
+followers. Each CFOA lag enters as a first-order term 1 - s t. The Z and Y ports' conductance
+falls as the square of frequency, and each Z node carries that fall as gz - hz w^2.
 
 The `model` bench of `signoff/bpf.toml` (`benches/model.py`) fits the model at its corner and
 compares it with the transistors. It runs three kinds of block. Each drawn CFOA is cut from the
@@ -962,20 +1001,24 @@ port setups of `benches/model_cfoa.sp` with the W load it has in the channel. Th
 quads, with their gate drives, run over the table's points in `benches/model_blocks.sp`. R1's
 copy sits at X1's DC level, R2's at VCM, and each gets a 100 mV tone for the nonlinear terms. The
 floors, the phase-lead resistors and the MIM arrays are copied device by device from the
-extraction into the same deck. The wiring capacitance of the Z, c, X2, W2 and OUT nets comes from
-the extracted netlist. The bench then runs the model and the extracted channel at VC of 1.0,
-1.2 and 1.45 V and VC0 of 0.9, 1.05 and 1.25 V, about 10 to 40 kHz and 2 to 8 kHz at tt, and
-prints the worst errors. It takes under 2 minutes a corner.
+extraction into the same deck. The wiring capacitance of the Z, c, X1, X2, W2 and OUT nets comes
+from the extracted netlist, each to ground except the coupling from W2 onto Z1 and onto X1, which
+the model keeps between its nets. The bench then runs the model and the extracted channel at VC
+of 1.0, 1.2, 1.45 and 1.55 V and VC0 of 0.8, 0.9, 1.05 and 1.25 V, about 10 to 53 kHz and 1.3 to
+8 kHz at tt, and prints the worst errors. Its corner, VC = 1.55 V and VC0 = 0.8 V, is 40 kHz at
+ss_cold, the top of the range, and the highest Q of the grid at each corner. It takes about
+4 minutes a corner.
 
-| Corner | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst |
-|---|---|---|---|
-| tt | 0.31% | 1.69% | VC = 1.45 V, VC0 = 0.9 V, 40.4 kHz and 2.42 kHz |
-| ss_cold | 0.30% | 1.20% | VC = 1.0 V, VC0 = 0.9 V, 5.61 kHz and 1.01 kHz |
-| ff_hot | 0.36% | 3.60% | VC = 1.45 V, VC0 = 0.9 V, 55.3 kHz and 3.68 kHz |
+| Corner | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst | f0 and bandwidth errors at VC = 1.55 V, VC0 = 0.8 V |
+|---|---|---|---|---|
+| tt | 0.30% | 1.90% | VC = 1.55 V, VC0 = 0.8 V, 53.5 kHz and 1.87 kHz | -0.22%, +1.90% |
+| ss_cold | 0.39% | 1.20% | VC = 1.0 V, VC0 = 0.9 V, 5.61 kHz and 1.01 kHz | -0.39%, -0.77% |
+| ff_hot | 0.36% | 3.96% | VC = 1.55 V, VC0 = 0.8 V, 65.9 kHz and 2.03 kHz | 0.00%, +3.96% |
 
-These come from `signoff sim signoff/bpf.toml model --corner C --samples 0`, model against the
-extracted core. The model's bandwidth is wider than the transistors' at the top of the range at
-ff_hot, where Q is highest and 1 mrad of loop phase moves the bandwidth by about 1.5%.
+These come from `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0 --out
+build/runs/model-C`, model against the extracted core. The model's bandwidth is wider than the
+transistors' at the top of the range at tt and ff_hot, most at ff_hot, where at the grid's corner
+1 mrad of loop phase moves the bandwidth by about 3%.
 
 ### Mid-rail where the first CFOA needs VREF
 
@@ -1001,15 +1044,42 @@ its bandwidth was 5.5% narrow at 40 kHz at tt. The residuals of the node equatio
 added up to 3.4 mrad more loop lag in the model than in the drawn channel, most of it in the
 Z-current copy and the W2 follower. The schematic gives every device the junction area of a lone
 device, while the drawn fingers share their diffusions. The bench now cuts each drawn CFOA out of
-the extraction and fits its ports from that, which took the worst bandwidth error at tt to 1.69%.
+the extraction and fits its ports from that, which took the worst bandwidth error at tt to 1.69%
+on the three-by-three grid of that time.
+
+### The top of the range at the narrowest bandwidth
+
+The grid first went up to VC = 1.45 V and down to VC0 = 0.9 V. With VC = 1.55 V and VC0 = 0.8 V
+added, the model as it stood missed model_bw at ff_hot, 8.62% (2204 Hz against 2029 Hz at
+65.9 kHz), and read 4.09% at tt and 1.52% at ss_cold. At each VC0 its excess bandwidth grew as the
+square of f0 (at ff_hot and VC0 = 0.8 V, 25, 124 and 175 Hz at 27.6, 55.3 and 65.9 kHz) and grew
+with heat, which is the mark of a loop lag that the model lacked, about 6.9 ns at ff_hot, 4 ns at
+tt and 1.2 ns at ss_cold. Node voltages of the extracted channel at ff_hot, VC = 1.55 V and
+VC0 = 0.8 V, set against the model's equations at 65.9 kHz, left 40 nS more loss at Z1 and 14 nS
+more at Z2 in the model than in the transistors. Three parts of the model account for about half
+of it, each now in the model.
+
+| Cause | Model before | Excess bandwidth removed at ff_hot, 65.9 kHz, VC0 = 0.8 V |
+|---|---|---|
+| Z and Y ports' conductance falls as the square of frequency | read at 20 kHz and held flat; at ff_hot CFOA1's Z port holds 2.9 nS at 20 kHz and -1.6 nS at 65.9 kHz, and CFOA2's Y port, on Z1, -3.8 nS | 46 Hz |
+| X1's wiring, 223 fF at ff_hot | left out; X1 moves with R1's current through rx1, 7.4 kOhm at ff_hot, and the charge it takes is missing from the current copied into Z1 | 36 Hz |
+| coupling from W2 onto Z1 (22 fF) and onto X1 (18 fF) | counted to ground | 13 Hz |
+
+Each share comes from fitting again from the block files of the same run with that part alone,
+and running the model's grid against the same transistor grid (a scratch script, not committed).
+Together they take 95 Hz off, and the model bench run again with all three gives the table above.
+The remaining 80 Hz at ff_hot is not separated by a run. R1's gate nets couple 12 fF onto Z1 and 11 fF onto X1 and
+follow W2 at 0.68 and 0.60, and they stay counted to ground, and the quads' junctions at the X ends
+are not in the tables.
 
 ### Records from the model
 
 `make model-records` fits the model at tt, ss_cold and ff_hot and then runs the model alone
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
-reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The run of this commit gave the
-figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
+reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. A run of `make model-records`
+with the model that holds the Z and Y ports' falling conductance, X1's wiring and W2's coupling
+gave the figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 
 | VC | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -1017,7 +1087,7 @@ figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 | 0.8 V | 4.63 kHz | 3.26 kHz | 8.07 kHz |
 | 0.9 V | 6.39 kHz | 3.80 kHz | 11.31 kHz |
 | 1.0 V | 9.52 kHz | 5.59 kHz | 15.31 kHz |
-| 1.1 V | 13.65 kHz | 8.72 kHz | 20.24 kHz |
+| 1.1 V | 13.65 kHz | 8.72 kHz | 20.25 kHz |
 | 1.2 V | 18.26 kHz | 13.12 kHz | 27.55 kHz |
 | 1.3 V | 24.17 kHz | 18.23 kHz | 37.96 kHz |
 | 1.4 V | 33.98 kHz | 24.20 kHz | 49.59 kHz |
@@ -1031,14 +1101,14 @@ Outside the grid that the model bench judges, the model's f0 at VC = 0.7 V and V
 | Corner | f0 | VC | Bandwidth | Output noise | THD at 100 mV in | Input at -40 dB THD | Dynamic range |
 |---|---|---|---|---|---|---|---|
 | tt | 10 kHz | 1.012 V | 3.96 kHz | 89.0 uV | -50.5 dB | 214 mV | 63.7 dB |
-| tt | 20 kHz | 1.233 V | 4.04 kHz | 88.7 uV | -51.7 dB | 313 mV | 65.5 dB |
-| tt | 40 kHz | 1.448 V | 4.29 kHz | 101.3 uV | -52.5 dB | 448 mV | 63.4 dB |
+| tt | 20 kHz | 1.233 V | 4.04 kHz | 88.7 uV | -51.7 dB | 312 mV | 65.5 dB |
+| tt | 40 kHz | 1.448 V | 4.27 kHz | 101.6 uV | -52.5 dB | 447 mV | 63.4 dB |
 | ss_cold | 10 kHz | 1.131 V | 2.07 kHz | 97.9 uV | -50.0 dB | 255 mV | 62.8 dB |
-| ss_cold | 20 kHz | 1.332 V | 2.16 kHz | 104.4 uV | -50.3 dB | 391 mV | 63.7 dB |
-| ss_cold | 40 kHz | 1.551 V | 2.43 kHz | 135.9 uV | -52.0 dB | 700 mV | 60.7 dB |
+| ss_cold | 20 kHz | 1.332 V | 2.15 kHz | 104.5 uV | -50.3 dB | 391 mV | 63.7 dB |
+| ss_cold | 40 kHz | 1.551 V | 2.41 kHz | 136.6 uV | -51.9 dB | 699 mV | 60.7 dB |
 | ff_hot | 10 kHz | 0.862 V | 6.34 kHz | 90.5 uV | -52.4 dB | 212 mV | 64.0 dB |
-| ff_hot | 20 kHz | 1.095 V | 6.32 kHz | 90.0 uV | -53.9 dB | 281 mV | 65.6 dB |
-| ff_hot | 40 kHz | 1.317 V | 6.18 kHz | 105.0 uV | -53.0 dB | 340 mV | 63.4 dB |
+| ff_hot | 20 kHz | 1.095 V | 6.31 kHz | 90.0 uV | -53.9 dB | 281 mV | 65.6 dB |
+| ff_hot | 40 kHz | 1.317 V | 6.14 kHz | 105.3 uV | -52.9 dB | 339 mV | 63.4 dB |
 
 The model's noise at 20 kHz at tt, 88.7 uV, is 2.7% under the noise bench's 91.1 uV on the
 extraction at the same f0 and a 4 kHz bandwidth. Its distortion is lower than the transistors'.
@@ -1056,7 +1126,8 @@ drawn again, gives 37.4 kHz at VC = VDD/2 against the 40 kHz of f0_high, and `[[
 `bpf.toml` catches it there. The model bench on the same copy at ss_cold fits R2's table at
 13.1 uS where the unfaulted cell gives 15.4 uS at VC = 1.55 V, and at 22.6 uS where it gives 33.6 uS
 at 1.8 V. The model's f0 at VC = 1.45 V falls from 28.3 kHz to 27.5 kHz, by 2.8%. It still follows
-the faulted transistors within 0.30% in f0 and 1.12% in bandwidth.
+the faulted transistors within 0.30% in f0 and 1.12% in bandwidth. These figures come from the
+model and grid before the top corner was added, and the fault was not run again since.
 
 ## Noise shares named on the extraction
 
