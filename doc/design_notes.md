@@ -829,8 +829,9 @@ weak-inversion lead, following kT/q, would rise 1.26 times and fall to 0.78. The
 a lead that stands higher, against tt, at both ff_hot and ss_cold than one proportional to absolute
 temperature. Temperature, process, supply, poly and MIM all move opposite ways at those two
 corners, so a lead that tracks any of them rises at one about as much as it falls at the other.
-Attempt 3 is the balance kept. It meets law_bw_tt with 0.37 points of margin and stab_ring with
-0.12 at ff_hot and 0.07 at ss_cold, where the poly lead missed the law by 3.3 points. The budgets
+Attempt 3 was the balance on that drawing. It met law_bw_tt with 0.37 points of margin and
+stab_ring with 0.12 at ff_hot and 0.07 at ss_cold, where the poly lead missed the law by 3.3 points.
+With the bias-line filter drawn the balance moved to wider leads (next section). The budgets
 of 4% and 0.15 are not both met.
 
 The lag itself does not come from heat alone. The block bench
@@ -865,11 +866,42 @@ kit's card (10% corners, 1.4e-3/K), so in series with the MOS lead it would only
 that ff_hot needs, and it was not run. The largest couplings of the mirror and Y-follower nets on
 this extraction lie inside the wide devices' own fingers (31 fF from a to q, 28 fF from e to ex,
 19 fF from b to ex in each CFOA), where track spacing does not reach, so the drawing was left as it
-is. The row law_bw_tt now meets its limit on the extraction at tt and can leave the pending list
-once a whole sign-off run confirms it. The model bench still reads the poly leads from the
+is. The model bench still reads the poly leads from the
 extraction and stops with "the extracted core has no res_ device from z1 to c1"
 (`signoff sim signoff/bpf.toml model --corner tt -j 1 --samples 0`), so the model rows are not
 measured until it reads the lead cell.
+
+### The leads with the bias-line filter drawn
+
+The bias-line filter of each CFOA (section Bias-line filters in the CFOAs) and the leads were drawn
+apart, and the core holding both took the law past its row again. Each line below ran `make layout`
+and then `signoff sim signoff/bpf.toml law --corner tt`, `stab --corner ff_hot` and `stab --corner
+ss_cold`, each with `-j 1 --samples 0` on the extraction, into `build/runs/mN-law-tt`,
+`mN-stab-ff_hot` and `mN-stab-ss_cold`.
+
+| Run | Drawing and lead | Core | law_bw_tt | Ring ff_hot | Ring ss_cold |
+|---|---|---|---|---|---|
+| m1 | both as drawn apart, the filter ordered with the rest of its CFOA's row, leads 226/1 | 742 x 772 um | 5.60% | 0.164 | 0.203 |
+| m2 | the filter in the shared rows beside the gate drive | 750 x 837 um | 7.23% | 0.133 | 0.178 |
+| m3 | the filter after the CFOA's own elements, which keep the order they had without it | 742 x 769 um | 5.65% | 0.131 | 0.210 |
+| m4 | as m3 with Z1 and Z2 guarded like X1 and X2 | 742 x 782 um | 6.53% | 0.102 | 0.196 |
+| m5, kept | as m3 with leads 240/1 | 742 x 769 um | 4.80% | 0.275 | 0.256 |
+
+In m3 each CFOA's own elements lie as they did without the filter, and yet the law moved by a
+point. The coupling between the extractions of attempt 3 and m3 differs in many small terms,
+among them W2 onto Z1 (24.9 against 17.2 fF), CFOA2's bw onto Z1 (15.0 against 19.2 fF) and Z1 onto
+the two filtered lines (20 fF in all, which the filter capacitors hold at AC ground). A coupling
+from a node in quadrature with Z1 acts on Z1 as a conductance of about omega C, 2.7 nS for 25 fF at
+17 kHz against the 314 nS of R0 at the narrowest bandwidth, so a few such terms move the law by a
+point. No single term was removed to confirm it. Guarding Z1 and Z2 (m4) kept about 20 fF off them and
+gave both rings margin, but widened the band, so it was not kept.
+
+m5 takes the leads to 240/1, which the lead bench (`signoff sim signoff/bpf.toml lead --corner C -j 1
+--samples 0`, schematic) puts at 801 Ohm at tt, 974 Ohm at ff_hot and 644 Ohm at ss_cold. It meets
+law_bw_tt with 0.2 points to spare and stab_ring with 0.025 at ff_hot and 0.044 at ss_cold. Neither
+plan budget (4% and 0.15) is met. THD on the same drawing (`signoff sim signoff/bpf.toml thd --corner
+tt -j 3 --samples 10` and `--corner ss_cold -j 1 --samples 0`) reads -44.8 dB at tt, -42.5 dB in the
+worst of 10 mismatch samples, and -42.4 dB at ss_cold at 40 kHz.
 
 ## Supply current on the extraction
 
