@@ -67,23 +67,59 @@ def passive_parts(found):
         "floor1": ("w2", "x1", "res_"),
         "floor2": ("x2", "VCM", "res_"),
         "floor0": ("IN", "z1", "res_"),
-        "lead1": ("z1", "c1", "res_"),
-        "lead2": ("z2", "c2", "res_"),
-        "cint1": ("c1", "VSS", "cap_mim"),
-        "cint2": ("c2", "VSS", "cap_mim"),
     }
     lines = []
     for node, (first, second, kind) in wanted.items():
         parts = model.between(found, first, second, kind)
         if not parts:
             sys.exit(f"the extracted core has no {kind} device from {first} to {second}")
-        if kind == "res_" and len(parts) != 1:
+        if len(parts) != 1:
             sys.exit(f"{node}: expected one resistor from {first} to {second}, found {len(parts)}")
-        other = "0" if second == "VSS" else "vcm"
-        for count, part in enumerate(parts):
-            body = " ".join(("0" if net == "VSS" else net) for net in part.nodes[2:])
-            lines.append(f"x{node}_{count} {node} {other} {body} {part.model} {part.parameters}".replace("  ", " "))
+        body = " ".join(("0" if net == "VSS" else net) for net in parts[0].nodes[2:])
+        lines.append(f"x{node} {node} vcm {body} {parts[0].model} {parts[0].parameters}".replace("  ", " "))
     return "\n".join(lines) + "\n"
+
+
+# the extraction's nets of each integrating branch, top plate on Z and bottom plate on its lead
+BRANCHES = {1: ("z1", "c1"), 2: ("z2", "c2")}
+LEAD_PREFIX = "xl_"
+
+
+def branch_parts(core, found):
+    # MIM arrays, the drawn lead cell with its replica, and the wiring on the bottom plates
+    lines = []
+    for k, (top, bottom) in BRANCHES.items():
+        units = model.between(found, top, bottom, "cap_mim")
+        if not units:
+            sys.exit(f"the extracted core has no cap_mim device from {top} to {bottom}")
+        for count, unit in enumerate(units):
+            lines.append(f"xcint{k}_{count} branch{k} plate{k} {unit.model} {unit.parameters}")
+
+    # The lead's couplings onto the plates come with the carved cell, and a plate's coupling onto its
+    # own Z stays across the array. The rest of a plate's wiring goes to ground.
+    plates = {bottom: k for k, (_, bottom) in BRANCHES.items()}
+    for line in core:
+        words = line.split()
+        if words[0][0] not in "cC" or any(net.startswith(LEAD_PREFIX) for net in words[1:3]):
+            continue
+        for plate, other in (words[1:3], words[2:0:-1]):
+            if plate not in plates:
+                continue
+            k = plates[plate]
+            if other == BRANCHES[k][0]:
+                lines.append(f"{words[0]} branch{k} plate{k} {words[3]}")
+            elif other in plates:
+                if plates[other] > k:
+                    lines.append(f"{words[0]} plate{k} plate{plates[other]} {words[3]}")
+            else:
+                lines.append(f"{words[0]} plate{k} 0 {words[3]}")
+
+    ports = {"C1B": "c1", "C2B": "c2", "PB": "PB", "VDD": "VDD", "VSS": "VSS"}
+    try:
+        lead = model.carve(core, LEAD_PREFIX, ports, "lead_drawn")
+    except model.NetlistError as error:
+        sys.exit(f"the phase leads: {error}")
+    return lead + "\n".join(lines) + "\n"
 
 
 # each drawn CFOA's ports as the extraction names them
@@ -110,8 +146,8 @@ def cfoas(folder, header, netlist, core, capacitance):
         ngspice(side, "cfoa", deck, ["cfoa.txt", "cfoa_ac.raw", "cfoa_noise_50k.raw", "cfoa_noise_500k.raw"])
 
 
-def blocks(folder, header, netlist, found, x_offset):
-    (folder / "parts.sp").write_text(passive_parts(found))
+def blocks(folder, header, netlist, core, found, x_offset):
+    (folder / "parts.sp").write_text(passive_parts(found) + branch_parts(core, found))
     deck = (
         "model blocks\n"
         f".include {header}\n.include {netlist}\n.include parts.sp\n"
@@ -210,7 +246,7 @@ def port_fit(folder):
     }
 
 
-def fit(folder, capacitance, couplings, ports):
+def fit(folder, capacitance, couplings, plates, ports):
     plot = raw.read_plot(folder / "blocks_ac.raw", "AC")
     frequency = plot.scale
     omega = 2 * math.pi * 20e3
@@ -232,12 +268,17 @@ def fit(folder, capacitance, couplings, ports):
         parameters[f"qa{index:02d}"] = quadratic[index]
         parameters[f"ka{index:02d}"] = cubic[index]
 
-    # floors, leads and the integrating capacitors, wiring added
+    # floors, and each integrating branch as a series lead and capacitor at 20 kHz
     parameters["gfloor"] = float(np.mean([abs(value(f"i(vfloor{k})").real) for k in (1, 2)]))
     parameters["gbfloor"] = abs(value("i(vfloor0)").real)
-    parameters["rlead"] = float(np.mean([1 / abs(value(f"i(vlead{k})").real) for k in (1, 2)]))
-    for k in (1, 2):
-        parameters[f"cint{k}"] = abs(value(f"i(vcint{k})").imag) / omega + capacitance.get(f"c{k}", 0.0)
+    leads = []
+    for k in BRANCHES:
+        impedance = 1 / -value(f"i(vbranch{k})")
+        if impedance.real <= 0 or impedance.imag >= 0:
+            sys.exit(f"branch {k} is not a series lead and capacitor at 20 kHz: {impedance:.6g} Ohm")
+        leads.append(impedance.real)
+        parameters[f"cint{k}"] = -1 / (omega * impedance.imag)
+    parameters["rlead"] = float(np.mean(leads))
 
     # the quads' own susceptance at the X ends, taken in the middle of the table
     middle = next(words for words in table["susceptance"] if int(words[0]) == TABLE_MIDDLE)
@@ -253,8 +294,9 @@ def fit(folder, capacitance, couplings, ports):
     parameters["hz1"] = ports[1]["hz"] + ports[2]["hy"]
     parameters["hz2"] = ports[2]["hz"]
     parameters.update(couplings)
-    parameters["cz1"] = ports[1]["cz"] + ports[2]["cy"] + capacitance.get("z1", 0.0) - couplings["cwz1"]
-    parameters["cz2"] = ports[2]["cz"] + capacitance.get("z2", 0.0)
+    # each Z's coupling onto its own bottom plate is in the branch already
+    parameters["cz1"] = ports[1]["cz"] + ports[2]["cy"] + capacitance.get("z1", 0.0) - couplings["cwz1"] - plates[1]
+    parameters["cz2"] = ports[2]["cz"] + capacitance.get("z2", 0.0) - plates[2]
     parameters["cx1"] = capacitance.get("x1", 0.0) - couplings["cwx1"]
     parameters["cx2"] = capacitance.get("x2", 0.0)
     parameters["rvcm"] = value("v(vcmo)").real
@@ -268,7 +310,7 @@ def fit(folder, capacitance, couplings, ports):
     for key in ("inz", "enx", "fcz"):
         parameters[key] = 0.5 * (ports[1][key] + ports[2][key])
     supply = {name: float(value) for name, value in table["supply"]}
-    parameters["idd"] = ports[1]["supply"] + ports[2]["supply"] + supply["vcmgen"]
+    parameters["idd"] = ports[1]["supply"] + ports[2]["supply"] + supply["vcmgen"] + supply["lead"]
     return parameters
 
 
@@ -320,8 +362,9 @@ def main():
 
     cfoas(folder, header, netlist, core, capacitance)
     ports = {k: port_fit(folder / f"cfoa{k}") for k in DRAWN}
-    blocks(folder, header, netlist, found, ports[1]["x_offset"])
-    parameters = fit(folder, capacitance, couplings, ports)
+    blocks(folder, header, netlist, core, found, ports[1]["x_offset"])
+    plates = {k: coupling(core, *nets) for k, nets in BRANCHES.items()}
+    parameters = fit(folder, capacitance, couplings, plates, ports)
     card = model.model_card("bpfmodel", parameters)
     (folder / "model_card.sp").write_text(card)
 

@@ -1,6 +1,6 @@
-* model blocks at the corner: quad tables, floors, capacitors and mid-rail
-* The model bench includes this deck after the corner's header, the cells, parts.sp (the passive
-* devices it copies from the extracted core) and the .csparam x_offset of the drawn CFOA1.
+* model blocks at the corner: quad tables, floors, integrating branches and mid-rail
+* The model bench includes this deck after the corner's header, the cells, parts.sp (the floors, MIM
+* arrays and lead cell it copies from the extracted core) and the .csparam x_offset of the drawn CFOA1.
 .csparam vddc={vdd}
 
 * supplies and mid-rail
@@ -40,10 +40,6 @@ xnarrow na nb vbp vbn vcm vdd 0 quad_narrow
 vfloor1 floor1 vcm dc 0 ac 1
 vfloor2 floor2 vcm dc 0 ac 1
 vfloor0 floor0 vcm dc 0 ac 1
-vlead1 lead1 vcm dc 0 ac 1
-vlead2 lead2 vcm dc 0 ac 1
-vcint1 cint1 0 dc {vdd/2} ac 1
-vcint2 cint2 0 dc {vdd/2} ac 1
 
 * mid-rail follower with its own bias, a test current into VCM
 vvcm vddv 0 {vdd}
@@ -53,6 +49,13 @@ xbv ibv nbv pbv vddv 0 bias
 xvcmgen vcmo vrefo nbv pbv vddv 0 vcmgen
 rvcmload vcmo vcm 1meg
 ivcmo 0 vcmo dc 0 ac 1
+
+* integrating branches from Z to ground, each MIM array over its drawn lead, the replica on the
+* follower's PB and a supply of its own
+vbranch1 branch1 0 dc {vdd/2} ac 1
+vbranch2 branch2 0 dc {vdd/2} ac 1
+vleadsupply vddl 0 {vdd}
+xlead plate1 plate2 pbv vddl 0 lead_drawn
 
 .control
 set num_threads=1
@@ -64,6 +67,8 @@ shell rm -f blocks.txt
 op
 let vcmgen_a = -i(vvcm)
 echo "supply vcmgen $&vcmgen_a" >> blocks.txt
+let lead_a = -i(vleadsupply)
+echo "supply lead $&lead_a" >> blocks.txt
 let level = vddc/2 - (v(vcmo) - v(vrefo)) + x_offset
 echo "level x1 $&level" >> blocks.txt
 alter vlevel dc = $&level

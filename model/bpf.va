@@ -45,7 +45,10 @@ module bpf_model(IN, OUT, VCM, VFP, VFN, VBP, VBN, IBIAS, VDD, VSS);
   parameter real gfloor = 1.25e-6 from [0:inf);
   parameter real gbfloor = 0.29e-6 from [0:inf);
 
-  // integrating capacitors with their phase-lead resistors, and the rest of each Z node
+  // integrating branches from each Z node to ground, and the rest of each Z node
+  // Each branch is its MIM array over a triode lead to VSS, fitted as the series resistance and
+  // capacitance of the branch at 20 kHz, rlead the mean of the two. The order of the two parts does
+  // not matter here, since nothing else of the model meets the node between them.
   parameter real cint1 = 50e-12 from (0:inf);
   parameter real cint2 = 50e-12 from (0:inf);
   parameter real rlead = 1.1e3 from [0:inf);

@@ -13,8 +13,12 @@ class BudgetError(ValueError):
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 UNITS = 40
-FIRST_NETS = ("z1", "c1")
-SECOND_NETS = ("z2", "c2")
+PLATES = (("z1", "c1"), ("z2", "c2"))
+
+# The bottom plates sit at AC ground through their leads, so only the Z nets' wiring loads the law,
+# a Z net's coupling onto its own bottom plate included.
+FIRST_NETS = ("z1",)
+SECOND_NETS = ("z2",)
 
 # quad devices by threshold group, as named in the quad cell
 GROUPS = {
@@ -290,12 +294,12 @@ def read_wiring(path, nets) -> float:
     return total
 
 
-def mim_units(path, net) -> int:
+def mim_units(path, top, bottom) -> int:
     count = 0
     for line in _text(path).splitlines():
         fields = line.split()
         if len(fields) >= 3 and fields[0][0] in "Xx" and "sky130_fd_pr__cap_mim_m3_1" in fields:
-            if fields[1].lower() == net.lower():
+            if [field.lower() for field in fields[1:3]] == [top.lower(), bottom.lower()]:
                 count += 1
     return count
 
@@ -416,10 +420,10 @@ def measured_f0(path) -> float:
 
 def report(corners: Path, samples: Path) -> str:
     netlist = corners / "netlists" / "bpf_core.spice"
-    for net in ("c1", "c2"):
-        count = mim_units(netlist, net)
+    for top, bottom in PLATES:
+        count = mim_units(netlist, top, bottom)
         if count != UNITS:
-            raise BudgetError(f"{netlist}: {count} MIM units on {net}, the budget's arrays hold {UNITS}")
+            raise BudgetError(f"{netlist}: {count} MIM units from {top} to {bottom}, the budget's arrays hold {UNITS}")
     wiring = (read_wiring(netlist, FIRST_NETS), read_wiring(netlist, SECOND_NETS))
 
     figures = {corner: read_figures(corners / "spec" / "budget" / corner / "run.log") for corner in CORNERS}

@@ -265,9 +265,10 @@ def test_missing_run_log_fails(tmp_path):
 NETLIST = """\
 * bpf_core, extracted by Magic
 .subckt bpf_core IN OUT VCM VSS
-X3 c1 VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
-X5 c1 VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
-X9 c2 VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X3 z1 c1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X5 z1 c1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X9 z2 c2 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X11 c2 z2 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 Cw18 IN z1 2e-14
 Cw237 VSS c1 7e-13
 Cw394 c1 c2 3e-14
@@ -280,9 +281,11 @@ Cw393 VSS z2 1e-14
 def test_wiring_of_a_side(tmp_path):
     path = tmp_path / "bpf_core.spice"
     path.write_text(NETLIST)
+    assert budget.read_wiring(path, budget.FIRST_NETS) == pytest.approx(2e-14 + 2.5e-16, rel=1e-12)
+    assert budget.read_wiring(path, ("Z2",)) == pytest.approx(1e-14, rel=1e-12)
     assert budget.read_wiring(path, ("z1", "c1")) == pytest.approx(2e-14 + 7e-13 + 3e-14, rel=1e-12)
-    assert budget.read_wiring(path, ("Z2", "C2")) == pytest.approx(3e-14 + 1e-14, rel=1e-12)
-    assert budget.mim_units(path, "c1") == 2
+    assert budget.mim_units(path, "z1", "c1") == 2
+    assert budget.mim_units(path, "z2", "c2") == 1
 
 
 def test_garbled_capacitor_fails(tmp_path):

@@ -252,3 +252,40 @@ def test_nonlinear_tables_garbled():
         model.nonlinear_tables(rows[:4] + [(4, 0.7, 1e-6, math.nan, 0.0)] + rows[5:], 0.5, 0.05, 0.1)
     with pytest.raises(model.FitError):
         model.nonlinear_tables(rows[:-1], 0.5, 0.05, 0.1)
+
+
+BRANCH_CORE = """\
+.subckt bpf_core Z1 Z2 VDD PB VSS
+X1 z1 c1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X2 z1 c1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X3 z2 c2 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X4 c1 xl_lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1
+X5 VSS xl_lg c2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1
+X6 xl_lg xl_lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
+X7 xl_lg PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+C1 c1 z1 500f
+C2 VSS c1 400f
+C3 c1 c2 10f
+C4 c1 xl_lg 15f
+C5 z2 c1 20f
+C6 z1 VSS 1p
+.ends bpf_core
+"""
+
+
+def test_branch_parts_keep_plates_and_lead():
+    from benches.model import branch_parts
+
+    core = model.subcircuit(BRANCH_CORE, "bpf_core")
+    body = branch_parts(core, model.devices(core)).splitlines()
+    assert body[0] == ".subckt lead_drawn C1B C2B PB VDD VSS"
+    assert "X5 VSS lg C2B VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1" in body
+    assert "C4 C1B lg 15f" in body
+    units = [line for line in body if line.startswith("xcint")]
+    assert units == [
+        "xcint1_0 branch1 plate1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
+        "xcint1_1 branch1 plate1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
+        "xcint2_0 branch2 plate2 sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
+    ]
+    wires = [line for line in body[body.index(".ends lead_drawn") + 1:] if line.startswith("C")]
+    assert wires == ["C1 branch1 plate1 500f", "C2 plate1 0 400f", "C3 plate1 plate2 10f", "C5 plate1 0 20f"]
