@@ -889,7 +889,7 @@ mid-rail buffer and 10.2 uA in the bias.
 1/(2 pi sqrt(C1 C2 R1 R2)), and its shift at each corner and its spread in mismatch from the spreads
 of its terms. Each R is its quad beside its floor, in series with the X port it feeds and with the
 W2 port (R1) or the VCM pin (R2). Each C is its forty-unit MIM array, the extracted wiring on its Z
-and c nets, and the CFOA port capacitance on the Z net (Z1 also carries Y2). Each quad's G is k (2
+net, and the CFOA port capacitance on the Z net (Z1 also carries Y2). Each quad's G is k (2
 VC - VT), where k is half the slope of G over VC +/- 25 mV and VT is where that local line reaches
 zero, so the top pairs and the gate drive are inside both.
 
@@ -898,8 +898,10 @@ includes `signoff/bpf.toml` and adds this bench without a row. It holds R1 and R
 their own gate drives, their floors, both CFOAs on one bias, the mid-rail buffer and both MIM
 arrays, all schematic. It also moves each threshold group of the R1 replica by 5 mV (delvto) and its
 mobility by 1% (mulu0) for the sensitivities, and prints every quad device's delvto for the mismatch
-draws. The wiring is every capacitor of the extracted netlist from z1 or c1 (z2 or c2) to any other
-net, couplings counted as to ground. The measured f0 comes from the channel's own ac bench on the
+draws. The wiring is every capacitor of the extracted netlist from z1 (z2) to any other net, couplings
+counted as to ground. The bottom plates c1 and c2 sit at AC ground through their leads, so their
+other wiring does not load the law, and a Z net's coupling onto its own bottom plate lies across the
+array and counts. The budget checks that forty units run from z1 to c1 and forty from z2 to c2. The measured f0 comes from the channel's own ac bench on the
 same extraction. `make budget` runs both benches at tt, ss_cold and ff_hot and in 20 mismatch
 samples at tt, then prints the tables, in 1.5 minutes at `-j 2`. Its extraction and its ac samples
 are those of the CI run of 594d243 (the same netlist, and the same f0 in every sample).
@@ -987,8 +989,8 @@ the draws, not by the design. The 3.9% of the first schematic was not rerun here
 the pins of `bpf`. Each quad is a conductance read from a 27-point table over its control, from
 0.5 V to 1.8 V in 50 mV steps, with linear interpolation between points. R1 and R2 have a table
 each, R0 a third, and the f0 quads carry a quadratic and a cubic term, each from a table on the
-same points, for the dynamic range. Beside them sit the floors, the phase-lead resistors in
-series with C1 and C2, the Z-node conductance and capacitance, the X and W port impedances, the
+same points, for the dynamic range. Beside them sit the floors, the phase leads in series with C1
+and C2, the Z-node conductance and capacitance, the X and W port impedances, the
 X-to-Z current gain, the followers' gains, the W loads, the wiring on X1 and X2, the wiring from W2
 onto Z1 and X1, the VCM pin resistance, and noise from the resistors, the Z mirrors and the X
 followers. Each CFOA lag enters as a first-order term 1 - s t. The Z and Y ports' conductance
@@ -1000,25 +1002,44 @@ extracted core, with every device on its nets and its wiring (`piri.model.carve`
 port setups of `benches/model_cfoa.sp` with the W load it has in the channel. The schematic
 quads, with their gate drives, run over the table's points in `benches/model_blocks.sp`. R1's
 copy sits at X1's DC level, R2's at VCM, and each gets a 100 mV tone for the nonlinear terms. The
-floors, the phase-lead resistors and the MIM arrays are copied device by device from the
-extraction into the same deck. The wiring capacitance of the Z, c, X1, X2, W2 and OUT nets comes
-from the extracted netlist, each to ground except the coupling from W2 onto Z1 and onto X1, which
-the model keeps between its nets. The bench then runs the model and the extracted channel at VC
+floors and the MIM arrays are copied device by device from the extraction into the same deck, and
+the lead cell is cut from it as the CFOAs are, its replica fed from the deck's own PB. Each MIM
+array stands on its lead from a source at Z's DC level to ground, with the extracted wiring of its
+bottom plate, and the model takes that branch at 20 kHz as a series resistance (rlead, the mean of
+the two) and capacitance (cint1 and cint2). The wiring capacitance of the Z, X1, X2, W2 and OUT nets
+comes from the extracted netlist, each to ground except the coupling from W2 onto Z1 and onto X1,
+which the model keeps between its nets, and each Z's coupling onto its own bottom plate, which sits
+in the branch. The bench then runs the model and the extracted channel at VC
 of 1.0, 1.2, 1.45 and 1.55 V and VC0 of 0.8, 0.9, 1.05 and 1.25 V, about 10 to 53 kHz and 1.3 to
 8 kHz at tt, and prints the worst errors. Its corner, VC = 1.55 V and VC0 = 0.8 V, is 40 kHz at
 ss_cold, the top of the range, and the highest Q of the grid at each corner. It takes about
 4 minutes a corner.
 
-| Corner | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst | f0 and bandwidth errors at VC = 1.55 V, VC0 = 0.8 V |
-|---|---|---|---|---|
-| tt | 0.30% | 1.90% | VC = 1.55 V, VC0 = 0.8 V, 53.5 kHz and 1.87 kHz | -0.22%, +1.90% |
-| ss_cold | 0.39% | 1.20% | VC = 1.0 V, VC0 = 0.9 V, 5.61 kHz and 1.01 kHz | -0.39%, -0.77% |
-| ff_hot | 0.36% | 3.96% | VC = 1.55 V, VC0 = 0.8 V, 65.9 kHz and 2.03 kHz | 0.00%, +3.96% |
+| Corner | Lead (rlead), C1 (cint1) | f0 error, worst of the grid | Bandwidth error, worst of the grid | Where the bandwidth error is worst | f0 and bandwidth errors at VC = 1.55 V, VC0 = 0.8 V |
+|---|---|---|---|---|---|
+| tt | 800 Ohm, 51.17 pF | 0.33% | 2.67% | VC = 1.55 V, VC0 = 0.8 V, 53.5 kHz and 1.30 kHz | -0.25%, +2.67% |
+| ss_cold | 646 Ohm, 57.42 pF | 0.42% | 1.26% | VC = 1.55 V, VC0 = 0.9 V, 40.1 kHz and 705 Hz | -0.42%, -0.05% |
+| ff_hot | 970 Ohm, 45.27 pF | 0.38% | 3.87% | VC = 1.55 V, VC0 = 0.8 V, 65.9 kHz and 1.96 kHz | -0.03%, +3.87% |
 
 These come from `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0 --out
-build/runs/model-C`, model against the extracted core. The model's bandwidth is wider than the
-transistors' at the top of the range at tt and ff_hot, most at ff_hot, where at the grid's corner
-1 mrad of loop phase moves the bandwidth by about 3%.
+build/runs/model-C` on the core with the tracking leads of "Phase leads that track the CFOAs' lag",
+the model against the extracted core. The model's bandwidth is wider than the transistors' at the
+top of the range at tt and ff_hot, most at ff_hot, where at the grid's corner 1 mrad of loop phase
+moves the bandwidth by about 3%.
+
+### Model bench on the tracking leads
+
+With the poly leads gone, the bench stopped before any simulation, because it looked for a resistor
+from z1 to c1 and for the MIM arrays from c1 and c2 to VSS. It now copies the arrays from Z to
+their bottom plates and cuts the lead cell, replica included, out of the extraction, and fits the
+whole branch as above. The model's equations keep a series lead and capacitor, because a branch of
+two parts in series with nothing else on their joint has the same admittance in either order. The
+fitted lead holds within 0.3% from 2 kHz to 66 kHz at tt (800.08 and 802.41 Ohm). The last figures
+on the poly leads, at 1.12 kOhm drawn, were 0.30%, 0.39% and 0.36% in f0 and 1.90%, 1.20% and
+3.96% in bandwidth at tt, ss_cold and ff_hot, against 0.33%, 0.42% and 0.38%, and 2.67%, 1.26% and
+3.87% now. The CFOAs gained their bias-line filters between the two, so the change is not the
+lead's alone.
+The replica's 1.15 uA now counts in the model's supply current.
 
 ### Mid-rail where the first CFOA needs VREF
 
