@@ -898,13 +898,15 @@ includes `signoff/bpf.toml` and adds this bench without a row. It holds R1 and R
 their own gate drives, their floors, both CFOAs on one bias, the mid-rail buffer and both MIM
 arrays, all schematic. It also moves each threshold group of the R1 replica by 5 mV (delvto) and its
 mobility by 1% (mulu0) for the sensitivities, and prints every quad device's delvto for the mismatch
-draws. The wiring is every capacitor of the extracted netlist from z1 (z2) to any other net, couplings
-counted as to ground. The bottom plates c1 and c2 sit at AC ground through their leads, so their
-other wiring does not load the law, and a Z net's coupling onto its own bottom plate lies across the
-array and counts. The budget checks that forty units run from z1 to c1 and forty from z2 to c2. The measured f0 comes from the channel's own ac bench on the
-same extraction. `make budget` runs both benches at tt, ss_cold and ff_hot and in 20 mismatch
-samples at tt, then prints the tables, in 1.5 minutes at `-j 2`. Its extraction and its ac samples
-are those of the CI run of 594d243 (the same netlist, and the same f0 in every sample).
+draws. The wiring is every capacitor of the extracted netlist from z1 (z2) to any other net,
+couplings counted as to ground. The bottom plates c1 and c2 sit at AC ground through their leads, so
+their other wiring does not load the law, and a Z net's coupling onto its own bottom plate lies
+across the array and counts. The budget checks that forty units run from z1 to c1 and forty from z2
+to c2. The measured f0 comes from the channel's own ac bench on the same extraction. `make budget`
+runs both benches at tt, ss_cold and ff_hot and in 20 mismatch samples at tt, then prints the
+tables, in 1.9 minutes at `-j 2`. The tables below come from a run of `make budget` on the core with
+the tracking leads of "Phase leads that track the CFOAs' lag", the blocks on the schematic and the
+wiring and the measured f0 on that run's extraction.
 
 | Term at tt | R1 and C1 | R2 and C2 |
 |---|---|---|
@@ -912,7 +914,7 @@ are those of the CI run of 594d243 (the same netlist, and the same f0 in every s
 | quad k, VT | 7.76 uS/V, 1.766 V | 7.76 uS/V, 1.766 V |
 | floor G | 1.253 uS | 1.253 uS |
 | X port, and W2 port or VCM pin | 6381 Ohm, 2071 Ohm | 6381 Ohm, 1758 Ohm |
-| MIM array, wiring, CFOA ports | 50.60 pF, 1.019 pF, 0.126 pF | 50.60 pF, 0.778 pF, 0.116 pF |
+| MIM array, wiring, CFOA ports | 50.60 pF, 1.047 pF, 0.126 pF | 50.60 pF, 0.802 pF, 0.116 pF |
 
 At tt, 1% more k in one quad raises f0 by 0.35%, as the ideal law gives. The slope of ln f0 against
 one quad's thresholds is -0.76/V for its main n pair and -0.89/V for its main p pair, against
@@ -922,26 +924,29 @@ at tt.
 | Shift from tt, 100 ln(f0 / f0 at tt) | ss_cold | ff_hot |
 |---|---|---|
 | quad thresholds | -31.56 | +12.17 |
-| MIM arrays | -11.42 | +12.15 |
+| MIM arrays | -11.42 | +12.14 |
 | quad k | -1.33 | +13.48 |
 | R1 terminals off VCM | +2.24 | +0.34 |
 | floors | -1.73 | +2.14 |
 | CFOA X ports, W2 port and VCM pin | +0.46 | -0.61 |
 | wiring and CFOA ports | 0.00 | -0.01 |
 | interaction of the terms | -0.93 | -0.22 |
-| predicted | -44.28 | +39.44 |
-| measured on the extraction | -44.79 | +39.50 |
+| predicted | -44.27 | +39.43 |
+| measured on the extraction | -44.79 | +39.49 |
 
-The law gives 13713 Hz at tt, 8807 Hz at ss_cold and 20343 Hz at ff_hot, against 13671 Hz, 8736 Hz
-and 20293 Hz measured on the extraction, so it reads 0.31%, 0.82% and 0.25% high. Copies of the ac
-run at tt, run on their own in ngspice, test the budget's simplifications. With every extracted
-capacitor on z1, c1, z2 and c2 removed, f0 rises by 1.57% in ln f0, against the 1.76% that the
-budget's grounded couplings give, so the wiring term is about 0.18% too large. With the phase-lead
-resistors cut from 3.7 um to 0.5 um, f0 moves by 0.05%. A copy of the block run at tt with the DC
-voltage that the channel holds across each quad (1.6 mV on R1 and -1.1 mV on R2, read from the ac
-run's operating point) gives 0.19% and 0.10% more G, which would lift the law by another 0.1%. The
-rest of the gap, about 0.6% at tt, was not traced. The budget leaves out the device capacitance of
-R0's quad and floor on Z1 and the CFOAs' excess phase and Z-port loss.
+The law gives 13706 Hz at tt, 8803 Hz at ss_cold and 20331 Hz at ff_hot, against 13669 Hz, 8734 Hz
+and 20287 Hz measured on the extraction, so it reads 0.28%, 0.79% and 0.22% high. The budget leaves
+the tracking leads out, and counts no wiring of the bottom plates. The paragraphs that follow, up to
+the mismatch table, come from the CI run of 594d243 and its extraction, with the poly leads between
+Z and the top plates, where the law read 0.31%, 0.82% and 0.25% high. Copies of that ac run at tt,
+run on their own in ngspice, tested the budget's simplifications. With every extracted capacitor on
+z1, c1, z2 and c2 removed, f0 rises by 1.57% in ln f0, against the 1.76% that the budget's grounded
+couplings give, so the wiring term is about 0.18% too large. With the phase-lead resistors cut from
+3.7 um to 0.5 um, f0 moves by 0.05%. A copy of the block run at tt with the DC voltage that the
+channel holds across each quad (1.6 mV on R1 and -1.1 mV on R2, read from the ac run's operating
+point) gives 0.19% and 0.10% more G, which would lift the law by another 0.1%. The rest of the gap,
+about 0.6% at tt, was not traced. The budget leaves out the device capacitance of R0's quad and
+floor on Z1 and the CFOAs' excess phase and Z-port loss.
 
 The CI run's tune sweeps do not hold VC = 1.10 V at ss_cold, whose span begins at 1.131 V.
 Interpolated in ln f0 between their points, they give 13623 Hz at tt and 20323 Hz at ff_hot, and
@@ -960,28 +965,29 @@ meets VCM.
 |---|---|---|
 | R1 quad thresholds | 1.22% | 0.427% |
 | R2 quad thresholds | 1.22% | 0.428% |
-| CFOA1 and CFOA2 X ports | 4.5% and 4.0% | 0.064% and 0.057% |
-| R1 terminals off VCM | 0.12% | 0.043% |
-| VCM pin | 10.9% | 0.043% |
-| floors, W2 port, MIM arrays, CFOA ports | | under 0.02% each |
+| CFOA1 and CFOA2 X ports | 4.5% and 3.0% | 0.064% and 0.043% |
+| R1 terminals off VCM | 0.25% | 0.086% |
+| VCM pin | 11.6% | 0.046% |
+| floors, W2 port, MIM arrays, CFOA ports | | at most 0.02% each |
 | quad k and wiring | none | none |
-| predicted | | 0.614% |
-| measured on the extraction | | 0.654% |
+| predicted | | 0.618% |
+| measured on the extraction | | 0.540% |
 
-The quads' thresholds carry 97% of the variance. The budget takes each device's delvto draw from the
+The quads' thresholds carry 96% of the variance. The budget takes each device's delvto draw from the
 samples (3.0 mV in the main n pair, 6.5 mV in the main p pair, 2.7 and 10.2 mV in the top pairs) and
 each group's sensitivity from the bench. This predicts 1.22% in ln G of a quad, of which the main p
 pair gives 1.17%, and the replicas' own G spreads by 0.99% and 1.33%. Quad k does not spread in
 mismatch, because the kit's g5v0d10v5 cards draw only delvto there, and the extraction's wiring does
 not spread at all.
 
-The prediction and the measurement agree within what 20 samples resolve, about 16% of a sigma. With
-60 samples (`signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 60`, and the same
-with `--schematic` for the ac bench) the budget predicts 0.590%, against 0.552% on the extraction
-and 0.645% on the schematic. With 20 samples the schematic of the present core gives 0.820%, as the
-last schematic CI run did. The schematic and the extraction list their devices in another order, so
-the same seed is likely to give each device another draw, and 0.82% against 0.65% then differs by
-the draws, not by the design. The 3.9% of the first schematic was not rerun here.
+The prediction and the measurement, 14% apart, agree within what 20 samples resolve, about 16% of a
+sigma. On the extraction of 594d243 the same run gave 0.614% and 0.654%, and with 60 samples
+(`signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 60`, and the same with
+`--schematic` for the ac bench) the budget predicts 0.590%, against 0.552% on the extraction and
+0.645% on the schematic. With 20 samples the schematic of that core gave 0.820%, as the last
+schematic CI run did. The schematic and the extraction list their devices in another order, so the
+same seed is likely to give each device another draw, and 0.82% against 0.65% then differs by the
+draws, not by the design. The 3.9% of the first schematic was not rerun here.
 
 ## Behavioural model
 
