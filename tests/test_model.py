@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.model import branch_parts
 from piri import model, raw, response
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -274,8 +275,6 @@ C6 z1 VSS 1p
 
 
 def test_branch_parts_keep_plates_and_lead():
-    from benches.model import branch_parts
-
     core = model.subcircuit(BRANCH_CORE, "bpf_core")
     body = branch_parts(core, model.devices(core)).splitlines()
     assert body[0] == ".subckt lead_drawn C1B C2B PB VDD VSS"
