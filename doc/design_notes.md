@@ -866,10 +866,8 @@ kit's card (10% corners, 1.4e-3/K), so in series with the MOS lead it would only
 that ff_hot needs, and it was not run. The largest couplings of the mirror and Y-follower nets on
 this extraction lie inside the wide devices' own fingers (31 fF from a to q, 28 fF from e to ex,
 19 fF from b to ex in each CFOA), where track spacing does not reach, so the drawing was left as it
-is. The model bench still reads the poly leads from the
-extraction and stops with "the extracted core has no res_ device from z1 to c1"
-(`signoff sim signoff/bpf.toml model --corner tt -j 1 --samples 0`), so the model rows are not
-measured until it reads the lead cell.
+is. The model bench now cuts the lead cell and its replica out of the extraction with each
+capacitor array (section Behavioural model).
 
 ### The leads with the bias-line filter drawn
 
