@@ -25,7 +25,7 @@ CFOA = {device: block for block, names in CFOA_BLOCKS.items() for device in name
 
 # the core's own devices and the blocks around it, by instance name
 CORE = [(r"xa\d", None), (r"xr\d", "quads"), (r"xr\df\d+", "floors"), (r"xg\d", "gate drives"),
-        (r"xrc\d", "phase leads"), (r"xc\du\d+", "integrating capacitors")]
+        (r"xl", "phase leads"), (r"xc\du\d+", "integrating capacitors")]
 OUTSIDE = {"xbias": "bias", "xvcm": "vcmgen"}
 
 

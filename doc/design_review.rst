@@ -25,14 +25,14 @@ covers the other corners, and ``signoff/pending`` lists every row it still misse
      - high
      - Y1 takes the divider tap VREF, which carries no signal current. R2 and the output load return
        to VCM.
-     - ``stab``: ring_ratio 0.003. ``bw``: gain at the 2 kHz setting -0.75 dB
+     - ``stab``: ring_ratio 0.050. ``bw``: gain at the 2 kHz setting -0.39 dB
    * - DR2
      - R0 is off at VC0 = 0.7 V, so the narrowest bandwidth has no element behind it and Q is set by
        leakage
      - high
      - A 3.5 MOhm res_high_po floor across R0 (ten 348 um segments). R0 is its own cell,
        ``quad_narrow``.
-     - ``bw``: bw_lo_hz 1129 Hz. ``law``: R0 with its floor at VC0 = 0.7 V is 3.18 MOhm
+     - ``bw``: bw_lo_hz 1053 Hz. ``law``: R0 with its floor at VC0 = 0.7 V is 3.18 MOhm
    * - DR3
      - Follower devices with bodies at the rails run out of headroom at ss_cold
      - high
@@ -43,30 +43,30 @@ covers the other corners, and ``signoff/pending`` lists every row it still misse
      - Z-node losses take their share out of the gain at f0 when the bandwidth is trimmed
      - high
      - Cascoded Z outputs, at least 100 MOhm at ff_hot
-     - ``cfoa``: z_mohm 326 MOhm. ``bw``: gain_f0_db -0.75 dB
+     - ``cfoa``: z_mohm 326 MOhm. ``bw``: gain_f0_db -0.39 dB
    * - DR5
      - Noise budget without 1/f noise and at nominal capacitance
      - high
      - C1 = C2 = 50 pF, degenerated Z mirrors, and the noise bench prints every device's share and
        fails on a negative or NaN share
-     - ``noise``: vn_out_uv 91.1 uV
+     - ``noise``: vn_out_uv 83.7 uV
    * - DR6
      - With R1 and R2 off at VC = 0.7 V the response is a low-pass with one edge, and Z2 drifts
      - medium
      - 0.8 MOhm res_high_po floors across R1 and R2. The extraction refuses a peak at a sweep end
        or a response without both -3 dB edges, which a pytest case with a single pole checks.
-     - ``tune``: f0 at VC = 0.7 V 3995 Hz with edges 2486 and 6421 Hz
+     - ``tune``: f0 at VC = 0.7 V 3994 Hz with edges 2485 and 6419 Hz
    * - DR7
      - Unequal body factors leave an even-order term in the quad current
      - medium
      - kp np = kn nn by an L ratio of 3.44 at W = 0.7 um
      - ``quad``: HD2 of the quad and floor current -49.7 dB at 0.1 V and the 10 kHz conductance.
-       ``thd``: thd_20k_db -48.4 dB
+       ``thd``: thd_20k_db -48.2 dB
    * - DR8
      - A per-cycle ring ratio over an undefined window passes a barely damped loop
      - low
      - ring_ratio is the envelope 2 ms after a kick over the envelope 1 ms after it, at most 0.3
-     - ``stab``: ring_ratio 0.003, and 0.196 at ff_hot
+     - ``stab``: ring_ratio 0.050, and 0.275 at ff_hot
    * - SR1
      - Slow, hot and at low supply, the quad conductance falls and f0 may not reach 40 kHz. No corner
        of the specification tests it.
@@ -80,7 +80,7 @@ covers the other corners, and ``signoff/pending`` lists every row it still misse
      - high
      - The thd bench runs at f0 = 10, 20 and 40 kHz and prints the worst as thd_db. The circuit fix
        is the split quad with gates that follow the moving terminal (RV1).
-     - ``thd``: thd_10k_db -48.1 dB, thd_20k_db -48.4 dB, thd_40k_db -45.4 dB
+     - ``thd``: thd_10k_db -48.1 dB, thd_20k_db -48.2 dB, thd_40k_db -44.8 dB
    * - SR3
      - The extracted-core requirements on f0 range and noise are locked only in a configuration that
        simulates schematics, so wiring capacitance could pass unseen
@@ -89,7 +89,7 @@ covers the other corners, and ``signoff/pending`` lists every row it still misse
        locked f0_low, f0_high and noise rows at every corner, run on the extracted bpf_core with
        bias and vcmgen around it as schematics.
      - ``signoff run signoff/core.toml``: f0 at VC = 0.7 V at most 6.00 kHz (ff_hot), f0 at
-       VC = VDD/2 at least 43.6 kHz (ss_cold), noise at most 114.0 uV (ff_hot), on the extraction
+       VC = VDD/2 at least 43.6 kHz (ss_cold), noise at most 107.7 uV (ff_hot), on the extraction
 
 Review of the first circuit
 ---------------------------
@@ -119,14 +119,14 @@ so.
        that only conducts towards the top of the range. Its gates follow 0.68 (n) and 0.60 (p) of the
        moving terminal through the ``gatedrive`` cell.
      - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
-       worst of 10, 20 and 40 kHz -45.4 dB at tt, -43.5 dB at ss_cold, -44.2 dB at ff_hot,
-       -40.6 dB in the worst of 10 samples at tt. At the crossings (schematic) -41.7 dB at ff_cold,
+       worst of 10, 20 and 40 kHz -44.8 dB at tt, -42.4 dB at ss_cold, -44.3 dB at ff_hot,
+       -42.5 dB in the worst of 10 samples at tt. At the crossings (schematic) -41.7 dB at ff_cold,
        -47.2 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
    * - RV2
      - The tone gain at ss_cold passes by 0.008 dB
      - high
      - Same fix as RV1
-     - ``func`` tone_gain_db: -0.22 dB at tt, -0.85 dB at ss_cold, +0.01 dB at ff_hot. At the
+     - ``func`` tone_gain_db: -0.14 dB at tt, -0.59 dB at ss_cold, +0.01 dB at ff_hot. At the
        crossing ss_cold_hv -0.79 dB on the schematic and -0.88 dB on the extraction
        (``make extracted BENCH=func CORNER=ss_cold_hv``)
    * - RV3
@@ -147,8 +147,7 @@ so.
      - medium
      - The replica line ``gateshift`` is gone. The pMOS gates take their DC from VFN (VCM - VC)
        through the gate drive's poly line.
-     - ``law`` at tt: f0 2.75% from its law. The bandwidth is 8.28% from its law, missed and
-       listed, for the reason under GD1
+     - ``law`` at tt: f0 2.77% from its law, and the bandwidth 4.80% (RX2)
    * - RV6
      - A trim search that goes astray reports its figure at the wrong setting
      - medium
@@ -160,7 +159,7 @@ so.
      - low
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
-     - ``idd``: 137.6 uA at tt, of which 79.7 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias. The
+     - ``idd``: 138.7 uA at tt, of which 80.8 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias. The
        datasheet's idd runs on the extraction give 134.3 uA at ss_cold and 199.6 uA at ff_hot, with
        the same split (``make datasheet``)
    * - RV8
@@ -168,17 +167,15 @@ so.
      - low
      - One block a file, and the decks share ``benches/fixture.sp`` and ``benches/trim.sp``
      - ``signoff run signoff/core.toml`` lists every child cell from its own file: LVS of ``bpf_core`` against ``cfoa``, ``quad``, ``quad_narrow`` and ``gatedrive``, each
-       from its own file, matches 149 devices as netgen combines them, and 12 ports
+       from its own file, matches 314 devices as netgen combines them, and 12 ports
    * - GD1
      - Gate dividers coupled from X2 and returned to X1 put capacitive current on both X ports
      - high
      - R2's gate drive follows OUT and R1's follows W2. Every other plate is on VSS.
-     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.75 dB at
-       tt, -0.76 dB at ss_cold and -0.23 dB at ff_hot, bw_lo_hz 1129 Hz at tt. The X nets' tracks
-       keep their neighbours free, which leaves 18 fF from W2 onto X1. The bandwidth law at tt
-       reads 8.28%, missed and listed, because the phase lead that keeps the drawn loop from
-       ringing up at ff_hot over-damps it at tt (design notes, Bandwidth law against the
-       ring-down on the extraction)
+     - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.39 dB at
+       tt, -0.03 dB at ss_cold and -0.22 dB at ff_hot, bw_lo_hz 1053 Hz at tt. The X nets' tracks
+       keep their neighbours free. The bandwidth law at tt reads 4.80% with the tracking leads
+       (RX2)
    * - GD2
      - Following gates alone cut third order by only 7 to 10 dB in moderate inversion
      - high
@@ -200,7 +197,7 @@ so.
      - medium
      - C1 and C2 are forty 25 um units each, and the gate drive uses the same unit. The cells inside
        the core carry no wire estimates.
-     - ``signoff run signoff/core.toml`` (lvs, pex, spec): LVS matches with no ideal element in the core's cells, and the extraction adds 10.6 pF of
+     - ``signoff run signoff/core.toml`` (lvs, pex, spec): LVS matches with no ideal element in the core's cells, and the extraction adds 13.1 pF of
        wiring
    * - GD5
      - A ratio of n/2 of the midpoint cancels only half of the even-order term
@@ -258,3 +255,76 @@ the runs in full under Behavioural model and f0 error budget.
        difference beside it
      - ``make model-records``: 63.4 dB to 65.5 dB at tt. ``thd`` at tt on the extraction:
        -48.1, -48.4 and -45.4 dB at 10, 20 and 40 kHz
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The third review took the drawn core's sign-off on a clean clone, its noise shares by net, the
+model off its grid and the README's commands. Each fix below names its covering run. The channel
+figures come from ``signoff run signoff/bpf.toml`` in the CI run of commit 9d59b76 on the
+extraction, and the other figures from the design notes sections that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - RX1
+     - ``make response``, the README's main job, wrote no raw file on a fresh clone, because its
+       deck kept only the lines of ``benches/tune.sp`` that are not includes, and the fixture had
+       moved into ``benches/fixture.sp``
+     - high
+     - ``tools/response.py`` includes the shared fixture, and ``.ci/run`` runs ``make response``
+       after the build as the README's main command
+     - ``bash .ci/run`` on a clean clone: ``make response`` writes ``doc/response_tt.png``
+       (schematic, tt), 4.1 kHz, 17.4 kHz and 66.7 kHz at VC = 0.70, 1.18 and 1.65 V
+   * - RX2
+     - The fixed poly lead that kept the drawn loop from ringing at ff_hot widened the narrowest
+       band at tt 8.28% past its law
+     - high
+     - The cell ``lead``, a triode nMOS under each capacitor's bottom plate whose gate a
+       self-cascoded replica sets, so that the lead follows 1/gm of a weak-inversion device and
+       rises with heat (design notes, Phase leads that track the CFOAs' lag). The plan's budgets of
+       4% and 0.15 are not met, and the design notes give why no lead that follows temperature
+       meets both
+     - ``law`` at tt: 4.80% (1036 Hz against 989 Hz), against 8.28% before. ``stab``: ring ratio 0.275 at ff_hot and 0.256 at ss_cold
+   * - RX3
+     - Unfiltered bias lines carried 24% to 48% of the output noise power, and the noise was
+       114 uV at ff_hot
+     - medium
+     - Each CFOA's follower-mirror line pa reaches its level-shift sources through 8.0 MOhm and
+       20.2 pF, a pole near 1 kHz (design notes, Bias-line filters in the CFOAs). The sources' own
+       channel noise, 11.5% to 13.4% of the power, and the Z mirrors are not filtered, and the
+       stretch row's 90 uV is missed at ff_hot
+     - ``noise``: 83.7 uV at tt, 66.9 uV at ss_cold and 107.7 uV at ff_hot, the bias lines 2.0% to
+       2.6% of the power at each corner
+   * - RX4
+     - The noise bench named its shares on the extraction ``m.xdut.xcore.x277``
+     - medium
+     - The post matches each extracted device group to the schematic device with the same kinds
+       and nets, prints it under the schematic name, and adds the shares by block. An unmatched
+       group prints as such with its nets
+     - ``noise`` post at tt: the largest share reads ``xa2.xmn2 (Z mirrors) = 21.44 uV``, and the
+       blocks add up as in the README's noise table. ``tests/test_noise.py`` on
+       ``tests/cases/placing_*.spice``
+   * - RX5
+     - THD in the worst of 10 mismatch samples read -40.6 dB at 10 kHz
+     - medium
+     - One attempt at twice the gate area in the quads' main pairs was not kept, because it widened
+       the narrowest band at tt by 3.9 points (design notes, Gate area of the main pairs in
+       mismatch). With the tracking leads the worst sample reads -42.5 dB without it
+     - ``thd`` with 10 samples at tt: -42.5 dB in sample 1, the plan's budget -42 dB
+   * - RX6
+     - The README's schematic column came from a run before the lead change, and the model's
+       bandwidth error reached 4.1% at VC = 1.55 V, VC0 = 0.8 V, off its grid
+     - low
+     - The README's and the datasheet's figures come from the CI run of the commit they describe,
+       and the schematic column is gone. The model bench's grid reaches VC = 1.55 V and
+       VC0 = 0.8 V, and the model gained the Z and Y ports' falling conductance, X1's wiring and
+       W2's coupling (design notes, The top of the range at the narrowest bandwidth)
+     - ``model`` at every corner: f0 within 0.33%, 0.42% and 0.38%, bandwidth within 2.67%, 1.26% and
+       3.87% at tt, ss_cold and ff_hot

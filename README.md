@@ -12,11 +12,11 @@ All devices are g5v0d10v5, on a 3.15 V to 3.45 V supply, from -40 C to 105 C.
                              |                                     |
    IN -------------------------------------------[ R0 quad_narrow || R0F ]--+
                                                                              |
-   VREF -> Y1 [ CFOA1 ] X1 <-----[ R1 quad || R1F ]<---- W2                  Z1 -- Rc -- C1
+   VREF -> Y1 [ CFOA1 ] X1 <-----[ R1 quad || R1F ]<---- W2                  Z1 -- C1 -- Rl
                         Z1 ------------------------------------------------- +--> Y2
                         W1 --> OUT
    Z1 ---> Y2 [ CFOA2 ] X2 ----->[ R2 quad || R2F ]----> VCM
-                        Z2 -- Rc -- C2,  W2 --> R1
+                        Z2 -- C2 -- Rl,  W2 --> R1
 ```
 
 H(s) = (s/(R0 C1)) / (s^2 + s/(R0 C1) + 1/(C1 C2 R1 R2)), so f0 = 1/(2 pi sqrt(C1 C2 R1 R2)), the
@@ -34,49 +34,81 @@ R2's follow OUT, so no coupling current flows into an X port. The tuning law the
 the top part turns on, and the gate nets settle within 2 ms after power-up or a full-range step
 of VC. R0, the bandwidth quad `quad_narrow`, keeps plain gates on VBP and VBN.
 
+Each capacitor's bottom plate returns to VSS through Rl, a triode nMOS of about 0.8 kOhm at tt in
+the cell `lead`, whose gate a replica sets so that its resistance follows 1/gm of a weak-inversion
+device. This phase lead cancels the CFOAs' excess phase, which grows with heat as their inner
+nodes' transconductance falls, and the lead rises with heat to match. In each CFOA the line that
+gates the level-shift sources passes a low-pass of 8 MOhm and 20 pF, so that the bias lines' noise
+stays out of the band.
+
 ## Results
 
 Every row of `signoff/bpf.toml` runs on the Magic extraction of the drawn core (capacitance only),
-with bias and mid-rail around it as schematics. The extracted columns come from the spec check of
-`signoff run signoff/bpf.toml` as CI runs it (corners tt, ss_cold and ff_hot, 20 mismatch samples
-at tt for tune and ac, 10 for thd). The tt column is the typical corner at 3.3 V and 27 C, and
-the worst column the worst of the three corners. The schematic column is the worst of the same
-three corners from the last CI run on the schematic, before the core was drawn into `bpf.toml`
-and before the phase-lead resistors went from 0.84 kOhm to 1.12 kOhm (design notes, Head
-resistance of the phase-lead resistors). The two model rows compare the Verilog-A model with the
-extracted core (section Model).
+with bias and mid-rail around it as schematics. The figures come from the spec check of
+`signoff run signoff/bpf.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 9d59b76,
+whose circuits, decks and drawing are those of this commit (since then only the noise post names
+the lead cell's block): corners tt, ss_cold and ff_hot, 20 mismatch samples at tt for tune and ac,
+10 for thd. The tt column is the typical corner at
+3.3 V and 27 C, and the worst column the worst of the three corners. The two model rows compare the
+Verilog-A model with the extracted core (section Model).
 
-| Figure | Limit | tt, extracted | Worst, extracted | Worst, schematic |
-|---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.00 kHz | 6.00 kHz, ff_hot | 6.09 kHz, ff_hot |
-| f0 at VC = VDD/2 | at least 40 kHz | 65.7 kHz | 43.6 kHz, ss_cold | 44.3 kHz, ss_cold |
-| f0 at VC = VDD/2, worst of 20 mismatch samples | at least 40 kHz | 64.5 kHz | tt only | tt only |
-| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1129 Hz | 1795 Hz, ff_hot | 1781 Hz, ff_hot |
-| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.2 kHz | 12.8 kHz, ss_cold | 13.0 kHz, ss_cold |
-| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.75 dB | -0.76 dB, ss_cold | -0.45 dB, ss_cold |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 91.1 uV | 114.0 uV, ff_hot | 116.2 uV, ff_hot |
-| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -45.4 dB | -43.5 dB, ss_cold | -44.0 dB, ss_cold |
-| THD in the worst of 10 mismatch samples | at most -40 dB | -40.6 dB | tt only | -42.9 dB |
-| supply current at idle | at most 200 uA | 137.6 uA | tt only | 137 uA |
-| ring ratio after a kick | at most 0.3 | 0.003 | 0.196, ff_hot | 0.043, ff_hot |
-| largest gain from 1 MHz to 100 MHz | at most -20 dB | -60.3 dB | -56.6 dB, ff_hot | -55.6 dB, ff_hot |
-| f0 against its law | at most 5% | 2.75% | tt only | 1.15% |
-| bandwidth against its law | at most 5% | 8.28%, missed | tt only | 4.32% |
-| tone at f0 after power-up | -1 dB to +1 dB | -0.22 dB | -0.85 dB, ss_cold | -0.69 dB, ss_cold |
-| f0 from a best-fit line in VC (stretch) | at most 5% | 30.7% | 34.2%, ff_hot | 33.7%, ff_hot |
-| model f0 against the transistors, worst of a grid of VC and VC0 | at most 3% | 0.31% | 0.36%, ff_hot | not run |
-| model bandwidth against the transistors, same grid | at most 5% | 1.69% | 3.60%, ff_hot | not run |
+| Figure | Limit | tt, extracted | Worst, extracted |
+|---|---|---|---|
+| f0 at VC = 0.7 V | at most 10 kHz | 3.99 kHz | 6.00 kHz, ff_hot |
+| f0 at VC = VDD/2 | at least 40 kHz | 65.7 kHz | 43.6 kHz, ss_cold |
+| f0 at VC = VDD/2, worst of 20 mismatch samples | at least 40 kHz | 65.1 kHz | tt only |
+| narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1053 Hz | 1792 Hz, ff_hot |
+| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.2 kHz | 12.7 kHz, ss_cold |
+| gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.39 dB | -0.39 dB, tt |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 83.7 uV | 107.7 uV, ff_hot |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -44.8 dB | -42.4 dB, ss_cold |
+| THD in the worst of 10 mismatch samples | at most -40 dB | -42.5 dB | tt only |
+| supply current at idle | at most 200 uA | 138.7 uA | tt only |
+| ring ratio after a kick | at most 0.3 | 0.050 | 0.275, ff_hot |
+| largest gain from 1 MHz to 100 MHz | at most -20 dB | -60.5 dB | -56.7 dB, ff_hot |
+| f0 against its law | at most 5% | 2.77% | tt only |
+| bandwidth against its law | at most 5% | 4.80% | tt only |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.14 dB | -0.59 dB, ss_cold |
+| f0 from a best-fit line in VC (stretch) | at most 5% | 30.7% | 34.2%, ff_hot |
+| output noise (stretch) | at most 90 uV | 83.7 uV | 107.7 uV, ff_hot, missed |
+| model f0 against the transistors, worst of a grid of VC and VC0 | at most 3% | 0.33% | 0.42%, ss_cold |
+| model bandwidth against the transistors, same grid | at most 5% | 2.67% | 3.87%, ff_hot |
 
-Every binding row is met on the extraction at the three corners and in mismatch but one. The
-bandwidth law misses at tt, because the phase lead that keeps the loop from ringing up at ff_hot
-over-damps it at tt, and it stands on the pending list. The model rows come from `signoff sim
-signoff/bpf.toml model --corner C --samples 0` on this commit, which CI runs as part of the whole
-configuration. The ring-down at ff_hot and THD in mismatch have the least margin. The stretch row on the
-f0 line is missed, because the law bends where the top pairs of the f0 quads turn on. The
-project's own configuration `signoff/crossings.toml` adds five crossings of the specification's
-ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low) on the schematic, each with the rows
-that it threatens. The design notes give every channel figure at each crossing, under Crossings,
-and the trade on the extraction, under Bandwidth law against the ring-down on the extraction.
+Every binding row is met on the extraction at the three corners and in mismatch, and `signoff run
+signoff/bpf.toml` ends SIGNOFF PASS. The ring-down at ff_hot (0.025 to spare) and at ss_cold
+(0.256) and the bandwidth law (0.2 points to spare) have the least margin, since the phase lead
+trades the one against the other. The plan's tighter budgets for these, 4% and 0.15, are not met,
+and the design notes give why no lead that follows temperature meets both (Phase leads that track
+the CFOAs' lag). Two stretch rows are missed. The f0 line bends where the top pairs of the f0 quads
+turn on, and the noise at ff_hot is held by the Z mirrors. The project's own configuration
+`signoff/crossings.toml` adds five crossings of the specification's ranges (ss_hot, ff_cold,
+ff_hot_lv, ss_cold_hv and ss_hot_low) on the schematic, each with the rows that it threatens. The
+design notes give every channel figure at each crossing, under Crossings.
+
+### Noise
+
+The noise post names each extracted device by the schematic device it matched and adds the shares
+by block. The table gives each block's noise and its share of the output noise power at each
+corner (noise bench of the same CI run, extracted).
+
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| total | 83.7 uV | 66.9 uV | 107.7 uV |
+| Z mirrors | 67.9 uV, 65.7% | 52.2 uV, 61.0% | 87.5 uV, 66.1% |
+| bias sources | 28.4 uV, 11.5% | 24.5 uV, 13.4% | 37.5 uV, 12.1% |
+| quads | 23.1 uV, 7.6% | 19.6 uV, 8.5% | 27.0 uV, 6.3% |
+| followers | 16.8 uV, 4.0% | 15.9 uV, 5.7% | 24.4 uV, 5.2% |
+| mid-rail buffer | 18.0 uV, 4.6% | 14.7 uV, 4.8% | 22.2 uV, 4.2% |
+| bias lines | 12.6 uV, 2.3% | 10.8 uV, 2.6% | 15.1 uV, 2.0% |
+| floors | 12.3 uV, 2.2% | 9.3 uV, 1.9% | 16.3 uV, 2.3% |
+| bias cell | 11.8 uV, 2.0% | 9.6 uV, 2.0% | 14.5 uV, 1.8% |
+| phase leads, gate drives, bench | 1.8 uV | 1.4 uV | 2.3 uV |
+
+The four devices of the lower Z mirrors hold the largest shares, 19.7 to 21.4 uV each at tt. The
+bias lines, filtered, hold 2.0% to 2.6% of the power. The bias sources, the PB-gated devices that
+put their own channel noise into the mirror nodes, hold 11.5% to 13.4%, which no gate filter
+reaches. The stretch row's 90 uV at ff_hot would need the Z mirrors at 46% less noise power
+(design notes, Bias-line filters in the CFOAs).
 
 ## Model
 
@@ -84,18 +116,21 @@ and the trade on the extraction, under Bandwidth law against the ring-down on th
 from a table over its control, the CFOA port terms, the output noise and the quads' quadratic and
 cubic current terms. `make model` compiles it with OpenVAF. The sign-off bench `model`
 (`benches/model.py`) fits it at each corner from block runs: the two drawn CFOAs cut out of the
-extraction, the schematic quads with their gate drives, and the floors, phase-lead resistors and
-MIM arrays copied from the extraction. It then runs the model and the extracted channel on a grid
-of VC from 1.0 to 1.45 V and VC0 from 0.9 to 1.25 V and prints the worst f0 and bandwidth errors.
+extraction, the schematic quads with their gate drives, the floors copied from the extraction, and
+each MIM array with its lead cell and replica cut from the extraction and read as a series lead and
+capacitor. It then runs the model and the extracted channel on a grid of VC from 1.0 to 1.55 V and
+VC0 from 0.8 to 1.25 V, whose corner at VC = 1.55 V and VC0 = 0.8 V holds the highest Q, and prints
+the worst f0 and bandwidth errors.
 `make model-records` runs the long records on the model alone, the whole f0 grid in VC and the
 dynamic range at 10, 20 and 40 kHz (60.7 dB to 65.6 dB over the corners). The planted slip
 `tests/faults/quad_top_pmos_long.patch`, the top pMOS pair of the f0 quad at ten times its length,
-moves the model's quad tables and its f0 at the top of the range by 2.8%, and `f0_high` catches it.
+moves the model's quad tables and its f0 at the top of the range by 2.8% (a run on the model and
+grid before the tracking leads), and `f0_high` catches it.
 
 `piri/budget.py` is the f0 error budget (`make budget`). It adds the spreads of the quads' k and
-thresholds, the CFOA X ports and the wiring into a predicted f0 spread, 0.61% at tt against the
-0.65% that 20 mismatch samples give on the extraction, and into the corner shifts, within 0.51% of
-ln f0 at ss_cold and ff_hot. `doc/datasheet.md` is the datasheet, with its curves made by
+thresholds, the CFOA X ports and the wiring into a predicted f0 spread, 0.62% at tt against the
+0.54% that 20 mismatch samples give on the extraction, and into the corner shifts, within 0.52% of
+ln f0 at ss_cold and ff_hot (a run of `make budget` on the extraction of this core). `doc/datasheet.md` is the datasheet, with its curves made by
 `make datasheet` from the sign-off runs. The design notes give the model's fit, its failures and
 its records, and the budget's terms.
 
@@ -116,18 +151,20 @@ MNC2) have their bodies on their own sources, so each device sits in its own wel
 partner, not interdigitated with it. Transistors take fingers of up to 40 um. C1 and C2 are arrays
 of forty 25 um units each. The gate drives' 164 mm of poly stand beside them as forty 4.1 mm
 lines, each bent into one snake of forty 102.5 um segments, and each element takes the first row
-with room. The core measures 744.3 um by 662.5 um (493,100 um2).
+with room. Each CFOA's bias-line filter, 8 mm of poly and sixteen MIM units, follows the CFOA's own
+elements in its rows and takes no part in their ordering. The cell `lead`, the two triode leads
+and their replica, follows the gate drives in the shared rows. The core measures 742.0 um by 769.0 um (570,600 um2).
 
-The figures below come from `signoff run signoff/core.toml`, on the same extraction. DRC finds no
+The figures below come from `signoff run signoff/core.toml` in the same CI run, on the same extraction. DRC finds no
 error in the KLayout deck or in Magic's full rules, LVS matches the layout to the schematic, and
-the extraction adds 10.6 pF of wiring capacitance.
+the extraction adds 13.1 pF of wiring capacitance.
 The planted drawing fault, met3 drops without their via2, is caught by LVS.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at VC = 0.7 V | at most 10 kHz | 4.00 kHz | 3.19 kHz | 6.00 kHz |
+| f0 at VC = 0.7 V | at most 10 kHz | 3.99 kHz | 3.18 kHz | 6.00 kHz |
 | f0 at VC = VDD/2 | at least 40 kHz | 65.7 kHz | 43.6 kHz | 82.0 kHz |
-| output noise, 1 kHz to 100 kHz | at most 150 uV | 91.1 uV | 85.3 uV | 114.0 uV |
+| output noise, 1 kHz to 100 kHz | at most 150 uV | 83.7 uV | 66.9 uV | 107.7 uV |
 
 ![drawn core](doc/core_layout.png)
 
