@@ -121,14 +121,14 @@ so.
      - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
        worst of 10, 20 and 40 kHz -44.8 dB at tt, -42.4 dB at ss_cold, -44.3 dB at ff_hot,
        -42.5 dB in the worst of 10 samples at tt. At the crossings (schematic) -41.7 dB at ff_cold,
-       -47.2 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
+       -45.8 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
    * - RV2
      - The tone gain at ss_cold passes by 0.008 dB
      - high
      - Same fix as RV1
      - ``func`` tone_gain_db: -0.14 dB at tt, -0.59 dB at ss_cold, +0.01 dB at ff_hot. At the
-       crossing ss_cold_hv -0.79 dB on the schematic and -0.88 dB on the extraction
-       (``make extracted BENCH=func CORNER=ss_cold_hv``)
+       crossing ss_cold_hv -0.48 dB on the schematic. On the extraction, before the tracking leads,
+       -0.88 dB (``make extracted BENCH=func CORNER=ss_cold_hv``)
    * - RV3
      - At ff_cold only 2 of 13 tune points fall between 10 and 40 kHz and the post exits
      - medium
@@ -140,8 +140,9 @@ so.
      - medium
      - The top pairs add k at the top of the range. The crossing row keeps 10 samples, and the
        channel rows run on the extracted core.
-     - ``tune`` at ss_hot with 10 samples (schematic): 43.4 to 44.7 kHz over 10 samples, 43.9 kHz
-       without mismatch. On the extraction 43.3 kHz (``make extracted BENCH=tune CORNER=ss_hot``)
+     - ``tune`` at ss_hot with 10 samples (schematic): 43.5 to 44.3 kHz over 10 samples, 44.0 kHz
+       without mismatch. On the extraction, before the tracking leads, 43.3 kHz
+       (``make extracted BENCH=tune CORNER=ss_hot``)
    * - RV5
      - The pMOS gates sat on a replica line, not at VCM - VC, and a clamp bent the top of the law
      - medium
@@ -160,7 +161,7 @@ so.
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
      - ``idd``: 138.7 uA at tt, of which 80.8 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias. The
-       datasheet's idd runs on the extraction give 134.3 uA at ss_cold and 199.6 uA at ff_hot, with
+       datasheet's idd runs on the extraction give 135.4 uA at ss_cold and 200.7 uA at ff_hot, with
        the same split (``make datasheet``)
    * - RV8
      - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
@@ -183,15 +184,15 @@ so.
      - ``quad`` at the 10 kHz conductance, HD2 and HD3 of the quad and floor current (schematic,
        ``signoff sim signoff/bpf.toml quad``): -49.7 and -42.4 dB at tt, -51.3 and -42.6 dB at
        ss_cold, -46.1 and -40.2 dB at ff_cold. THD over seven settings at ff_cold and ss_cold
-       (``make thd-sweep``, schematic): worst -41.7 dB at 10 kHz at ff_cold and -43.0 dB at 25 kHz at
+       (``make thd-sweep``, schematic, a run before the tracking leads): worst -41.7 dB at 10 kHz at ff_cold and -43.0 dB at 25 kHz at
        ss_cold
    * - GD3
      - A gate that has not settled when the func bench measures hides a 25 to 35% f0 error
      - medium
      - The func bench ramps the DAC pins with VDD. The gate lines are poly, 42 to 50 MOhm.
      - ``settle`` (extraction, ``signoff sim signoff/bpf.toml settle``), time to 1% of the final f0
-       after power-up and after full-range VC steps: at most 1.75 ms at tt, 1.82 ms at ss_cold and
-       1.58 ms at ff_hot
+       after power-up and after full-range VC steps: at most 1.65 ms at tt, 1.86 ms at ss_cold and
+       1.58 ms at ff_hot (datasheet runs)
    * - GD4
      - The 5 pF MIM unit was too large for the gate drive, and the cells kept wire estimates
      - medium
@@ -281,7 +282,7 @@ extraction, and the other figures from the design notes sections that each row n
      - ``tools/response.py`` includes the shared fixture, and ``.ci/run`` runs ``make response``
        after the build as the README's main command
      - ``bash .ci/run`` on a clean clone: ``make response`` writes ``doc/response_tt.png``
-       (schematic, tt), 4.1 kHz, 17.4 kHz and 66.7 kHz at VC = 0.70, 1.18 and 1.65 V
+       (schematic, tt), 4.1 kHz, 17.4 kHz and 66.8 kHz at VC = 0.70, 1.18 and 1.65 V
    * - RX2
      - The fixed poly lead that kept the drawn loop from ringing at ff_hot widened the narrowest
        band at tt 8.28% past its law

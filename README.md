@@ -122,7 +122,7 @@ capacitor. It then runs the model and the extracted channel on a grid of VC from
 VC0 from 0.8 to 1.25 V, whose corner at VC = 1.55 V and VC0 = 0.8 V holds the highest Q, and prints
 the worst f0 and bandwidth errors.
 `make model-records` runs the long records on the model alone, the whole f0 grid in VC and the
-dynamic range at 10, 20 and 40 kHz (60.7 dB to 65.6 dB over the corners). The planted slip
+dynamic range at 10, 20 and 40 kHz (61.9 dB to 65.8 dB over the corners). The planted slip
 `tests/faults/quad_top_pmos_long.patch`, the top pMOS pair of the f0 quad at ten times its length,
 moves the model's quad tables and its f0 at the top of the range by 2.8% (a run on the model and
 grid before the tracking leads), and `f0_high` catches it.
@@ -217,8 +217,8 @@ reason and best figure, and every part not built yet.
 
 | Path | Holds |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
-| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, quad, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations |
+| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `lead`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
+| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, its level-shift currents cfoa_bias, quad, lead, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations |
 | `model/` | the Verilog-A model `bpf.va` |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit; the model fit and netlist reader (`model.py`) and the f0 error budget (`budget.py`) |
 | `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |

@@ -13,18 +13,20 @@ g5v0d10v5 transistor or a kit resistor or capacitor.
                              |                                     |
    IN -------------------------------------------[ R0 quad_narrow || R0F ]--+
                                                                              |
-   VREF -> Y1 [ CFOA1 ] X1 <-----[ R1 quad || R1F ]<---- W2                  Z1 -- Rc -- C1
+   VREF -> Y1 [ CFOA1 ] X1 <-----[ R1 quad || R1F ]<---- W2                  Z1 -- C1 -- Rl
                         Z1 ------------------------------------------------- +--> Y2
                         W1 --> OUT
    Z1 ---> Y2 [ CFOA2 ] X2 ----->[ R2 quad || R2F ]----> VCM
-                        Z2 -- Rc -- C2,  W2 --> R1
+                        Z2 -- C2 -- Rl,  W2 --> R1
 ```
 
 The transfer function is H(s) = (s/(R0 C1)) / (s^2 + s/(R0 C1) + 1/(C1 C2 R1 R2)), so
 f0 = 1/(2 pi sqrt(C1 C2 R1 R2)) and the -3 dB bandwidth is 1/(2 pi R0 C1). C1 and C2 are 50 pF
 each, drawn as forty 25 um MIM units. R1F, R2F and R0F are res_high_po floors of 0.8 MOhm, 0.8 MOhm
-and 3.5 MOhm, which keep the loop alive and damped with the quads off. Rc is the 1.12 kOhm
-phase-lead resistor in series with each capacitor. The bias block mirrors the 5 uA IBIAS current
+and 3.5 MOhm, which keep the loop alive and damped with the quads off. Rl is the phase lead
+under each capacitor's bottom plate, a triode nMOS of the cell `lead` whose gate a replica sets, so
+that it follows 1/gm of a weak-inversion device (801 Ohm at tt, 974 Ohm at ff_hot and 644 Ohm at
+ss_cold, from `signoff sim signoff/bpf.toml lead --corner C -j 1 --samples 0` on the schematic). The bias block mirrors the 5 uA IBIAS current
 into the gate lines NB and PB of the CFOAs and the mid-rail buffer, and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
 
 The f0 quads R1 and R2 each have a main part, two nMOS and two pMOS with their wells at VCM, and
@@ -42,17 +44,17 @@ the bias and vcmgen blocks simulated from their schematics around it.
 
 | Run | Command | View |
 |---|---|---|
-| sign-off | `signoff run signoff/bpf.toml`, the CI run of commit 594d243, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
+| sign-off | `signoff run signoff/bpf.toml`, the CI run of commit 9d59b76, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
 | crossings | `signoff run signoff/crossings.toml`, the same CI run | schematic |
 | core | `signoff run signoff/core.toml`, the same CI run (DRC, LVS, extraction) | drawn core |
 | model | `make model-records`, which runs `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0` at tt, ss_cold and ff_hot and then the model alone | model, compared with the extracted core |
-| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 594d243 | extracted, but schematic for the vcmgen block bench |
+| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 9d59b76 | extracted, but schematic for the vcmgen block bench |
 
 `make datasheet SIGNOFF=FOLDER` runs the datasheet's own runs into `build/datasheet/` and then
 `tools/datasheet.py`, which reads the raw files and logs of the sign-off and crossings output folders
 under FOLDER (by default `build/signoff`, which `make signoff` and `make crossings` fill) and of its
 own runs. It draws the four plots below and prints the figures of the tables here, the fitted laws
-included, to `build/datasheet/datasheet.txt`. This edition read the CI output of commit 594d243.
+included, to `build/datasheet/datasheet.txt`. This edition read the CI output of commit 9d59b76.
 
 The sign-off tool labels the rows of the sign-off run "met on the schematic", although that
 configuration simulates the extraction of the core. The pending list carries this as a tool row.
@@ -118,14 +120,14 @@ crossings.
 
 | Corner | Run | k_main (kHz/V) | VT_main (V) | k_top (kHz/V) | VT_top (V) | Largest error |
 |---|---|---|---|---|---|---|
-| tt | sign-off, extracted | 22.61 | 1.587 | 32.54 | 2.584 | 2.0% |
-| ss_cold | sign-off, extracted | 25.05 | 1.868 | 30.28 | 2.811 | 1.7% |
-| ff_hot | sign-off, extracted | 20.03 | 1.228 | 25.45 | 2.207 | 2.7% |
-| ss_hot | crossings, schematic | 17.92 | 1.541 | 21.15 | 2.440 | 1.5% |
+| tt | sign-off, extracted | 22.61 | 1.587 | 32.56 | 2.585 | 2.0% |
+| ss_cold | sign-off, extracted | 25.05 | 1.868 | 30.30 | 2.811 | 1.7% |
+| ff_hot | sign-off, extracted | 20.03 | 1.228 | 25.45 | 2.208 | 2.7% |
+| ss_hot | crossings, schematic | 17.93 | 1.541 | 21.15 | 2.440 | 1.5% |
 | ff_cold | crossings, schematic | 27.49 | 1.601 | 11.85 | 2.149 | 2.2% |
 | ff_hot_lv | crossings, schematic | 20.87 | 1.239 | 27.38 | 2.164 | 2.4% |
-| ss_cold_hv | crossings, schematic | 25.20 | 1.861 | 26.33 | 2.844 | 2.0% |
-| ss_hot_low | crossings, schematic | 18.06 | 1.314 | 26.51 | 2.354 | 2.3% |
+| ss_cold_hv | crossings, schematic | 25.19 | 1.861 | 26.26 | 2.843 | 2.0% |
+| ss_hot_low | crossings, schematic | 18.07 | 1.314 | 26.52 | 2.354 | 2.3% |
 
 The bandwidth law at f0 = 20 kHz is a line above 3 kHz,
 
@@ -134,13 +136,13 @@ BW = k0 (2 VC0 - V0),
 fitted in relative error to the points of the datasheet's bw_sweep run (twelve equal VC0 steps
 from 0.7 V to VDD/2 with f0 trimmed to 20 kHz at the nominal VC0) whose bandwidth is at least
 3 kHz. Below 3 kHz R0 turns on gradually beside its floor, and the narrowest bandwidth, at
-VC0 = 0.7 V, is 0.92 kHz to 1.80 kHz. A setting near 2 kHz is therefore best found by a trim.
+VC0 = 0.7 V, is 0.76 kHz to 1.79 kHz over the corners (sign-off run). A setting near 2 kHz is therefore best found by a trim.
 
 | Corner | Run | k0 (kHz/V) | V0 (V) | Valid from VC0 | Largest error |
 |---|---|---|---|---|---|
-| tt | datasheet, extracted | 9.13 | 1.621 | 1.045 V | 0.7% |
-| ss_cold | datasheet, extracted | 10.13 | 1.898 | 1.098 V | 2.6% |
-| ff_hot | datasheet, extracted | 8.17 | 1.289 | 0.886 V | 1.6% |
+| tt | datasheet, extracted | 9.15 | 1.630 | 1.045 V | 0.7% |
+| ss_cold | datasheet, extracted | 10.52 | 1.942 | 1.177 V | 0.5% |
+| ff_hot | datasheet, extracted | 8.17 | 1.290 | 0.886 V | 1.6% |
 
 The trim searches of the sign-off run (extracted) found the controls below for the
 specification's points. VC for 20 kHz is searched at the nominal VC0 of 1.03 V, and each VC0 at
@@ -148,14 +150,14 @@ that VC.
 
 | Corner | VC for 10 kHz | VC for 20 kHz | VC for 40 kHz | VC0 for 2 kHz | VC0 for 4 kHz | VC0 for 8 kHz |
 |---|---|---|---|---|---|---|
-| tt | 1.012 V | 1.233 V | 1.446 V | 0.882 V | 1.029 V | 1.248 V |
-| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.019 V | 1.151 V | 1.345 V |
-| ff_hot | 0.861 V | 1.094 V | 1.317 V | 0.728 V | 0.892 V | 1.131 V |
+| tt | 1.012 V | 1.233 V | 1.447 V | 0.890 V | 1.034 V | 1.251 V |
+| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.033 V | 1.159 V | 1.352 V |
+| ff_hot | 0.861 V | 1.095 V | 1.317 V | 0.728 V | 0.892 V | 1.131 V |
 
 The law bench checks each law against the quad equation at tt, with each quad's own resistance
-measured in the same deck. On the extraction f0 keeps within 2.75% of its law (at most 5%), and
-the bandwidth misses by 8.28% (at most 5%), because the phase lead that keeps the loop from
-ringing up at ff_hot widens the band at tt. This row stands on the pending list.
+measured in the same deck. On the extraction f0 keeps within 2.77% of its law and the bandwidth
+within 4.80% (each at most 5%). The bandwidth's margin is small, because the phase lead that keeps
+the loop from ringing up at ff_hot and ss_cold widens the band at tt.
 
 ![f0 against VC and bandwidth against VC0](datasheet_laws.png)
 
@@ -173,38 +175,38 @@ Typ is the tt figure without mismatch.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Worst at |
 |---|---|---|---|---|---|---|
-| f0, lowest setting | VC = 0.7 V | at most 10 kHz | 3.19 kHz | 4.00 kHz | 6.00 kHz | ff_hot |
-| f0, highest setting | VC = VDD/2 | at least 40 kHz | 43.63 kHz | 65.67 kHz | 82.00 kHz | ss_cold |
-| f0, lowest setting, 20 mismatch samples | VC = 0.7 V, tt | at most 10 kHz | 3.962 kHz | 3.995 kHz | 4.061 kHz | sample 7 |
-| f0, highest setting, 20 mismatch samples | VC = VDD/2, tt | at least 40 kHz | 64.52 kHz | 65.67 kHz | 66.41 kHz | sample 16 |
+| f0, lowest setting | VC = 0.7 V | at most 10 kHz | 3.18 kHz | 3.99 kHz | 6.00 kHz | ff_hot |
+| f0, highest setting | VC = VDD/2 | at least 40 kHz | 43.63 kHz | 65.66 kHz | 81.98 kHz | ss_cold |
+| f0, lowest setting, 20 mismatch samples | VC = 0.7 V, tt | at most 10 kHz | 3.949 kHz | 3.994 kHz | 4.079 kHz | sample 20 |
+| f0, highest setting, 20 mismatch samples | VC = VDD/2, tt | at least 40 kHz | 65.12 kHz | 65.66 kHz | 66.95 kHz | sample 14 |
 | f0 against a best-fit line in VC (stretch) | 10 to 40 kHz | at most 5% | 25.7% | 30.7% | 34.2% | ff_hot |
-| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 918 Hz | 1129 Hz | 1795 Hz | ff_hot |
-| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.83 kHz | 15.22 kHz | 17.37 kHz | ss_cold |
-| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.26% | 0.32% | ss_cold |
-| Gain at f0 | bandwidth 2, 4 and 8 kHz, f0 = 20 kHz, worst of the three | -1 dB to +1 dB | -0.76 dB | -0.75 dB | -0.23 dB | ss_cold |
-| Gain at f0, 20 mismatch samples | nominal controls, tt | -1 dB to +1 dB | -0.24 dB | -0.21 dB, mean | -0.18 dB | sample 18 |
-| Output noise | 1 to 100 kHz, f0 = 20 kHz, bandwidth 4 kHz | at most 150 uV | 85.3 uV | 91.1 uV | 114.0 uV | ff_hot |
-| Output noise (stretch) | as above | at most 90 uV | 85.3 uV | 91.1 uV | 114.0 uV | ff_hot |
-| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -45.4 dB | -45.4 dB | -43.5 dB | ss_cold |
-| THD, 10 mismatch samples | as above, tt | at most -40 dB | -46.3 dB | -45.4 dB | -40.6 dB | sample 6 |
-| Supply current at idle | tt only | at most 200 uA | | 137.6 uA | | tt |
-| f0 against its law | tt only, three VC settings | at most 5% | | 2.75% | | tt |
-| Bandwidth against its law | tt only, three VC0 settings | at most 5% | | 8.28%, missed | | tt |
-| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.85 dB | -0.22 dB | +0.01 dB | ss_cold |
+| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 756 Hz | 1053 Hz | 1792 Hz | ff_hot |
+| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.70 kHz | 15.17 kHz | 17.37 kHz | ss_cold |
+| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.23% | 0.25% | ss_cold |
+| Gain at f0 | bandwidth 2, 4 and 8 kHz, f0 = 20 kHz, worst of the three | -1 dB to +1 dB | -0.39 dB | -0.39 dB | -0.03 dB | tt |
+| Gain at f0, 20 mismatch samples | nominal controls, tt | -1 dB to +1 dB | -0.17 dB | -0.13 dB, mean | -0.11 dB | sample 20 |
+| Output noise | 1 to 100 kHz, f0 = 20 kHz, bandwidth 4 kHz | at most 150 uV | 66.9 uV | 83.7 uV | 107.7 uV | ff_hot |
+| Output noise (stretch) | as above | at most 90 uV | 66.9 uV | 83.7 uV | 107.7 uV | ff_hot, missed |
+| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -44.8 dB | -44.8 dB | -42.4 dB | ss_cold |
+| THD, 10 mismatch samples | as above, tt | at most -40 dB | -45.2 dB | -44.8 dB | -42.5 dB | sample 1 |
+| Supply current at idle | tt only | at most 200 uA | | 138.7 uA | | tt |
+| f0 against its law | tt only, three VC settings | at most 5% | | 2.77% | | tt |
+| Bandwidth against its law | tt only, three VC0 settings | at most 5% | | 4.80% | | tt |
+| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.59 dB | -0.14 dB | +0.01 dB | ss_cold |
 | Rejection of the f0/10 tone | as above | at least 20 dB | 30.5 dB | 31.1 dB | 31.1 dB | ff_hot |
-| Ring ratio after a kick | VC = VDD/2, VC0 = 0.7 V, envelope at 2 ms over 1 ms | at most 0.3 | 0.003 | 0.003 | 0.196 | ff_hot |
-| Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.0 dB | -60.3 dB | -56.6 dB | ff_hot |
-| Model f0 against the transistors, worst of a 3 by 3 grid of VC and VC0 | every corner, model run | at most 3% | 0.30% | 0.31% | 0.36% | ff_hot |
-| Model bandwidth against the transistors, same grid | every corner, model run | at most 5% | 1.20% | 1.69% | 3.60% | ff_hot |
-| Untrimmed f0 spread, sigma over mean (reported) | nominal controls, tt, 20 samples | none | | 0.65% | | |
-| Untrimmed output offset from VCM, mean -/+ 3 sigma (reported) | nominal controls, tt, 20 samples | none | -24.9 mV | | +19.0 mV | |
+| Ring ratio after a kick | VC = VDD/2, VC0 = 0.7 V, envelope at 2 ms over 1 ms | at most 0.3 | 0.050 | 0.050 | 0.275 | ff_hot |
+| Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.6 dB | -60.5 dB | -56.7 dB | ff_hot |
+| Model f0 against the transistors, worst of a 4 by 4 grid of VC and VC0 | every corner, sign-off run | at most 3% | 0.33% | 0.33% | 0.42% | ss_cold |
+| Model bandwidth against the transistors, same grid | every corner, sign-off run | at most 5% | 1.26% | 2.67% | 3.87% | ff_hot |
+| Untrimmed f0 spread, sigma over mean (reported) | nominal controls, tt, 20 samples | none | | 0.54% | | |
+| Untrimmed output offset from VCM, mean -/+ 3 sigma (reported) | nominal controls, tt, 20 samples | none | -28.2 mV | | +24.4 mV | |
 
 The core run repeats f0 at both ends of VC and the output noise on the same extraction, with the
 same figures. The nominal controls are VC = 1.10 V and VC0 = 1.03 V, about 14 kHz and 4 kHz at tt.
 The f0 error budget (`make budget`, schematic blocks with the extracted wiring, design notes
-section f0 error budget) predicts a spread of 0.61% at the nominal controls against the 0.65%
-measured, with the quad thresholds carrying 97% of its variance, and the shifts to ss_cold and
-ff_hot within 0.51% of ln f0.
+section f0 error budget) predicts a spread of 0.62% at the nominal controls against the 0.54%
+measured, with the quad thresholds carrying 96% of its variance, and the shifts to ss_cold and
+ff_hot within 0.52% of ln f0.
 
 At the crossings the project's own rows give these figures (crossings run, schematic). Each is
 the row that the crossing threatens.
@@ -212,14 +214,14 @@ the row that the crossing threatens.
 | Parameter | Limit | ss_hot | ff_cold | ff_hot_lv | ss_cold_hv | ss_hot_low |
 |---|---|---|---|---|---|---|
 | f0 at VC = 0.7 V | at most 10 kHz | 3.53 kHz | | 6.09 kHz | | 5.74 kHz |
-| f0 at VC = VDD/2 | at least 40 kHz | 43.94 kHz | | | | |
-| f0 at VC = VDD/2, worst of 10 mismatch samples | at least 40 kHz | 43.44 kHz | | | | |
-| Narrowest bandwidth | at most 2 kHz | 1127 Hz | | | | |
-| Widest bandwidth | at least 8 kHz | 9.56 kHz | | | | |
-| f0 shift with VC0 | at most 5% | 0.38% | | | | |
-| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.83 dB | -0.64 dB | | -0.89 dB | |
-| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -47.2 dB | -46.1 dB |
-| Tone at f0 after power-up | -1 dB to +1 dB | | -0.02 dB | | -0.79 dB | |
+| f0 at VC = VDD/2 | at least 40 kHz | 43.95 kHz | | | | |
+| f0 at VC = VDD/2, worst of 10 mismatch samples | at least 40 kHz | 43.51 kHz | | | | |
+| Narrowest bandwidth | at most 2 kHz | 1032 Hz | | | | |
+| Widest bandwidth | at least 8 kHz | 9.48 kHz | | | | |
+| f0 shift with VC0 | at most 5% | 0.34% | | | | |
+| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.38 dB | -0.34 dB | | -0.13 dB | |
+| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -45.8 dB | -46.1 dB |
+| Tone at f0 after power-up | -1 dB to +1 dB | | +0.07 dB | | -0.48 dB | |
 | Rejection of the f0/10 tone | at least 20 dB | | | 30.7 dB | | |
 | f0 against a best-fit line in VC (stretch) | at most 5% | 33.4% | 12.6% | 35.8% | 21.3% | 39.3% |
 
@@ -237,8 +239,10 @@ the control ends and the searches for 2, 4 and 8 kHz.
 
 Output noise density at OUT with f0 trimmed to 20 kHz and the bandwidth to 4 kHz, from the
 sign-off run's noise bench at tt, ss_cold and ff_hot (extracted). The integrated figure from
-1 kHz to 100 kHz is 85.3 uV to 114.0 uV against the specification's 150 uV. The largest single
-share at tt is 21 uV, from one nMOS of the core.
+1 kHz to 100 kHz is 66.9 uV to 107.7 uV against the specification's 150 uV. The largest single
+share at tt is 21.4 uV, from xa2.xmn2, one nMOS of the second CFOA's lower Z mirror. The Z mirrors
+hold 61% to 66% of the noise power at the three corners, and the filtered bias lines 2.0% to 2.6%
+(README, Noise).
 
 ## Distortion
 
@@ -248,18 +252,18 @@ They run the thd bench's own setting, so they agree with the sign-off run at 10,
 
 | f0 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 kHz | -48.1 dB | -44.8 dB | -44.2 dB |
-| 15 kHz | -48.6 dB | -44.2 dB | -46.4 dB |
-| 20 kHz | -48.4 dB | -44.1 dB | -45.2 dB |
-| 25 kHz | -45.7 dB | -42.8 dB | -43.2 dB |
-| 30 kHz | -44.5 dB | -42.9 dB | -43.1 dB |
-| 35 kHz | -44.7 dB | -43.1 dB | -43.7 dB |
-| 40 kHz | -45.4 dB | -43.5 dB | -44.4 dB |
+| 10 kHz | -48.1 dB | -44.7 dB | -44.3 dB |
+| 15 kHz | -48.5 dB | -44.0 dB | -46.4 dB |
+| 20 kHz | -48.2 dB | -43.7 dB | -45.1 dB |
+| 25 kHz | -45.4 dB | -42.4 dB | -43.2 dB |
+| 30 kHz | -44.1 dB | -42.2 dB | -43.0 dB |
+| 35 kHz | -44.3 dB | -42.3 dB | -43.7 dB |
+| 40 kHz | -44.8 dB | -42.4 dB | -44.4 dB |
 
-The worst THD lies between the thd bench's settings, at 25 kHz to 30 kHz where the top parts of
-R1 and R2 have turned on, 0.7 dB to 1.2 dB above the worst of 10, 20 and 40 kHz. The worst
-figure over the range is -42.8 dB, at 25 kHz at ss_cold. In mismatch the worst sample at tt reads
--40.6 dB at 10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold
+The worst THD lies between the thd bench's settings, at 30 kHz at each corner, where the top parts
+of R1 and R2 have turned on, 0.2 dB to 1.3 dB above the worst of 10, 20 and 40 kHz. The worst
+figure over the range is -42.2 dB, at 30 kHz at ss_cold. In mismatch the worst sample at tt reads
+-42.5 dB at 10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold
 (crossings run, schematic).
 
 ![THD against f0](datasheet_thd.png)
@@ -276,11 +280,13 @@ block. The limit of 200 uA binds at tt only.
 
 | Corner | Run | Core | vcmgen | bias | Total |
 |---|---|---|---|---|---|
-| tt | sign-off, extracted | 79.7 uA | 47.7 uA | 10.2 uA | 137.6 uA |
-| ss_cold | datasheet, extracted | 82.2 uA | 41.9 uA | 10.1 uA | 134.3 uA |
-| ff_hot | datasheet, extracted | 135.2 uA | 54.1 uA | 10.2 uA | 199.6 uA |
+| tt | sign-off, extracted | 80.8 uA | 47.7 uA | 10.2 uA | 138.7 uA |
+| ss_cold | datasheet, extracted | 83.3 uA | 41.9 uA | 10.1 uA | 135.4 uA |
+| ff_hot | datasheet, extracted | 136.4 uA | 54.1 uA | 10.2 uA | 200.7 uA |
 
-At ff_hot the current is 0.4 uA under 200 uA.
+At ff_hot the current is 0.7 uA over 200 uA, where the limit does not bind. The lead's replica
+draws 1.15 uA at every corner, and its datasheet run at ff_hot ends with the row judged there as
+missed, since the datasheet's configuration judges the idd row at each corner it runs.
 
 ## Start-up and settling
 
@@ -292,8 +298,8 @@ plan's budget is 5 ms at every corner.
 
 | Event | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| power-up, VC = 0.7 V | 1.75 ms | 1.06 ms | 1.58 ms |
-| VC from 0.7 V to VDD/2 | 1.28 ms | 1.82 ms | 0.91 ms |
+| power-up, VC = 0.7 V | 1.65 ms | 1.84 ms | 1.58 ms |
+| VC from 0.7 V to VDD/2 | 1.29 ms | 1.86 ms | 0.92 ms |
 | VC from VDD/2 to 0.7 V | 1.65 ms | 1.59 ms | 1.48 ms |
 
 These are the datasheet's settle runs (extracted). The time is set by the gate nets of R1 and R2,
@@ -308,7 +314,7 @@ bench drives each pin through 10 kOhm, and no other source resistance was simula
 bench at tt the four 10 kOhm resistors add under 0.01 uV to the output noise. The DACs must be
 referenced to the VCM pin, because the quads see VC as the difference from VCM. At tt the f0 law
 gives 45 kHz per volt of VC at 10 kHz, so an error of 10 mV in VC moves f0 there by about 4.5%.
-After a step of VC, f0 takes up to 1.8 ms to settle within 1%, whatever the DAC's own speed.
+After a step of VC, f0 takes up to 1.9 ms to settle within 1%, whatever the DAC's own speed.
 
 VCM loading. VCM is the far end of R2 and the return of the output load, of the front end and
 of the control DACs, so its output resistance is in series with R2. The plan's budget is at most
@@ -327,7 +333,7 @@ beyond the benches' own was simulated. VCM settles within 1 mV about 1.1 ms afte
 ramp at ss_cold (design notes, Mid-rail start-up, schematic).
 
 Input. IN sits at VCM for DC. The benches drive it from 1 kOhm, which adds to R0 in the bandwidth
-law. The untrimmed output offset from VCM is -24.9 mV to +19.0 mV (mean -/+ 3 sigma of 20 samples
+law. The untrimmed output offset from VCM is -28.2 mV to +24.4 mV (mean -/+ 3 sigma of 20 samples
 at tt, sign-off run, extracted).
 
 Bias. IBIAS takes 5 uA into an nMOS diode to VSS. The pin carries no block current, since the
@@ -336,8 +342,8 @@ bias block mirrors it into its own gate lines.
 ## Layout
 
 `layout/core.py` draws `bpf_core` with klayout.db from the kit's own Magic device generators. The
-core measures 744.3 um by 662.5 um (493,100 um2). DRC finds no violation in the KLayout deck or in
-Magic's full rules, LVS matches 274 devices and 12 ports, and the extraction adds 10.55 pF of
+core measures 742.0 um by 769.0 um (570,600 um2). DRC finds no violation in the KLayout deck or in
+Magic's full rules, LVS matches 314 devices and 12 ports, and the extraction adds 13.11 pF of
 wiring capacitance (core run). Antenna rules were not run, and the density rules are not
 applied to this cell. Each CFOA has a row of its own, the quads' main pairs of R1 and R2
 are interdigitated with dummies at both ends, C1 and C2 are arrays of forty 25 um units each, and
@@ -358,26 +364,26 @@ of the two drawn CFOAs cut from the extraction, of the schematic quads with thei
 of the passive parts copied from the extraction, with the extracted wiring capacitance added. It
 is not valid outside 0.5 V to 1.8 V of VC and VC0, where its tables end.
 
-The model follows the extracted core within 0.36% in f0 and 3.60% in bandwidth over VC of 1.0 to
-1.45 V and VC0 of 0.9 to 1.25 V at tt, ss_cold and ff_hot (model run, table above). The
+The model follows the extracted core within 0.42% in f0 and 3.87% in bandwidth over VC of 1.0 to
+1.55 V and VC0 of 0.8 to 1.25 V at tt, ss_cold and ff_hot (sign-off run, table above). The
 records below come from the model alone at VC0 = 1.03 V (model run). The dynamic range is the
 output's rms at the input level that gives -40 dB THD, over the output noise from 1 kHz to 100 kHz.
 
 | Corner | f0 | Bandwidth | Output noise | Input at -40 dB THD | Dynamic range |
 |---|---|---|---|---|---|
-| tt | 10 kHz | 3.96 kHz | 89.0 uV | 214 mV | 63.7 dB |
-| tt | 20 kHz | 4.04 kHz | 88.7 uV | 313 mV | 65.5 dB |
-| tt | 40 kHz | 4.29 kHz | 101.3 uV | 448 mV | 63.4 dB |
-| ss_cold | 10 kHz | 2.07 kHz | 97.9 uV | 255 mV | 62.8 dB |
-| ss_cold | 20 kHz | 2.16 kHz | 104.4 uV | 391 mV | 63.7 dB |
-| ss_cold | 40 kHz | 2.43 kHz | 135.9 uV | 700 mV | 60.7 dB |
-| ff_hot | 10 kHz | 6.34 kHz | 90.5 uV | 212 mV | 64.0 dB |
-| ff_hot | 20 kHz | 6.32 kHz | 90.0 uV | 281 mV | 65.6 dB |
-| ff_hot | 40 kHz | 6.18 kHz | 105.0 uV | 340 mV | 63.4 dB |
+| tt | 10 kHz | 3.95 kHz | 88.2 uV | 214 mV | 63.8 dB |
+| tt | 20 kHz | 3.96 kHz | 86.1 uV | 308 mV | 65.8 dB |
+| tt | 40 kHz | 3.95 kHz | 93.8 uV | 437 mV | 64.1 dB |
+| ss_cold | 10 kHz | 2.04 kHz | 95.1 uV | 252 mV | 63.1 dB |
+| ss_cold | 20 kHz | 2.00 kHz | 95.4 uV | 378 mV | 64.5 dB |
+| ss_cold | 40 kHz | 1.73 kHz | 119.6 uV | 674 mV | 61.9 dB |
+| ff_hot | 10 kHz | 6.34 kHz | 89.8 uV | 212 mV | 64.0 dB |
+| ff_hot | 20 kHz | 6.31 kHz | 87.8 uV | 281 mV | 65.8 dB |
+| ff_hot | 40 kHz | 6.12 kHz | 97.3 uV | 339 mV | 64.1 dB |
 
-The model's THD at 100 mV is 2.4 dB to 7.1 dB lower than the extracted core's at tt, because the
+The model's THD at 100 mV is 2.4 dB to 7.0 dB lower than the extracted core's at tt, because the
 CFOAs' own even order is not in it, so these dynamic ranges are high by up to that much at 40 kHz.
-Its noise at 20 kHz at tt is 2.7% under the noise bench's on the extraction. The design notes,
+Its noise at 20 kHz at tt is 2.8% over the noise bench's on the extraction. The design notes,
 section Behavioural model, give the fit and its failures.
 
 ## Open items
@@ -386,10 +392,10 @@ The pending list holds every row not yet met and every part not yet built.
 
 | Item | State | Best figure |
 |---|---|---|
-| Bandwidth against its law at tt | missed on the extraction | 8.28% against 5%, with the ring ratio at ff_hot at 0.196 |
 | Row labels of the sign-off tool | the tool labels extracted rows as schematic | not a figure |
+| f0 lock loop | not built | not a figure |
 
-Two stretch rows are missed and gate nothing. f0 lies up to 25.7% to 34.2% from its best-fit line
-in VC at the corners and 12.6% to 39.3% at the crossings, against 5%, because the law bends where
-the top parts of R1 and R2 turn on. The output noise is 85.3 uV to 114.0 uV against the stretch
-row's 90 uV.
+Two stretch rows are missed and gate nothing. f0 lies 25.7% to 34.2% from its best-fit line in VC
+at the corners and 12.6% to 39.3% at the crossings, against 5%, because the law bends where the
+top parts of R1 and R2 turn on. The output noise is 66.9 uV to 107.7 uV against the stretch row's
+90 uV, missed at ff_hot only.

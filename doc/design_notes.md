@@ -680,7 +680,10 @@ extraction now holds 268 transistors and 101 poly resistors. The CFOA's degenera
 LVS's tolerance. On the extraction, one bench at one corner now takes 37 s (func at tt), 43 s
 (stab at ff_hot), 78 s (tune at tt) and under 5 minutes (thd at tt, 30 minutes and more before).
 The whole of `signoff run signoff/bpf.toml`, every row at three corners with the mismatch samples
-on the extraction, took 17 minutes with `-j 6`.
+on the extraction, took 17 minutes with `-j 6`. With the tracking leads, the bias-line filters and the model's wider
+grid, `bash .ci/run` on a clean clone of commit 9d59b76 took 44.6 minutes, of which the spec check
+of `signoff/bpf.toml` took 32 minutes, over the 30 minutes that CI aims at. No run has yet split
+that time by bench.
 
 ## Each CFOA in a row of its own
 
@@ -1134,46 +1137,50 @@ are not in the tables.
 `make model-records` fits the model at tt, ss_cold and ff_hot and then runs the model alone
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
-reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. A run of `make model-records`
-with the model that holds the Z and Y ports' falling conductance, X1's wiring and W2's coupling
-gave the figures below, first f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
+reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The figures below come from its
+steps run on commit 9d59b76, the core with the tracking leads and the bias-line filters, the model
+fitted to its extraction. First f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 
 | VC | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.7 V | 4.00 kHz | 3.18 kHz | 5.98 kHz |
-| 0.8 V | 4.63 kHz | 3.26 kHz | 8.07 kHz |
+| 0.8 V | 4.63 kHz | 3.26 kHz | 8.06 kHz |
 | 0.9 V | 6.39 kHz | 3.80 kHz | 11.31 kHz |
-| 1.0 V | 9.52 kHz | 5.59 kHz | 15.31 kHz |
-| 1.1 V | 13.65 kHz | 8.72 kHz | 20.25 kHz |
-| 1.2 V | 18.26 kHz | 13.12 kHz | 27.55 kHz |
-| 1.3 V | 24.17 kHz | 18.23 kHz | 37.96 kHz |
-| 1.4 V | 33.98 kHz | 24.20 kHz | 49.59 kHz |
-| 1.5 V | 46.83 kHz | 33.51 kHz | 60.64 kHz |
-| VDD/2 | 65.57 kHz | 43.54 kHz | 82.03 kHz |
+| 1.0 V | 9.52 kHz | 5.59 kHz | 15.30 kHz |
+| 1.1 V | 13.64 kHz | 8.72 kHz | 20.23 kHz |
+| 1.2 V | 18.25 kHz | 13.12 kHz | 27.54 kHz |
+| 1.3 V | 24.16 kHz | 18.22 kHz | 37.94 kHz |
+| 1.4 V | 33.96 kHz | 24.19 kHz | 49.56 kHz |
+| 1.5 V | 46.81 kHz | 33.50 kHz | 60.61 kHz |
+| VDD/2 | 65.54 kHz | 43.53 kHz | 81.98 kHz |
 
 Outside the grid that the model bench judges, the model's f0 at VC = 0.7 V and VDD/2 is within
-0.3% of the tune bench's on the extraction (4.00, 3.19 and 6.00 kHz, and 65.7, 43.6 and
-82.0 kHz). The dynamic range below is the output's rms at -40 dB THD over the output noise.
+0.3% of the tune bench's on the extraction in the CI run of the same commit (3.99, 3.18 and
+6.00 kHz, and 65.7, 43.6 and 82.0 kHz). The dynamic range below is the output's rms at -40 dB THD
+over the output noise.
 
 | Corner | f0 | VC | Bandwidth | Output noise | THD at 100 mV in | Input at -40 dB THD | Dynamic range |
 |---|---|---|---|---|---|---|---|
-| tt | 10 kHz | 1.012 V | 3.96 kHz | 89.0 uV | -50.5 dB | 214 mV | 63.7 dB |
-| tt | 20 kHz | 1.233 V | 4.04 kHz | 88.7 uV | -51.7 dB | 312 mV | 65.5 dB |
-| tt | 40 kHz | 1.448 V | 4.27 kHz | 101.6 uV | -52.5 dB | 447 mV | 63.4 dB |
-| ss_cold | 10 kHz | 1.131 V | 2.07 kHz | 97.9 uV | -50.0 dB | 255 mV | 62.8 dB |
-| ss_cold | 20 kHz | 1.332 V | 2.15 kHz | 104.5 uV | -50.3 dB | 391 mV | 63.7 dB |
-| ss_cold | 40 kHz | 1.551 V | 2.41 kHz | 136.6 uV | -51.9 dB | 699 mV | 60.7 dB |
-| ff_hot | 10 kHz | 0.862 V | 6.34 kHz | 90.5 uV | -52.4 dB | 212 mV | 64.0 dB |
-| ff_hot | 20 kHz | 1.095 V | 6.31 kHz | 90.0 uV | -53.9 dB | 281 mV | 65.6 dB |
-| ff_hot | 40 kHz | 1.317 V | 6.14 kHz | 105.3 uV | -52.9 dB | 339 mV | 63.4 dB |
+| tt | 10 kHz | 1.012 V | 3.95 kHz | 88.2 uV | -50.5 dB | 214 mV | 63.8 dB |
+| tt | 20 kHz | 1.233 V | 3.96 kHz | 86.1 uV | -51.5 dB | 308 mV | 65.8 dB |
+| tt | 40 kHz | 1.448 V | 3.95 kHz | 93.8 uV | -51.8 dB | 437 mV | 64.1 dB |
+| ss_cold | 10 kHz | 1.131 V | 2.04 kHz | 95.1 uV | -49.9 dB | 252 mV | 63.1 dB |
+| ss_cold | 20 kHz | 1.332 V | 2.00 kHz | 95.4 uV | -49.6 dB | 378 mV | 64.5 dB |
+| ss_cold | 40 kHz | 1.551 V | 1.73 kHz | 119.6 uV | -49.9 dB | 674 mV | 61.9 dB |
+| ff_hot | 10 kHz | 0.863 V | 6.34 kHz | 89.8 uV | -52.5 dB | 212 mV | 64.0 dB |
+| ff_hot | 20 kHz | 1.096 V | 6.31 kHz | 87.8 uV | -53.9 dB | 281 mV | 65.8 dB |
+| ff_hot | 40 kHz | 1.318 V | 6.12 kHz | 97.3 uV | -52.9 dB | 339 mV | 64.1 dB |
 
-The model's noise at 20 kHz at tt, 88.7 uV, is 2.7% under the noise bench's 91.1 uV on the
-extraction at the same f0 and a 4 kHz bandwidth. Its distortion is lower than the transistors'.
-The thd bench on the extraction at tt gives -48.1, -48.4 and -45.4 dB at 10, 20 and 40 kHz, mostly
-second harmonic (-49.9, -49.0 and -45.9 dB), where the model gives -50.5, -51.7 and -52.5 dB. The
-model's even order comes from the quad tables alone, and the rest comes from the CFOAs' class-AB
-followers and mirrors, which the model keeps linear. The dynamic range above is therefore a few
-dB high at 40 kHz. The noise and THD columns are not gated by any row.
+The model's noise at 20 kHz at tt, 86.1 uV, is 2.8% over the noise bench's 83.7 uV on the
+extraction at the same f0 and a 4 kHz bandwidth (CI run). At ss_cold the bandwidth narrows from
+2.04 kHz at 10 kHz to 1.73 kHz at 40 kHz, where the earlier core with the poly leads widened it to
+2.41 kHz. The tracking lead stands lowest at ss_cold, 644 Ohm, so the CFOAs' lag there is no longer
+over-compensated at the top of the range, as the ring ratio of 0.256 at ss_cold also shows. The
+model's distortion is lower than the transistors'. The thd bench on the extraction at tt gives
+-48.1, -48.2 and -44.8 dB at 10, 20 and 40 kHz (CI run), where the model gives -50.5, -51.5 and
+-51.8 dB. The model's even order comes from the quad tables alone, and the rest comes from the
+CFOAs' class-AB followers and mirrors, which the model keeps linear. The dynamic range above is
+therefore a few dB high at 40 kHz. The noise and THD columns are not gated by any row.
 
 ### The planted quad slip and the model
 
