@@ -914,7 +914,11 @@ which the channel conducts, and the extraction names drain and source of a finge
 the core's current summed to 40.2 uA against 79.7 uA. A channel can only draw current from the
 supply rail, so the post now takes the magnitude of that current at a supply terminal. On the
 extraction at tt the blocks then add up to 137.6 uA, with 79.7 uA in the core, 47.7 uA in the
-mid-rail buffer and 10.2 uA in the bias.
+mid-rail buffer and 10.2 uA in the bias. The tracking leads' replica adds 1.15 uA at every corner. In the CI run of
+9d59b76 the blocks add up to 138.7 uA at tt, with 80.8 uA in the core, 0.7 uA over the plan's
+budget of 138 uA, and the datasheet's run at ff_hot reads 200.7 uA, over the 200 uA that the
+specification binds at tt only. Half the replica current at the same device densities would take
+back 0.57 uA, which was not run.
 
 ## f0 error budget
 
