@@ -747,13 +747,14 @@ The X nodes sum the quad currents at tens of kilohms, and 33 fF of coupling from
 as a capacitor across R1, which widened the band at tt. X1 and X2 now keep both neighbouring
 tracks free (`GUARDED` in `layout/core.py`), which left 18 fF and took the law from 8.95% to 8.28%.
 
-The row law_bw_tt stays on the pending list at 8.28% (on the extraction at tt, with the ring ratio
+With the poly leads the row law_bw_tt stood on the pending list at 8.28% (on the extraction at tt, with the ring ratio
 at ff_hot 0.196). Three drawings of the core (the MIM top plates, the risers and track spacing,
 and the CFOA rows with the X guard) and the lead values above are its recorded attempts on the
 extraction. What would move off the line is a lead that rises with temperature as the CFOAs' lag
 does, or a CFOA whose inner currents rise with temperature. An n+ diffusion resistor for the lead
 (1.4e-3/K and 10% low at its low corner, against 0.5e-3/K and 15% low for the poly) would give
-about 13% more lead at ff_hot against tt, which is not enough alone. Neither was tried.
+about 13% more lead at ff_hot against tt, which is not enough alone. Neither was tried. The next
+section tries the tracking lead, which took the row off the pending list.
 
 ## Phase leads that track the CFOAs' lag
 
