@@ -3,7 +3,7 @@ from collections import defaultdict
 
 import numpy as np
 
-from piri import raw
+from piri import noise, raw
 from benches.common import emit, read_table, run_folder
 
 WINDOW = (2.5e-3, 3e-3)
@@ -24,41 +24,13 @@ WRAPPED = ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_1p41")
 DEVICES.update({name: DEVICES["sky130_fd_pr__res_high_po"] for name in WRAPPED})
 
 
-def logical_lines(path):
-    lines = []
-    for line in path.read_text().lower().splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def netlist(paths):
     # subcircuit name to (ports, instances); the top level is under None
-    cells = {None: ([], [])}
-    current = None
-    control = False
-    for path in paths:
-        for line in logical_lines(path):
-            words = line.split()
-            if words[0] in (".control", ".endc"):
-                control = words[0] == ".control"
-            elif control:
-                continue
-            elif words[0] == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word]
-                current = words[1]
-                cells[current] = (ports, [])
-            elif words[0] == ".ends":
-                current = None
-            elif words[0].startswith("x"):
-                plain = [word for word in words if "=" not in word]
-                cells[current][1].append((plain[0], plain[1:-1], plain[-1]))
-    return cells
+    found = noise.subcircuits("\n".join(path.read_text().lower() for path in paths))
+    return {
+        name or None: (ports, [(element.name, element.nets, element.model) for element in elements if element.name.startswith("x")])
+        for name, (ports, elements) in found.items()
+    }
 
 
 def supply_terminals(cells):
