@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget ci clean
+.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget flow reset ci clean
 
 all: venv layout model
 
@@ -78,6 +78,14 @@ budget: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/budget/corners > build/budget/corners.log || { cat build/budget/corners.log; exit 1; }
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/budget.toml budget ac --corner tt -j 2 --samples 20 --out build/budget/samples > build/budget/samples.log || { cat build/budget/samples.log; exit 1; }
 	$(RUN) -m piri.budget build/budget/corners build/budget/samples
+
+# lockctl routed by the stock flow into FLOW_WORK, then its netlist through the reset test
+FLOW_WORK ?= build/flow
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+
+reset: flow
+	bash benches/reset.sh $(FLOW_WORK)/results/sky130hd/lockctl/base/6_final.v
 
 ci:
 	bash .ci/run

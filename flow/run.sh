@@ -11,8 +11,9 @@ WORK=$(cd "$WORK" && pwd)
 for tool in make yosys openroad; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
-: "${FLOW_HOME:?FLOW_HOME is not set}"
-: "${PDK_ROOT:?PDK_ROOT is not set}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+test -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" || { echo "missing kit: sky130_fd_sc_hd under $PDK_ROOT" >&2; exit 1; }
 test -f "$FLOW_HOME/platforms/sky130hd/config.mk" || { echo "missing platform: sky130hd under $FLOW_HOME" >&2; exit 1; }
 test -f "$ROOT/rtl/lockctl.sv" || { echo "missing source: $ROOT/rtl/lockctl.sv" >&2; exit 1; }
 
