@@ -29,6 +29,7 @@ set_output_delay {*}$outside -min 0 [all_outputs]
 
 # CO moves with the tone and is sampled at CI's rising edge, so it has no hold; its bound keeps
 # the port-to-flop delay small beside the 0.8 us of 1% of f0
+set_input_delay 0 -clock CI [get_ports CO]
 set_max_delay 5 -ignore_clock_latency -from [get_ports CO]
 set_false_path -hold -from [get_ports CO]
 
