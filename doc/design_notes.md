@@ -1315,3 +1315,59 @@ margin on the ring at ff_hot from a lead that tracks the CFOAs' lag, as that sec
 The runs, each on the extraction with `-j 1 --samples 0`: `signoff sim signoff/bpf.toml noise
 --corner tt` (and ss_cold, ff_hot), `idd --corner tt`, `law --corner tt`, `stab --corner ff_hot` and
 `func --corner ss_cold`. `signoff run signoff/core.toml` passes DRC and LVS on the drawing.
+
+## Logic flow
+
+`lockctl` is placed and routed by the kit's stock OpenROAD flow on sky130hd. `bash flow/run.sh
+[WORK]` (or `make flow`) reads `rtl/lockctl.sv` through Yosys's built-in slang front end, runs the
+flow into WORK (by default `build/flow`, never into the installed flow), then reads the routed
+database once for each Liberty corner and prints six figures. Each corner has its own openroad
+session with one Liberty view, the flow's SPEF and the committed SDC read after the tree. The DRC
+figure is the router's last count, which must agree with the lines of its report. The antenna
+figure is `check_antennas` on the final database. A failed step, a missing result or a missing
+figure stops the script with a non-zero exit.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow, fast | the flow repairs both corners at once, not the typical one |
+| SLOW_LIB_FILES | `sky130_fd_sc_hd__ss_n40C_1v60.lib` | ss at -40 C and 1.60 V, the logic supply at ss_cold |
+| FAST_LIB_FILES | `sky130_fd_sc_hd__ff_100C_1v95.lib` | ff at 1.95 V, the kit's hottest view beside ff_hot's 105 C |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | the flow's final slack sits within a few tens of ps of a fresh read |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the port delays follow the built tree, so the SDC is read again before repair |
+| PRE_*_TCL of each legalisation | `flow/padding.tcl` | conb_1 beside some cells breaks npc.2, so it gets one site of padding on each side |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | the routed block is small, and routing stays clean at the first try |
+| OR_SEED, NUM_CORES | 1, 2 | a fixed detailed route, and two threads beside the other runs |
+
+The SDC clocks CLK at 1 MHz and CI at 25 us, the shortest tone period, in two asynchronous groups,
+since each decision crosses into CLK through its own synchroniser. The chip's controls and the
+outputs carry 200 ns (max) and 0 ns (min) against the mean arrival of CLK at the registers, with an
+inv_2 as driver and 20 fF of load. CO moves with the tone and has no hold. Its path to the
+decision flop and to its synchroniser is bounded to 5 ns, small beside the 0.8 us of 1% of f0. A
+5% derate applies early and late.
+
+The last run, `signoff run signoff/lockloop.toml -j 2` in a copy of the tree that held the logic's
+first committed RTL, gave these figures on the flow's own extraction (OpenRCX). The worst setup
+path at both corners is the 5 ns bound on CO. The CLK paths keep about 795 ns.
+
+| Figure | Value |
+|---|---|
+| setup_slack_slow_ns | 4.2343 |
+| setup_slack_fast_ns | 4.7974 |
+| hold_slack_slow_ns | 0.4599 |
+| hold_slack_fast_ns | 0.1485 |
+| drc_violations | 0 |
+| antenna_violations | 0 |
+
+The logic synthesises to 753 cells and routes in about 5 minutes. In that run the logic bench and
+the reset test had no scripts yet, and the planted fault's patch had no file, so those rows failed.
+
+The first SDC bounded CO with `set_max_delay` alone. The timer then counted the decision flop's D
+and the first CO synchroniser stage as unconstrained endpoints, though it timed the bound. An
+input delay of 0 against CI on CO made every endpoint constrained. Before the change the hold
+slack was 0.4252 ns (slow) and 0.1680 ns (fast), and the setup slack 4.2309 ns and 4.7959 ns (`bash
+flow/run.sh` on the same RTL). The hold figures moved because the repair took other paths.
+
+The platform's OpenRCX rules hold one nominal model, so both corners read the same SPEF, with no
+high RC at slow or low RC at fast. The reset release is timed against CLK only. The CI flop's
+release is not timed, since the two clocks are asynchronous. This RTL needs no tie cell, so the
+conb_1 padding was not exercised.
