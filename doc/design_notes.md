@@ -1332,7 +1332,7 @@ figure stops the script with a non-zero exit.
 | CORNERS | slow, fast | the flow repairs both corners at once, not the typical one |
 | SLOW_LIB_FILES | `sky130_fd_sc_hd__ss_n40C_1v60.lib` | ss at -40 C and 1.60 V, the logic supply at ss_cold |
 | FAST_LIB_FILES | `sky130_fd_sc_hd__ff_100C_1v95.lib` | ff at 1.95 V, the kit's hottest view beside ff_hot's 105 C |
-| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | the flow's final slack sits within a few tens of ps of a fresh read |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | the repair aims past zero, so that a fresh read with one corner loaded stays positive |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the port delays follow the built tree, so the SDC is read again before repair |
 | PRE_*_TCL of each legalisation | `flow/padding.tcl` | conb_1 beside some cells breaks npc.2, so it gets one site of padding on each side |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | the routed block is small, and routing stays clean at the first try |
@@ -1342,8 +1342,10 @@ The SDC clocks CLK at 1 MHz and CI at 25 us, the shortest tone period, in two as
 since each decision crosses into CLK through its own synchroniser. The chip's controls and the
 outputs carry 200 ns (max) and 0 ns (min) against the mean arrival of CLK at the registers, with an
 inv_2 as driver and 20 fF of load. CO moves with the tone and has no hold. Its path to the
-decision flop and to its synchroniser is bounded to 5 ns, small beside the 0.8 us of 1% of f0. A
-5% derate applies early and late.
+decision flop is bounded to 5 ns, small beside the 0.8 us of 1% of f0. Its path to its own
+synchroniser on CLK lies across the two groups and is not timed, like CI's. A 5% derate applies
+early and late. Without it the setup slack at slow read 4.2497 ns in place of 4.2309 ns on the
+first run's database.
 
 The last run, `signoff run signoff/lockloop.toml -j 2` in a copy of the tree that held the logic's
 first committed RTL, gave these figures on the flow's own extraction (OpenRCX). The worst setup
