@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget flow reset ci clean
+.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget ci clean
 
 all: venv layout model
 
@@ -81,6 +81,7 @@ budget: venv layout
 
 # lockctl routed by the stock flow into FLOW_WORK, then its netlist through the reset test
 FLOW_WORK ?= build/flow
+.PHONY: flow reset
 flow:
 	bash flow/run.sh $(FLOW_WORK)
 
