@@ -1344,11 +1344,12 @@ outputs carry 200 ns (max) and 0 ns (min) against the mean arrival of CLK at the
 inv_2 as driver and 20 fF of load. CO moves with the tone and has no hold. Its path to the
 decision flop is bounded to 5 ns, small beside the 0.8 us of 1% of f0. Its path to its own
 synchroniser on CLK lies across the two groups and is not timed, like CI's. A 5% derate applies
-early and late. Without it the setup slack at slow read 4.2497 ns in place of 4.2309 ns on the
-first run's database.
+early and late. Read without it, the first database below gave 4.2497 ns of setup slack at slow in
+place of 4.2309 ns.
 
-The last run, `signoff run signoff/lockloop.toml -j 2` in a copy of the tree that held the logic's
-first committed RTL, gave these figures on the flow's own extraction (OpenRCX). The worst setup
+The last run, `signoff run signoff/lockloop.toml -j 2` in a copy of the tree under `build/` that
+held the logic's RTL, bench and reset test as committed at 18:08, gave these figures on the flow's
+own extraction (OpenRCX). The worst setup
 path at both corners is the 5 ns bound on CO. The CLK paths keep about 795 ns.
 
 | Figure | Value |
@@ -1360,8 +1361,10 @@ path at both corners is the 5 ns bound on CO. The CLK paths keep about 795 ns.
 | drc_violations | 0 |
 | antenna_violations | 0 |
 
-The logic synthesises to 753 cells and routes in about 5 minutes. In that run the logic bench and
-the reset test had no scripts yet, and the planted fault's patch had no file, so those rows failed.
+That RTL synthesises to 837 cells, and the flow takes about 5 minutes. The same run's reset test
+on the routed netlist gave `unknown_outputs = 0`. Its logic bench gave 18 failures, a figure of
+the logic's own, and its fault failed because the planted patch had no file yet. The RTL committed
+before it (753 cells) gave the same six figures.
 
 The first SDC bounded CO with `set_max_delay` alone. The timer then counted the decision flop's D
 and the first CO synchroniser stage as unconstrained endpoints, though it timed the bound. An
