@@ -1335,7 +1335,7 @@ figure stops the script with a non-zero exit.
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | the repair aims past zero, so that a fresh read with one corner loaded stays positive |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the port delays follow the built tree, so the SDC is read again before repair |
 | PRE_*_TCL of each legalisation | `flow/padding.tcl` | conb_1 beside some cells breaks npc.2, so it gets one site of padding on each side |
-| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | the routed block is small, and routing stays clean at the first try |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | a small block, which routes with no violation at this density |
 | OR_SEED, NUM_CORES | 1, 2 | a fixed detailed route, and two threads beside the other runs |
 
 The SDC clocks CLK at 1 MHz and CI at 25 us, the shortest tone period, in two asynchronous groups,
@@ -1344,13 +1344,13 @@ outputs carry 200 ns (max) and 0 ns (min) against the mean arrival of CLK at the
 inv_2 as driver and 20 fF of load. CO moves with the tone and has no hold. Its path to the
 decision flop is bounded to 5 ns, small beside the 0.8 us of 1% of f0. Its path to its own
 synchroniser on CLK lies across the two groups and is not timed, like CI's. A 5% derate applies
-early and late. Read without it, the first database below gave 4.2497 ns of setup slack at slow in
-place of 4.2309 ns.
+early and late. Read without it, the 753-cell database of the first SDC (below) gave 4.2497 ns of
+setup slack at slow in place of 4.2309 ns.
 
 The last run, `signoff run signoff/lockloop.toml -j 2` in a copy of the tree under `build/` that
-held the logic's RTL, bench and reset test as committed at 18:08, gave these figures on the flow's
-own extraction (OpenRCX). The worst setup
-path at both corners is the 5 ns bound on CO. The CLK paths keep about 795 ns.
+held the logic's latest RTL, bench and reset test, gave these figures on the flow's own extraction
+(OpenRCX). The worst setup path at both corners is the 5 ns bound on CO. The CLK paths keep about
+795 ns.
 
 | Figure | Value |
 |---|---|
