@@ -1374,5 +1374,7 @@ flow/run.sh` on the same RTL). The hold figures moved because the repair took ot
 
 The platform's OpenRCX rules hold one nominal model, so both corners read the same SPEF, with no
 high RC at slow or low RC at fast. The reset release is timed against CLK only. The CI flop's
-release is not timed, since the two clocks are asynchronous. This RTL needs no tie cell, so the
-conb_1 padding was not exercised.
+release is not timed, since the two clocks are asynchronous. The logic's RTL needs no tie cell. A
+stand-in of the same ports with a constant SWAP, run under `build/` by `bash flow/run.sh`, got one
+conb_1, which kept at least one clear site on each side from detailed placement through routing,
+with fill cells in the gaps at the end. Its six figures passed as well.
