@@ -1,0 +1,298 @@
+`timescale 1ns/1ps
+
+module lockctl (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       LOCK,
+    input  logic       LOAD,
+    input  logic [9:0] CODE_IN,
+    input  logic       CI,
+    input  logic       CO,
+    output logic [9:0] CODE,
+    output logic       LOCKED,
+    output logic       SWAP
+);
+
+    // timing in periods of the 1 MHz CLK
+    // 5 ms for power-up and the gate drives before the first window
+    localparam int SETTLE = 5000;
+    // the gate drives settle with a time constant of 0.39 ms (1.8 ms to 1%), so each halving of
+    // the residual costs 270 cycles, and a step of 2^lg codes waits lg of them to reach one LSB
+    localparam int WAIT_BASE = 100;
+    localparam int WAIT_BIT = 270;
+    // after a load or a hold the code may have moved by the full span
+    localparam int WAIT_FULL = WAIT_BASE + 10 * WAIT_BIT;
+
+    // window shape, in tone periods per half
+    // the exchange disturbs the coupled paths, so the first periods of each half are dropped
+    localparam int SKIP = 2;
+    localparam int COUNT_SEARCH = 4;
+    localparam int COUNT_TRACK = 8;
+    // a tone period must lie between 23 us (43 kHz) and 110 us (9.1 kHz), about 8% outside the
+    // lock range, so that 3 kHz and 45 kHz tones and noise alone give blind windows
+    localparam int PERIOD_MIN = 23;
+    localparam int PERIOD_MAX = 110;
+
+    // search and lock
+    localparam logic [9:0] MID_SCALE = 10'd512;
+    localparam logic [3:0] START_LG = 4'd8;
+    localparam logic [3:0] SCAN_LG = 4'd7;
+    localparam logic [3:0] FOUND_LG = 4'd6;
+    localparam logic [3:0] TOP_LG = 4'd8;
+    // three windows of one sign in a row double the step, so a far loaded code is left quickly
+    localparam logic [1:0] RUN_GROW = 2'd3;
+    localparam logic [2:0] REVERSALS = 3'd3;
+
+    typedef enum logic [1:0] {WAITING, COUNTING, DECIDING, HOLDING} state_t;
+
+    // phase decision at CI's own edge
+    logic decision;
+    always_ff @(posedge CI or negedge RST_N)
+        if (!RST_N) decision <= 1'b0;
+        else decision <= CO;
+
+    // synchronisers into CLK
+    logic [2:0] ci_sync, co_sync;
+    logic [1:0] decision_sync;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            ci_sync <= '0;
+            co_sync <= '0;
+            decision_sync <= '0;
+        end else begin
+            ci_sync <= {ci_sync[1:0], CI};
+            co_sync <= {co_sync[1:0], CO};
+            decision_sync <= {decision_sync[0], decision};
+        end
+
+    // The decision flop may change just after the CLK edge that catches CI, so the decision is
+    // read one cycle after CI's edge is seen.
+    logic ci_take, co_take;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            ci_take <= 1'b0;
+            co_take <= 1'b0;
+        end else begin
+            ci_take <= ci_sync[1] & ~ci_sync[2];
+            co_take <= co_sync[1] & ~co_sync[2];
+        end
+
+    state_t state;
+    logic [12:0] timer;
+    logic [3:0] edges, others;
+    logic [10:0] span;
+    logic signed [5:0] score;
+    logic blind;
+    logic [3:0] lg;
+    logic [1:0] run;
+    logic [2:0] reversals;
+    logic previous_down, have_previous;
+    logic seen, scanned, scan_down, scan_turned, scan_done;
+
+    // half shape for the present step
+    logic [3:0] count;
+    logic [10:0] span_min, half_limit;
+    assign count = (lg == 4'd0) ? 4'(COUNT_TRACK) : 4'(COUNT_SEARCH);
+    assign span_min = (lg == 4'd0) ? 11'(COUNT_TRACK * PERIOD_MIN) : 11'(COUNT_SEARCH * PERIOD_MIN);
+    assign half_limit = (lg == 4'd0) ? 11'((SKIP + COUNT_TRACK) * PERIOD_MAX)
+                                     : 11'((SKIP + COUNT_SEARCH) * PERIOD_MAX);
+
+    // edge bookkeeping within a half
+    logic last_edge, counted_edge, half_short, timed_out;
+    assign counted_edge = ci_take && (edges >= 4'(SKIP));
+    assign last_edge = ci_take && (edges + 4'd1 == 4'(SKIP) + count);
+    // the OUT path is CO before the exchange and CI after it, and one edge of slack allows for
+    // an edge that falls on the boundary of the counted span
+    assign half_short = SWAP ? (5'(count) + 5'd1 < 5'(others))
+                             : (5'(others) + 5'd1 < 5'(count));
+    assign timed_out = {2'b00, timer} >= 15'(half_limit);
+
+    // outcome of the window
+    logic tie, down, reversal, clear_next, at_end;
+    logic [3:0] lg_now, lg_next, lg_move;
+    logic [1:0] run_next;
+    logic [2:0] reversals_next;
+    logic [9:0] code_next, scan_code;
+    logic moved;
+
+    function automatic logic [9:0] shift_code(input logic [9:0] from, input logic to_lower,
+                                              input logic [3:0] lg_step);
+        logic [10:0] step, sum;
+        step = 11'd1 << lg_step;
+        sum = {1'b0, from} + step;
+        if (to_lower) shift_code = ({1'b0, from} > step) ? 10'({1'b0, from} - step) : 10'd0;
+        else shift_code = (sum > 11'd1023) ? 10'd1023 : 10'(sum);
+    endfunction
+
+    function automatic logic [12:0] wait_for(input logic [3:0] lg_step);
+        case (lg_step)
+            4'd0: wait_for = 13'(WAIT_BASE);
+            4'd1: wait_for = 13'(WAIT_BASE + 1 * WAIT_BIT);
+            4'd2: wait_for = 13'(WAIT_BASE + 2 * WAIT_BIT);
+            4'd3: wait_for = 13'(WAIT_BASE + 3 * WAIT_BIT);
+            4'd4: wait_for = 13'(WAIT_BASE + 4 * WAIT_BIT);
+            4'd5: wait_for = 13'(WAIT_BASE + 5 * WAIT_BIT);
+            4'd6: wait_for = 13'(WAIT_BASE + 6 * WAIT_BIT);
+            4'd7: wait_for = 13'(WAIT_BASE + 7 * WAIT_BIT);
+            default: wait_for = 13'(WAIT_BASE + 8 * WAIT_BIT);
+        endcase
+    endfunction
+
+    always_comb begin
+        tie = (score == 6'sd0);
+        down = (score > 6'sd0);
+        lg_now = (!seen && scanned) ? FOUND_LG : lg;
+        reversal = have_previous && (down != previous_down);
+        if (reversal) begin
+            run_next = 2'd1;
+            lg_next = (lg_now == 4'd0) ? 4'd0 : lg_now - 4'd1;
+        end else begin
+            run_next = (run == 2'd3) ? 2'd3 : run + 2'd1;
+            lg_next = (run_next >= RUN_GROW && lg_now < TOP_LG) ? lg_now + 4'd1 : lg_now;
+        end
+        code_next = tie ? CODE : shift_code(CODE, down, lg_next);
+        clear_next = (code_next > 10'd1) && (code_next < 10'd1022);
+        if (lg_next != 4'd0 || !clear_next) reversals_next = 3'd0;
+        else if ((tie || reversal) && lg_now == 4'd0 && reversals != 3'd7)
+            reversals_next = reversals + 3'd1;
+        else reversals_next = reversals;
+
+        scan_code = shift_code(CODE, scan_down, SCAN_LG);
+        at_end = (scan_code == 10'd0) || (scan_code == 10'd1023);
+        moved = !tie;
+        lg_move = tie ? 4'd0 : lg_next;
+    end
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            state <= WAITING;
+            timer <= 13'(SETTLE);
+            edges <= '0;
+            others <= '0;
+            span <= '0;
+            score <= '0;
+            blind <= 1'b0;
+            lg <= START_LG;
+            run <= '0;
+            reversals <= '0;
+            previous_down <= 1'b0;
+            have_previous <= 1'b0;
+            seen <= 1'b0;
+            scanned <= 1'b0;
+            scan_down <= 1'b1;
+            scan_turned <= 1'b0;
+            scan_done <= 1'b0;
+            CODE <= MID_SCALE;
+            LOCKED <= 1'b0;
+            SWAP <= 1'b0;
+        end else if (LOAD) begin
+            // the tracker starts from the loaded code
+            state <= WAITING;
+            timer <= WAIT_FULL;
+            lg <= 4'd0;
+            run <= '0;
+            reversals <= '0;
+            have_previous <= 1'b0;
+            seen <= 1'b0;
+            scanned <= 1'b0;
+            scan_down <= CODE_IN[9];
+            scan_turned <= 1'b0;
+            scan_done <= 1'b0;
+            CODE <= CODE_IN;
+            LOCKED <= 1'b0;
+            SWAP <= 1'b0;
+        end else if (!LOCK) begin
+            state <= HOLDING;
+            reversals <= '0;
+            LOCKED <= 1'b0;
+            SWAP <= 1'b0;
+        end else begin
+            case (state)
+                HOLDING: begin
+                    state <= WAITING;
+                    timer <= WAIT_FULL;
+                end
+
+                WAITING: begin
+                    if (timer != 13'd0) timer <= timer - 13'd1;
+                    else begin
+                        state <= COUNTING;
+                        edges <= '0;
+                        others <= '0;
+                        span <= '0;
+                        score <= '0;
+                        blind <= 1'b0;
+                        SWAP <= 1'b0;
+                    end
+                end
+
+                COUNTING: begin
+                    timer <= timer + 13'd1;
+                    if (edges >= 4'(SKIP)) span <= span + 11'd1;
+                    if (co_take && edges >= 4'(SKIP)) others <= others + 4'd1;
+                    if (ci_take) edges <= edges + 4'd1;
+                    // the decision reads inverted while the paths are exchanged
+                    if (counted_edge) score <= score + (((decision_sync[1] ^ SWAP)) ? 6'sd1 : -6'sd1);
+
+                    if (timed_out) begin
+                        blind <= 1'b1;
+                        state <= DECIDING;
+                    end else if (last_edge) begin
+                        if (half_short || span < span_min) blind <= 1'b1;
+                        if (!SWAP) begin
+                            SWAP <= 1'b1;
+                            timer <= '0;
+                            edges <= '0;
+                            others <= '0;
+                            span <= '0;
+                        end else state <= DECIDING;
+                    end
+                end
+
+                DECIDING: begin
+                    state <= WAITING;
+                    SWAP <= 1'b0;
+                    if (!blind) begin
+                        seen <= 1'b1;
+                        scanned <= 1'b0;
+                        scan_turned <= 1'b0;
+                        scan_done <= 1'b0;
+                        scan_down <= down;
+                        CODE <= code_next;
+                        timer <= wait_for(lg_move);
+                        if (!tie) begin
+                            lg <= lg_next;
+                            run <= run_next;
+                            previous_down <= down;
+                            have_previous <= 1'b1;
+                        end else lg <= lg_now;
+                        reversals <= reversals_next;
+                        LOCKED <= (reversals_next >= REVERSALS);
+                    end else begin
+                        // a blind window never moves a tracker that has seen the tone
+                        LOCKED <= 1'b0;
+                        reversals <= '0;
+                        have_previous <= 1'b0;
+                        run <= '0;
+                        if ((seen && lg == 4'd0) || scan_done) timer <= 13'(WAIT_BASE);
+                        else begin
+                            seen <= 1'b0;
+                            scanned <= 1'b1;
+                            CODE <= scan_code;
+                            timer <= wait_for(SCAN_LG);
+                            if (at_end) begin
+                                if (scan_turned) scan_done <= 1'b1;
+                                else begin
+                                    scan_turned <= 1'b1;
+                                    scan_down <= ~scan_down;
+                                end
+                            end
+                        end
+                    end
+                end
+
+                default: state <= WAITING;
+            endcase
+        end
+
+endmodule
