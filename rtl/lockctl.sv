@@ -16,18 +16,24 @@ module lockctl (
     // timing in periods of the 1 MHz CLK
     // 5 ms for power-up and the gate drives before the first window
     localparam int SETTLE = 5000;
-    // the gate drives settle with a time constant of 0.39 ms (1.8 ms to 1%), so each halving of
-    // the residual costs 270 cycles, and a step of 2^lg codes waits lg of them to reach one LSB
+    // The gate drives settle with a time constant of 0.39 ms (1.8 ms to 1%). A step of 2^lg codes
+    // waits 100 + 150 lg cycles, which leaves about 4% of a 256-code step and 3 codes of a 16-code
+    // step unsettled as the window opens; the window and the redundant search absorb the rest.
     localparam int WAIT_BASE = 100;
-    localparam int WAIT_BIT = 270;
+    localparam int WAIT_BIT = 150;
     // after a load or a hold the code may have moved by the full span
     localparam int WAIT_FULL = WAIT_BASE + 10 * WAIT_BIT;
 
     // window shape, in tone periods per half
     // the exchange disturbs the coupled paths, so the first periods of each half are dropped
     localparam int SKIP = 2;
-    localparam int COUNT_SEARCH = 4;
-    localparam int COUNT_TRACK = 8;
+    localparam int COUNT_SEARCH = 2;
+    localparam int COUNT_TRACK = 6;
+    // Once locked, longer windows and a dead zone of 4 net decisions keep the code from wandering
+    // in the 6 degrees rms of edge noise that 5 mV at IN gives a 50 mV tone, against about
+    // 1.3 degrees a code at 10 kHz.
+    localparam int COUNT_LOCKED = 16;
+    localparam int DEAD_ZONE = 4;
     // a tone period must lie between 23 us (43 kHz) and 110 us (9.1 kHz), about 8% outside the
     // lock range, so that 3 kHz and 45 kHz tones and noise alone give blind windows
     localparam int PERIOD_MIN = 23;
@@ -39,8 +45,9 @@ module lockctl (
     localparam logic [3:0] SCAN_LG = 4'd7;
     localparam logic [3:0] FOUND_LG = 4'd6;
     localparam logic [3:0] TOP_LG = 4'd8;
-    // three windows of one sign in a row double the step, so a far loaded code is left quickly
-    localparam logic [1:0] RUN_GROW = 2'd3;
+    // From a loaded or held code the step doubles on every second window of one sign until the
+    // first reversal, so that a far start is left quickly; the search from reset never grows.
+    localparam logic [1:0] RUN_GROW = 2'd2;
     localparam logic [2:0] REVERSALS = 3'd3;
 
     typedef enum logic [1:0] {WAITING, COUNTING, DECIDING, HOLDING} state_t;
@@ -79,32 +86,42 @@ module lockctl (
 
     state_t state;
     logic [12:0] timer;
-    logic [3:0] edges, others;
+    logic [4:0] edges, others;
     logic [10:0] span;
-    logic signed [5:0] score;
+    logic signed [6:0] score;
     logic blind;
     logic [3:0] lg;
     logic [1:0] run;
     logic [2:0] reversals;
-    logic previous_down, have_previous;
+    logic previous_down, have_previous, expanding;
     logic seen, scanned, scan_down, scan_turned, scan_done;
 
     // half shape for the present step
-    logic [3:0] count;
+    logic [4:0] count;
     logic [10:0] span_min, half_limit;
-    assign count = (lg == 4'd0) ? 4'(COUNT_TRACK) : 4'(COUNT_SEARCH);
-    assign span_min = (lg == 4'd0) ? 11'(COUNT_TRACK * PERIOD_MIN) : 11'(COUNT_SEARCH * PERIOD_MIN);
-    assign half_limit = (lg == 4'd0) ? 11'((SKIP + COUNT_TRACK) * PERIOD_MAX)
-                                     : 11'((SKIP + COUNT_SEARCH) * PERIOD_MAX);
+    always_comb
+        if (LOCKED) begin
+            count = 5'(COUNT_LOCKED);
+            span_min = 11'(COUNT_LOCKED * PERIOD_MIN);
+            half_limit = 11'((SKIP + COUNT_LOCKED) * PERIOD_MAX);
+        end else if (lg == 4'd0) begin
+            count = 5'(COUNT_TRACK);
+            span_min = 11'(COUNT_TRACK * PERIOD_MIN);
+            half_limit = 11'((SKIP + COUNT_TRACK) * PERIOD_MAX);
+        end else begin
+            count = 5'(COUNT_SEARCH);
+            span_min = 11'(COUNT_SEARCH * PERIOD_MIN);
+            half_limit = 11'((SKIP + COUNT_SEARCH) * PERIOD_MAX);
+        end
 
     // edge bookkeeping within a half
     logic last_edge, counted_edge, half_short, timed_out;
-    assign counted_edge = ci_take && (edges >= 4'(SKIP));
-    assign last_edge = ci_take && (edges + 4'd1 == 4'(SKIP) + count);
+    assign counted_edge = ci_take && (edges >= 5'(SKIP));
+    assign last_edge = ci_take && (edges + 5'd1 == 5'(SKIP) + count);
     // the OUT path is CO before the exchange and CI after it, and one edge of slack allows for
     // an edge that falls on the boundary of the counted span
-    assign half_short = SWAP ? (5'(count) + 5'd1 < 5'(others))
-                             : (5'(others) + 5'd1 < 5'(count));
+    assign half_short = SWAP ? (6'(count) + 6'd1 < 6'(others))
+                             : (6'(others) + 6'd1 < 6'(count));
     assign timed_out = {2'b00, timer} >= 15'(half_limit);
 
     // outcome of the window
@@ -139,8 +156,8 @@ module lockctl (
     endfunction
 
     always_comb begin
-        tie = (score == 6'sd0);
-        down = (score > 6'sd0);
+        tie = LOCKED ? (score < 7'(DEAD_ZONE) && score > -7'(DEAD_ZONE)) : (score == 7'sd0);
+        down = (score > 7'sd0);
         lg_now = (!seen && scanned) ? FOUND_LG : lg;
         reversal = have_previous && (down != previous_down);
         if (reversal) begin
@@ -148,12 +165,13 @@ module lockctl (
             lg_next = (lg_now == 4'd0) ? 4'd0 : lg_now - 4'd1;
         end else begin
             run_next = (run == 2'd3) ? 2'd3 : run + 2'd1;
-            lg_next = (run_next >= RUN_GROW && lg_now < TOP_LG) ? lg_now + 4'd1 : lg_now;
+            lg_next = (expanding && run_next >= RUN_GROW && lg_now < TOP_LG) ? lg_now + 4'd1 : lg_now;
         end
         code_next = tie ? CODE : shift_code(CODE, down, lg_next);
         clear_next = (code_next > 10'd1) && (code_next < 10'd1022);
         if (lg_next != 4'd0 || !clear_next) reversals_next = 3'd0;
-        else if ((tie || reversal) && lg_now == 4'd0 && reversals != 3'd7)
+        // the reversal that halves a step of 2 into the tracker counts too
+        else if (!tie && reversal && lg_now <= 4'd1 && reversals != 3'd7)
             reversals_next = reversals + 3'd1;
         else reversals_next = reversals;
 
@@ -177,6 +195,7 @@ module lockctl (
             reversals <= '0;
             previous_down <= 1'b0;
             have_previous <= 1'b0;
+            expanding <= 1'b0;
             seen <= 1'b0;
             scanned <= 1'b0;
             scan_down <= 1'b1;
@@ -193,6 +212,7 @@ module lockctl (
             run <= '0;
             reversals <= '0;
             have_previous <= 1'b0;
+            expanding <= 1'b1;
             seen <= 1'b0;
             scanned <= 1'b0;
             scan_down <= CODE_IN[9];
@@ -208,9 +228,13 @@ module lockctl (
             SWAP <= 1'b0;
         end else begin
             case (state)
+                // the tracker resumes from the held code as from a loaded one
                 HOLDING: begin
                     state <= WAITING;
                     timer <= WAIT_FULL;
+                    have_previous <= 1'b0;
+                    run <= '0;
+                    expanding <= (lg == 4'd0);
                 end
 
                 WAITING: begin
@@ -228,11 +252,11 @@ module lockctl (
 
                 COUNTING: begin
                     timer <= timer + 13'd1;
-                    if (edges >= 4'(SKIP)) span <= span + 11'd1;
-                    if (co_take && edges >= 4'(SKIP)) others <= others + 4'd1;
-                    if (ci_take) edges <= edges + 4'd1;
+                    if (edges >= 5'(SKIP)) span <= span + 11'd1;
+                    if (co_take && edges >= 5'(SKIP)) others <= others + 5'd1;
+                    if (ci_take) edges <= edges + 5'd1;
                     // the decision reads inverted while the paths are exchanged
-                    if (counted_edge) score <= score + (((decision_sync[1] ^ SWAP)) ? 6'sd1 : -6'sd1);
+                    if (counted_edge) score <= score + ((decision_sync[1] ^ SWAP) ? 7'sd1 : -7'sd1);
 
                     if (timed_out) begin
                         blind <= 1'b1;
@@ -263,9 +287,13 @@ module lockctl (
                         if (!tie) begin
                             lg <= lg_next;
                             run <= run_next;
+                            if (reversal || (!seen && scanned)) expanding <= 1'b0;
                             previous_down <= down;
                             have_previous <= 1'b1;
-                        end else lg <= lg_now;
+                        end else begin
+                            lg <= lg_now;
+                            run <= '0;
+                        end
                         reversals <= reversals_next;
                         LOCKED <= (reversals_next >= REVERSALS);
                     end else begin
