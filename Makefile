@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget ci clean
+.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget ci clean logic
 
 all: venv layout model
 
@@ -49,6 +49,10 @@ BENCH ?= thd
 CORNER ?= tt
 extracted: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/extracted.toml $(BENCH) --corner $(CORNER) -j 2 --samples 0 --out build/extracted-$(BENCH)-$(CORNER)
+
+# the lock logic's self-checking bench in Icarus
+logic:
+	benches/logic.sh
 
 crossings: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/crossings.toml

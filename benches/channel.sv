@@ -97,19 +97,21 @@ module channel #(
 
     // IN path: the tone's zero crossings, or noise alone
     always begin : in_path
-        real now, period, k, amplitude, sigma, rise, fall;
+        real now, period, k, amplitude, sigma, rise, fall, start;
         if (!tone_on()) #(uniform(3000.0, 15000.0)) in_square = ~in_square;
         else begin
             period = 1.0e12 / tone_mhz;
             amplitude = amp_uv * 1.0e-6;
             sigma = NOISE_IN / (amplitude * 2.0 * PI) * period;
+            // the timeline of this period holds even if the tone changes within it
+            start = origin;
             now = $realtime;
-            k = $floor((now - origin) / period) + 1.0;
-            rise = origin + k * period + jitter(sigma, period);
+            k = $floor((now - start) / period) + 1.0;
+            rise = start + k * period + jitter(sigma, period);
             if (rise < now + 1.0) rise = now + 1.0;
             #(rise - now) in_square = 1'b1;
             now = $realtime;
-            fall = origin + (k + 0.5) * period + jitter(sigma, period);
+            fall = start + (k + 0.5) * period + jitter(sigma, period);
             if (fall < now + 1.0) fall = now + 1.0;
             #(fall - now) in_square = 1'b0;
         end
@@ -117,7 +119,7 @@ module channel #(
 
     // OUT path: the band-passed tone, silent under 1 mV, or band-passed noise alone at f0
     always begin : out_path
-        real now, period, k, amplitude, sigma, shift, rise, fall;
+        real now, period, k, amplitude, sigma, shift, rise, fall, start;
         if (!tone_on()) #(1.0e9 / (2.0 * f0) * (1.0 + 0.2 * $dist_normal(seed, 0, 1000) / 1000.0))
             out_square = ~out_square;
         else begin
@@ -127,13 +129,14 @@ module channel #(
             else begin
                 sigma = NOISE_OUT / (amplitude * 2.0 * PI) * period;
                 shift = phase_at(tone_mhz / 1.0e3, f0) / (2.0 * PI) * period;
+                start = origin;
                 now = $realtime;
-                k = $floor((now - origin + shift) / period) + 1.0;
-                rise = origin + k * period - shift + jitter(sigma, period);
+                k = $floor((now - start + shift) / period) + 1.0;
+                rise = start + k * period - shift + jitter(sigma, period);
                 if (rise < now + 1.0) rise = now + 1.0;
                 #(rise - now) out_square = 1'b1;
                 now = $realtime;
-                fall = origin + (k + 0.5) * period - shift + jitter(sigma, period);
+                fall = start + (k + 0.5) * period - shift + jitter(sigma, period);
                 if (fall < now + 1.0) fall = now + 1.0;
                 #(fall - now) out_square = 1'b0;
             end

@@ -366,7 +366,7 @@ module lockctl_tb;
         if (wanted("load")) case_load();
         if (wanted("reset")) case_reset();
 
-        $display("checks = %0d", checks);
+        $display("%0d checks made", checks);
         $display("failures = %0d", failures);
         $finish;
     end
