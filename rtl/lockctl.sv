@@ -29,11 +29,11 @@ module lockctl (
     localparam int SKIP = 2;
     localparam int COUNT_SEARCH = 2;
     localparam int COUNT_TRACK = 6;
-    // Once locked, longer windows and a dead zone of 4 net decisions keep the code from wandering
+    // Once locked, longer windows and a dead zone of 8 net decisions keep the code from wandering
     // in the 6 degrees rms of edge noise that 5 mV at IN gives a 50 mV tone, against about
     // 1.3 degrees a code at 10 kHz.
     localparam int COUNT_LOCKED = 16;
-    localparam int DEAD_ZONE = 4;
+    localparam int DEAD_ZONE = 8;
     // a tone period must lie between 23 us (43 kHz) and 110 us (9.1 kHz), about 8% outside the
     // lock range, so that 3 kHz and 45 kHz tones and noise alone give blind windows
     localparam int PERIOD_MIN = 23;
@@ -115,13 +115,13 @@ module lockctl (
         end
 
     // edge bookkeeping within a half
-    logic last_edge, counted_edge, half_short, timed_out;
+    logic last_edge, counted_edge, mismatch, timed_out;
     assign counted_edge = ci_take && (edges >= 5'(SKIP));
     assign last_edge = ci_take && (edges + 5'd1 == 5'(SKIP) + count);
-    // the OUT path is CO before the exchange and CI after it, and one edge of slack allows for
-    // an edge that falls on the boundary of the counted span
-    assign half_short = SWAP ? (6'(count) + 6'd1 < 6'(others))
-                             : (6'(others) + 6'd1 < 6'(count));
+    // The two paths' edge counts over the counted span must agree within the one edge that can
+    // fall on its boundary: fewer OUT edges mean OUT is too small, and more or fewer edges on
+    // either path with no tone mean noise.
+    assign mismatch = (6'(others) > 6'(count) + 6'd1) || (6'(others) + 6'd1 < 6'(count));
     assign timed_out = {2'b00, timer} >= 15'(half_limit);
 
     // outcome of the window
@@ -130,7 +130,6 @@ module lockctl (
     logic [1:0] run_next;
     logic [2:0] reversals_next;
     logic [9:0] code_next, scan_code;
-    logic moved;
 
     function automatic logic [9:0] shift_code(input logic [9:0] from, input logic to_lower,
                                               input logic [3:0] lg_step);
@@ -160,7 +159,11 @@ module lockctl (
         down = (score > 7'sd0);
         lg_now = (!seen && scanned) ? FOUND_LG : lg;
         reversal = have_previous && (down != previous_down);
-        if (reversal) begin
+        // a tie puts the tone within the noise of the present step, so the search halves it
+        if (tie) begin
+            run_next = 2'd0;
+            lg_next = (lg_now == 4'd0) ? 4'd0 : lg_now - 4'd1;
+        end else if (reversal) begin
             run_next = 2'd1;
             lg_next = (lg_now == 4'd0) ? 4'd0 : lg_now - 4'd1;
         end else begin
@@ -177,7 +180,6 @@ module lockctl (
 
         scan_code = shift_code(CODE, scan_down, SCAN_LG);
         at_end = (scan_code == 10'd0) || (scan_code == 10'd1023);
-        moved = !tie;
         lg_move = tie ? 4'd0 : lg_next;
     end
 
@@ -262,7 +264,7 @@ module lockctl (
                         blind <= 1'b1;
                         state <= DECIDING;
                     end else if (last_edge) begin
-                        if (half_short || span < span_min) blind <= 1'b1;
+                        if (mismatch || span < span_min) blind <= 1'b1;
                         if (!SWAP) begin
                             SWAP <= 1'b1;
                             timer <= '0;
@@ -284,15 +286,12 @@ module lockctl (
                         scan_down <= down;
                         CODE <= code_next;
                         timer <= wait_for(lg_move);
+                        lg <= lg_next;
+                        run <= run_next;
+                        if (tie || reversal || (!seen && scanned)) expanding <= 1'b0;
                         if (!tie) begin
-                            lg <= lg_next;
-                            run <= run_next;
-                            if (reversal || (!seen && scanned)) expanding <= 1'b0;
                             previous_down <= down;
                             have_previous <= 1'b1;
-                        end else begin
-                            lg <= lg_now;
-                            run <= '0;
                         end
                         reversals <= reversals_next;
                         LOCKED <= (reversals_next >= REVERSALS);
