@@ -117,11 +117,11 @@ module channel #(
         end
     end
 
-    // OUT path: the band-passed tone, silent under 1 mV, or band-passed noise alone at f0
+    // OUT path: the band-passed tone, silent under 1 mV, or band-passed noise alone at f0, whose
+    // half periods vary by 20% rms within half their length
     always begin : out_path
         real now, period, k, amplitude, sigma, shift, rise, fall, start;
-        if (!tone_on()) #(1.0e9 / (2.0 * f0) * (1.0 + 0.2 * $dist_normal(seed, 0, 1000) / 1000.0))
-            out_square = ~out_square;
+        if (!tone_on()) #(1.0e9 / (2.0 * f0) * (1.0 + jitter(0.05, 1.0) * 4.0)) out_square = ~out_square;
         else begin
             period = 1.0e12 / tone_mhz;
             amplitude = amp_uv * 1.0e-6 * gain_at(tone_mhz / 1.0e3, f0);

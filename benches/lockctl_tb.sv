@@ -168,36 +168,45 @@ module lockctl_tb;
         real sum [CORNERS];
         real worst [CORNERS];
         int drops [CORNERS];
-        wait_ms(LOCK_TIME_MAX / MS);
-        for (int c = 0; c < CORNERS; c++) begin
-            expected = code_for(c, hz);
-            check(name, c, ever_locked[c],
-                  $sformatf("no lock within 40 ms (code %0d, expected %0d)", code_of(c), expected));
-            if (ever_locked[c]) begin
-                check(name, c, lock_time[c] <= LOCK_TIME_MAX,
-                      $sformatf("lock time %.2f ms", lock_time[c] / MS));
-                check(name, c, lock_code[c] >= expected - 1 && lock_code[c] <= expected + 1,
-                      $sformatf("code at lock %0d, expected %0d", lock_code[c], expected));
-            end
-        end
-        // the 10 ms after: the mean code, the worst visited code and LOCKED, every 100 us
+        int samples [CORNERS];
+        logic waiting;
+        string detail;
         for (int c = 0; c < CORNERS; c++) begin
             sum[c] = 0.0;
             worst[c] = 0.0;
             drops[c] = 0;
+            samples[c] = 0;
         end
-        repeat (100) begin
+
+        // every 100 us for 10 ms after each corner's lock: the code, its f0 and LOCKED
+        waiting = 1'b1;
+        while (waiting) begin
             #(100_000);
+            waiting = 1'b0;
             for (int c = 0; c < CORNERS; c++) begin
-                sum[c] += code_of(c);
-                error = (f0_at(c, code_of(c)) - hz) / hz * 100.0;
-                if (error > worst[c] || -error > worst[c]) worst[c] = error < 0.0 ? -error : error;
-                if (locked[c] !== 1'b1) drops[c]++;
+                if (ever_locked[c] && samples[c] < 100) begin
+                    samples[c]++;
+                    sum[c] += code_of(c);
+                    error = (f0_at(c, code_of(c)) - hz) / hz * 100.0;
+                    if (error > worst[c] || -error > worst[c]) worst[c] = error < 0.0 ? -error : error;
+                    if (locked[c] !== 1'b1) drops[c]++;
+                end
+                if ($realtime - case_start < LOCK_TIME_MAX + 20.0 * MS &&
+                    (samples[c] < 100 && (ever_locked[c] || $realtime - case_start < LOCK_TIME_MAX)))
+                    waiting = 1'b1;
             end
         end
+
         for (int c = 0; c < CORNERS; c++) begin
             expected = code_for(c, hz);
-            mean = sum[c] / 100.0;
+            if (ever_locked[c]) detail = $sformatf("lock time %.2f ms", lock_time[c] / MS);
+            else detail = $sformatf("no lock (code %0d, expected %0d)", code_of(c), expected);
+            check(name, c, ever_locked[c] && lock_time[c] <= LOCK_TIME_MAX, detail);
+            if (!ever_locked[c]) continue;
+            check(name, c, lock_code[c] >= expected - 1 && lock_code[c] <= expected + 1,
+                  $sformatf("code at lock %0d, expected %0d", lock_code[c], expected));
+            check(name, c, samples[c] == 100, $sformatf("only %0d of 100 samples after lock", samples[c]));
+            mean = sum[c] / (samples[c] > 0 ? samples[c] : 1);
             check(name, c, drops[c] == 0, $sformatf("LOCKED low in %0d of 100 samples after lock", drops[c]));
             check(name, c, mean >= expected - 1.0 && mean <= expected + 1.0,
                   $sformatf("mean code %.2f after lock, expected %0d", mean, expected));

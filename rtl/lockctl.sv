@@ -17,10 +17,12 @@ module lockctl (
     // 5 ms for power-up and the gate drives before the first window
     localparam int SETTLE = 5000;
     // The gate drives settle with a time constant of 0.39 ms (1.8 ms to 1%). A step of 2^lg codes
-    // waits 100 + 150 lg cycles, which leaves about 4% of a 256-code step and 3 codes of a 16-code
-    // step unsettled as the window opens; the window and the redundant search absorb the rest.
-    localparam int WAIT_BASE = 100;
-    localparam int WAIT_BIT = 150;
+    // waits 200 + 60 lg cycles, which leaves a fifth of a 128-code step and half of a 1-code step
+    // unsettled as the window opens. A decision is then wrong only for a tone within that
+    // residual, about one window in ten, and the redundant search undoes it for less time than
+    // full settling would cost at every step.
+    localparam int WAIT_BASE = 200;
+    localparam int WAIT_BIT = 60;
     // after a load or a hold the code may have moved by the full span
     localparam int WAIT_FULL = WAIT_BASE + 10 * WAIT_BIT;
 
@@ -28,7 +30,7 @@ module lockctl (
     // the exchange disturbs the coupled paths, so the first periods of each half are dropped
     localparam int SKIP = 2;
     localparam int COUNT_SEARCH = 2;
-    localparam int COUNT_TRACK = 6;
+    localparam int COUNT_TRACK = 4;
     // Once locked, longer windows and a dead zone of 8 net decisions keep the code from wandering
     // in the 6 degrees rms of edge noise that 5 mV at IN gives a 50 mV tone, against about
     // 1.3 degrees a code at 10 kHz.
@@ -41,7 +43,8 @@ module lockctl (
 
     // search and lock
     localparam logic [9:0] MID_SCALE = 10'd512;
-    localparam logic [3:0] START_LG = 4'd8;
+    // every tone of the span lies within 512 +/- 2 x 128 codes at one corner or another
+    localparam logic [3:0] START_LG = 4'd7;
     localparam logic [3:0] SCAN_LG = 4'd7;
     localparam logic [3:0] FOUND_LG = 4'd6;
     localparam logic [3:0] TOP_LG = 4'd8;
@@ -294,7 +297,7 @@ module lockctl (
                             have_previous <= 1'b1;
                         end
                         reversals <= reversals_next;
-                        LOCKED <= (reversals_next >= REVERSALS);
+                        LOCKED <= (reversals_next >= REVERSALS) || (LOCKED && lg_next == 4'd0 && clear_next);
                     end else begin
                         // a blind window never moves a tracker that has seen the tone
                         LOCKED <= 1'b0;
