@@ -23,7 +23,7 @@ module lockctl (
     // full settling would cost at every step.
     localparam int WAIT_BASE = 200;
     localparam int WAIT_BIT = 60;
-    // after a load or a hold the code may have moved by the full span
+    // after a load or a hold, the wait of a full-span step
     localparam int WAIT_FULL = WAIT_BASE + 10 * WAIT_BIT;
 
     // window shape, in tone periods per half
@@ -31,11 +31,11 @@ module lockctl (
     localparam int SKIP = 2;
     localparam int COUNT_SEARCH = 2;
     localparam int COUNT_TRACK = 4;
-    // Once locked, longer windows and a dead zone of 8 net decisions keep the code from wandering
+    // Once locked, longer windows and a dead zone of 6 net decisions keep the code from wandering
     // in the 6 degrees rms of edge noise that 5 mV at IN gives a 50 mV tone, against about
     // 1.3 degrees a code at 10 kHz.
     localparam int COUNT_LOCKED = 16;
-    localparam int DEAD_ZONE = 8;
+    localparam int DEAD_ZONE = 6;
     // a tone period must lie between 23 us (43 kHz) and 110 us (9.1 kHz), about 8% outside the
     // lock range, so that 3 kHz and 45 kHz tones and noise alone give blind windows
     localparam int PERIOD_MIN = 23;
@@ -43,15 +43,19 @@ module lockctl (
 
     // search and lock
     localparam logic [9:0] MID_SCALE = 10'd512;
-    // every tone of the span lies within 512 +/- 2 x 128 codes at one corner or another
+    // The span's tones lie between codes 240 and 1000 over the corners, two or three steps of
+    // 128 from mid-scale; a first step of 256 overshoots and costs windows.
     localparam logic [3:0] START_LG = 4'd7;
     localparam logic [3:0] SCAN_LG = 4'd7;
     localparam logic [3:0] FOUND_LG = 4'd6;
     localparam logic [3:0] TOP_LG = 4'd8;
-    // From a loaded or held code the step doubles on every second window of one sign until the
-    // first reversal, so that a far start is left quickly; the search from reset never grows.
+    // From a loaded or held code the step doubles on each window after the first of one sign,
+    // until the first reversal, so that a far start is left quickly; the search from reset
+    // never grows.
     localparam logic [1:0] RUN_GROW = 2'd2;
-    localparam logic [2:0] REVERSALS = 3'd3;
+    // LOCKED needs four reversals at a step of one or two codes; with three, edge noise at a
+    // 50 mV tone let the tracker claim lock two codes off at 10 kHz more often
+    localparam logic [2:0] REVERSALS = 3'd4;
 
     typedef enum logic [1:0] {WAITING, COUNTING, DECIDING, HOLDING} state_t;
 
@@ -212,7 +216,7 @@ module lockctl (
         end else if (LOAD) begin
             // the tracker starts from the loaded code
             state <= WAITING;
-            timer <= WAIT_FULL;
+            timer <= 13'(WAIT_FULL);
             lg <= 4'd0;
             run <= '0;
             reversals <= '0;
@@ -236,7 +240,7 @@ module lockctl (
                 // the tracker resumes from the held code as from a loaded one
                 HOLDING: begin
                     state <= WAITING;
-                    timer <= WAIT_FULL;
+                    timer <= 13'(WAIT_FULL);
                     have_previous <= 1'b0;
                     run <= '0;
                     expanding <= (lg == 4'd0);
@@ -286,6 +290,7 @@ module lockctl (
                         scanned <= 1'b0;
                         scan_turned <= 1'b0;
                         scan_done <= 1'b0;
+                        // a later scan sets off the way this decision pointed
                         scan_down <= down;
                         CODE <= code_next;
                         timer <= wait_for(lg_move);
