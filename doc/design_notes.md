@@ -1315,3 +1315,114 @@ margin on the ring at ff_hot from a lead that tracks the CFOAs' lag, as that sec
 The runs, each on the extraction with `-j 1 --samples 0`: `signoff sim signoff/bpf.toml noise
 --corner tt` (and ss_cold, ff_hot), `idd --corner tt`, `law --corner tt`, `stab --corner ff_hot` and
 `func --corner ss_cold`. `signoff run signoff/core.toml` passes DRC and LVS on the drawing.
+
+## Lock logic
+
+`lockctl` (`rtl/lockctl.sv`) takes the phase sign at CI's own rising edge in a flop that samples CO,
+carries CI, CO and that decision into CLK through two-flop synchronisers, and reads the decision one
+cycle after CI's edge is seen there. A window has two halves. SWAP is 0 in the first and 1 in the
+second, and the decisions of the second half are inverted. The first two periods after the exchange
+are dropped, and the first half drops its first edge, which opens the timing of the half. Each half
+must reach its edges within a limit timed by CLK, its counted periods must not be shorter than the
+span allows, and the two paths' edge counts over the counted periods must agree within one edge.
+Otherwise the window is blind. After reset the logic waits 5 ms, then searches from code 512, then
+tracks by one code a window.
+
+| Item | Value | Reason |
+|---|---|---|
+| Window, search (step of 2 codes or more) | 2 counted periods a half, 4 decisions | far from lock the phase is large, and the redundant search undoes a wrong sign |
+| Window, tracker before lock | 4 counted periods a half, 8 decisions | lock time at 10 kHz |
+| Window, tracker once locked | 16 counted periods a half, 32 decisions, no move for a net score under 6 | 5 mV at IN gives a 50 mV tone about 6 degrees rms of edge noise, against about 1.3 degrees a code at 10 and 20 kHz |
+| Tone period limits | 23 us to 110 us (43 kHz to 9.1 kHz) | 3 kHz, 45 kHz and noise alone give blind windows, about 8% outside the span |
+| Half limit | (2 + counted periods) x 110 us | a half that waits longer is blind |
+| Settling wait after reset | 5 ms | the plan's power-up and gate-drive allowance |
+| Wait after a step of 2^lg codes | 200 + 60 lg us | the drives' 0.39 ms time constant; see below |
+| Wait after a load or a hold | 800 us | the wait of a full-span step |
+| First search step | 128 codes | the span's tones lie at codes 240 to 1000 over the corners |
+| Blind scan | steps of 128 codes towards mid-scale, back from the first end, resting at the second | no bit is taken from a blind window |
+| After the scan sees OUT | search on from a step of 64 | |
+| Growth from a loaded or held code | the step doubles on each window of one sign after the first, until the first reversal | a far loaded code is left quickly; the search from reset never grows |
+| K | 4 reversals at a step of 1 or 2 codes, code within 2 to 1021 | three let noise claim a lock two codes off at 10 kHz more often |
+
+A tie (net score 0) halves the search's step without a move. A blind window drops LOCKED and holds
+the code once the tracker has seen the tone; before that it scans. LOCK = 0 freezes the code and
+SWAP, drops LOCKED and aborts the window, and the tracker resumes from the held code as from a loaded
+one. LOAD (taken as synchronous to CLK) sets the code to CODE_IN and starts the tracker there. Reset
+sets CODE to 512 and LOCKED and SWAP to 0. Yosys (`synth`, then `dfflibmap` and `abc` on the tt
+Liberty) maps it to 694 cells, 5,667 um2.
+
+### Channel model
+
+`benches/channel.sv` is behavioural and is not synthesised. Its parameter CORNER selects tt, ss_cold
+or ff_hot. The chip's DAC gives VC = 0.6 V + code (VDD/2 - 0.6 V)/1023, and f0 follows the tuning
+laws of the datasheet with a floor of 3 kHz. f0 follows its target with a time constant of 0.39 ms.
+OUT against IN is the band-pass at 4 kHz bandwidth with unity gain at f0. Each path is a delay
+ahead of its comparator output, 300 ns for CI's path and 300 ns plus 130 ns (tt), -130 ns (ss_cold)
+or 65 ns (ff_hot) for CO's, which is up to 0.47 degree at 10 kHz, and SWAP exchanges the paths'
+inputs. The 5 mV rms at IN is taken as flat to 100 kHz, so OUT keeps 1.25 mV rms in the band-pass's
+noise bandwidth, and each edge moves by the noise over the slope of its signal, held within an
+eighth of a period. The OUT path gives no edge under 1 mV peak. With no tone the IN path toggles on
+noise every 3 to 15 us and the OUT path near f0 with 20% rms spread in its half periods.
+
+### Bench and results
+
+`benches/lockctl_tb.sv` runs every case on the three corners at once, with one model and one
+`lockctl` each. It checks that LOCKED rises within 40 ms of reset or load, that the code at that
+moment is within one code of the code nearest the tone, and that over the following 10 ms (100
+samples) LOCKED stays high, the mean code is within one code and every code's zero-phase f0 lies
+within 1% of the tone. The out-of-range cases run 100 ms and check that LOCKED never rises, that the
+code has not changed for the last 20 ms and that windows still end. Hold checks that the code and
+SWAP do not move for 20 ms while LOCK = 0 with the tone moved to 21 kHz, and the relock after it.
+Load checks CODE after a load 20 codes off, the relock, and a load while held. Reset checks CODE,
+LOCKED and SWAP during an asynchronous reset with the clocks and tone running, and the relock. The
+tones are 50 mV peak unless marked.
+
+The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at commit 811fb8b:
+`failures = 6` of 322 checks, 71 s.
+
+| Case | Lock time, worst corner | Worst zero-phase f0 error after lock | Checks failed |
+|---|---|---|---|
+| 10, 20, 40 kHz from reset | 32.40 ms | 0.76% | 10 kHz ff_hot: code 238 at lock and mean 238.86, expected 240; 20 kHz tt: mean 620.20, expected 619 |
+| 10 and 40 kHz at 200 mV from reset | 32.20 ms | 0.45% | none |
+| 10.0137 kHz from reset | 33.95 ms | 0.59% | none |
+| 10, 20, 40 kHz from loaded codes 0 and 1023 | 39.09 ms | 0.76% | 10 kHz from 1023 ff_hot: code 238 at lock and mean 238.24, expected 240 |
+| no tone, 3 kHz, 45 kHz (100 mV) | no lock | | none; the code rests at 1023 (0 for no tone at ss_cold) |
+| hold, then release at 21 kHz | 18.77 ms | 0.48% | none |
+| load 20 codes off at 20 kHz, load while held | 28.54 ms | 0.57% | 20 kHz tt: code 617 at lock, expected 619 |
+| reset while locked at 20 kHz, relock | 25.17 ms | 0.51% | none |
+
+Every miss is a code two off at 10 or 20 kHz with a 50 mV tone, where that is 0.9% of f0. The
+tracker before lock decides from 8 edges whose noise is about four codes' worth of phase, and the
+locked tracker's dead zone then holds the code for one or two of its 3.6 ms windows. These stay in
+the bench as misses.
+
+The reset test (`benches/reset.sh NETLIST`, `benches/reset_tb.sv`) holds RST_N low for 20 cycles
+with CLK and a 10 kHz CI and CO running, then reads CODE, LOCKED and SWAP in reset and for 200
+cycles after it, on the kit's cell models with `-DFUNCTIONAL -DUNIT_DELAY=#1`. On the Yosys netlist
+above it gives `unknown_outputs = 0` (CODE 512, LOCKED 0, SWAP 0 in reset). On a copy whose SWAP
+flop had no reset it gave `unknown_outputs = 1`. The flow's routed netlist did not exist when this
+was written, so the test has not run on it.
+
+The planted fault `tests/faults/lockctl_swap_sign.patch` drops the inversion of the exchanged half's
+decisions. Applied with `patch -p1` to an exported copy, `benches/logic.sh` gave `failures = 45`:
+the two halves cancel and no case locks.
+
+### Failures met
+
+| Attempt | Figures (`benches/logic.sh` or the same bench, every case) | Cause | Fix |
+|---|---|---|---|
+| Waits of 100 + 270 lg us, first step 256, 4 counted periods a half in the search and 8 in the tracker, K = 3 | 86 failures, lock at 10 kHz 35 to 46 ms | waits to one code at every step, long windows, and a step that grew on three same-sign windows anywhere, so the tracker's step grew in noise and LOCKED fell | growth only from a load or a hold before the first reversal, shorter waits and windows |
+| Step growth on three unanimous windows of one sign, in the search too | 60 failures, ss_cold at 20 kHz cycling 511, 767, 1023 | a window taken while f0 still settled repeated the sign three times | as above |
+| Ties counted as reversals | lock at 238 for 240 (10.0137 kHz ff_hot) | a tie is common two codes off with 8 decisions | ties no longer count |
+| Model: the tone's timeline read anew after a wait | all corners timed out after a change of tone (load cases at 1023) | a fall time taken from the new origin lay seconds ahead | the period keeps the origin it started with |
+| Model: noise half period of 1 + 0.2 g | ff_hot stuck at 1023 in three later cases | a draw under -5 sigma gave a negative delay, which stopped the OUT path | the spread is held within half the period |
+| Edge counts: OUT fewer than IN only | 18 failures, the no-tone code moving at ss_cold | noise alone passed three windows in 100 ms and restarted the scan | the counts must agree both ways |
+| Lock only on K reversals between the same two codes | 19 failures, nine cases without lock in 40 ms | noise moves the pair often, and each move restarts the count | not kept |
+| K = 3, dead zone 8, 16 counted periods once locked | 10 failures | the dead zone held a code two off for the whole 10 ms | K = 4, dead zone 6 (6 failures) |
+| Dead zone 4 or 12 counted periods once locked, with K = 4 | 6 and 10 failures | no better | not kept |
+| First half dropping one edge only, tracker 4 or 6 periods a half | 11 and 6 failures, 40.59 ms at 10 kHz from 1023 at ss_cold with 6 | noise, and the longer windows cost lock time | not kept |
+
+The accuracy at 10 kHz with a 50 mV tone is set by the edge noise, not by the logic's resolution:
+a sign right 95% of the time one code off needs about 90 edges there, 9 ms of tone. Decisions at
+CI's falling edge as well would double them and cancel a comparator's offset, but the plan takes the
+sign at the rising edge only, and it was not tried.
