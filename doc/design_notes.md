@@ -1321,8 +1321,8 @@ The runs, each on the extraction with `-j 1 --samples 0`: `signoff sim signoff/b
 `lockctl` (`rtl/lockctl.sv`) takes the phase sign at CI's own rising edge in a flop that samples CO,
 carries CI, CO and that decision into CLK through two-flop synchronisers, and reads the decision one
 cycle after CI's edge is seen there. A window has two halves. SWAP is 0 in the first and 1 in the
-second, and the decisions of the second half are inverted. The first two periods after the exchange
-are dropped, and the first half drops its first edge, which opens the timing of the half. Each half
+second, and the decisions of the second half are inverted. The first two periods of each half are
+dropped, since the exchange disturbs the coupled paths. Each half
 must reach its edges within a limit timed by CLK, its counted periods must not be shorter than the
 span allows, and the two paths' edge counts over the counted periods must agree within one edge.
 Otherwise the window is blind. After reset the logic waits 5 ms, then searches from code 512, then
@@ -1411,15 +1411,15 @@ the two halves cancel and no case locks.
 
 | Attempt | Figures (`benches/logic.sh` or the same bench, every case) | Cause | Fix |
 |---|---|---|---|
-| Waits of 100 + 270 lg us, first step 256, 4 counted periods a half in the search and 8 in the tracker, K = 3 | 86 failures, lock at 10 kHz 35 to 46 ms | waits to one code at every step, long windows, and a step that grew on three same-sign windows anywhere, so the tracker's step grew in noise and LOCKED fell | growth only from a load or a hold before the first reversal, shorter waits and windows |
+| Waits of 100 + 270 lg us, first step 256, 4 counted periods a half in the search and 8 in the tracker, K = 3 | 86 failures, 10 kHz from reset locked at 44 to 48 ms where it locked at all | waits to one code at every step, long windows, and a step that grew on three same-sign windows anywhere, so the tracker's step grew in noise and LOCKED fell | growth only from a load or a hold before the first reversal, shorter waits and windows |
 | Step growth on three unanimous windows of one sign, in the search too | 60 failures, ss_cold at 20 kHz cycling 511, 767, 1023 | a window taken while f0 still settled repeated the sign three times | as above |
 | Ties counted as reversals | lock at 238 for 240 (10.0137 kHz ff_hot) | a tie is common two codes off with 8 decisions | ties no longer count |
 | Model: the tone's timeline read anew after a wait | all corners timed out after a change of tone (load cases at 1023) | a fall time taken from the new origin lay seconds ahead | the period keeps the origin it started with |
 | Model: noise half period of 1 + 0.2 g | ff_hot stuck at 1023 in three later cases | a draw under -5 sigma gave a negative delay, which stopped the OUT path | the spread is held within half the period |
 | Edge counts: OUT fewer than IN only | 18 failures, the no-tone code moving at ss_cold | noise alone passed three windows in 100 ms and restarted the scan | the counts must agree both ways |
-| Lock only on K reversals between the same two codes | 19 failures, nine cases without lock in 40 ms | noise moves the pair often, and each move restarts the count | not kept |
+| Lock only on K reversals between the same two codes | 19 failures, 14 case corners without lock in 40 ms | noise moves the pair often, and each move restarts the count | not kept |
 | K = 3, dead zone 8, 16 counted periods once locked | 10 failures | the dead zone held a code two off for the whole 10 ms | K = 4, dead zone 6 (6 failures) |
-| Dead zone 4 or 12 counted periods once locked, with K = 4 | 6 and 10 failures | no better | not kept |
+| 12 counted periods once locked, with K = 4 and a dead zone of 4, or of 6 | 6 and 10 failures | no better | not kept |
 | First half dropping one edge only, tracker 4 or 6 periods a half | 11 and 6 failures, 40.59 ms at 10 kHz from 1023 at ss_cold with 6 | noise, and the longer windows cost lock time | not kept |
 
 The accuracy at 10 kHz with a 50 mV tone is set by the edge noise, not by the logic's resolution:
