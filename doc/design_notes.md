@@ -1421,6 +1421,7 @@ the two halves cancel and no case locks.
 | K = 3, dead zone 8, 16 counted periods once locked | 10 failures | the dead zone held a code two off for the whole 10 ms | K = 4, dead zone 6 (6 failures) |
 | 12 counted periods once locked, with K = 4 and a dead zone of 4, or of 6 | 6 and 10 failures | no better | not kept |
 | First half dropping one edge only, tracker 4 or 6 periods a half | 11 and 6 failures, 40.59 ms at 10 kHz from 1023 at ss_cold with 6 | noise, and the longer windows cost lock time | not kept |
+| Growth by four times a window from a loaded code, tracker 6 periods a half, dead zone 6 or 4 | 7 failures each, 10 kHz from 1023 unlocked at ss_cold and ff_hot | the larger first steps overshoot and the longer tracker windows cost lock time | not kept |
 
 The accuracy at 10 kHz with a 50 mV tone is set by the edge noise, not by the logic's resolution:
 a sign right 95% of the time one code off needs about 90 edges there, 9 ms of tone. Decisions at
