@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
 
-// Behavioural model of the channel's phase against code, for the lock logic's bench only.
 module channel #(
     parameter int CORNER = 0,
     parameter int SEED = 1,

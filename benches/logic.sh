@@ -1,5 +1,4 @@
 #!/bin/sh
-# Self-checking bench of lockctl around the channel's phase model: prints failures.
 set -eu
 
 work=${SIGNOFF_DIR:-build/logic}

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Reset test of a gate-level lockctl on the kit's cell models: prints unknown_outputs.
 set -eu
 
 netlist=${1:-}
