@@ -3,22 +3,25 @@
 module reset_tb;
 
     localparam int RESET_CYCLES = 20;
-    localparam int AFTER_CYCLES = 200;
+    // past the 5 ms settling wait and through the first windows
+    localparam int AFTER_CYCLES = 12000;
 
     logic clk = 1'b0;
-    logic ci = 1'b0;
-    logic co = 1'b0;
+    logic tone_in = 1'b0;
+    logic tone_out = 1'b0;
     logic rst_n = 1'b0;
     wire [9:0] code;
-    wire locked, swap;
+    wire locked, swap, ci, co;
 
-    // CLK at 1 MHz, and a 10 kHz tone's edges on CI with CO a quarter period ahead
+    // CLK at 1 MHz, and a 10 kHz tone with OUT a quarter period ahead of IN, exchanged by SWAP
     always #500 clk = ~clk;
     initial begin
         #(25_000);
-        forever #(50_000) co = ~co;
+        forever #(50_000) tone_out = ~tone_out;
     end
-    always @(co) #(25_000) ci = co;
+    always @(tone_out) #(25_000) tone_in = tone_out;
+    assign ci = swap ? tone_out : tone_in;
+    assign co = swap ? tone_in : tone_out;
 
     lockctl dut (
         .CLK(clk), .RST_N(rst_n), .LOCK(1'b1), .LOAD(1'b0), .CODE_IN(10'd0),
@@ -53,6 +56,7 @@ module reset_tb;
         end
         for (int i = 11; i >= 0; i--)
             if (unknown[i]) $display("unknown output %s", name_of(i));
+        $display("after reset: CODE %0d, LOCKED %b, SWAP %b", code, locked, swap);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

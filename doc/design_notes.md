@@ -1397,10 +1397,12 @@ locked tracker's dead zone then holds the code for one or two of its 3.6 ms wind
 the bench as misses.
 
 The reset test (`benches/reset.sh NETLIST`, `benches/reset_tb.sv`) holds RST_N low for 20 cycles
-with CLK and a 10 kHz CI and CO running, then reads CODE, LOCKED and SWAP in reset and for 200
-cycles after it, on the kit's cell models with `-DFUNCTIONAL -DUNIT_DELAY=#1`. On the Yosys netlist
-above it gives `unknown_outputs = 0` (CODE 512, LOCKED 0, SWAP 0 in reset). On a copy whose SWAP
-flop had no reset it gave `unknown_outputs = 1`. The flow's routed netlist did not exist when this
+with CLK and a 10 kHz tone running, OUT a quarter period ahead of IN and exchanged by SWAP. It reads
+CODE, LOCKED and SWAP in reset and at every cycle of the 12 ms after it, past the settling wait and
+through the first windows, on the kit's cell models with `-DFUNCTIONAL -DUNIT_DELAY=#1`. On the
+Yosys netlist above it gives `unknown_outputs = 0`, with CODE 512, LOCKED 0 and SWAP 0 in reset and
+the code run down to 0 at the end, as the RTL does. On a copy whose SWAP flop had no reset it gave
+`unknown_outputs = 1`. The flow's routed netlist did not exist when this
 was written, so the test has not run on it.
 
 The planted fault `tests/faults/lockctl_swap_sign.patch` drops the inversion of the exchanged half's
