@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 
-module lockctl_tb;
+module lockctl_tb #(
+    // the models' noise seeds are SEED + 7 c at corner c
+    parameter int SEED = 11
+);
 
     localparam int CORNERS = 3;
     localparam real MS = 1.0e6;
@@ -27,7 +30,7 @@ module lockctl_tb;
 
     for (genvar c = 0; c < CORNERS; c++) begin : corner
         localparam real OFFSET = (c == 0) ? OFFSET_TT : (c == 1) ? OFFSET_SS : OFFSET_FF;
-        channel #(.CORNER(c), .SEED(11 + 7 * c), .DELAY_A(DELAY), .DELAY_B(DELAY + OFFSET)) ch (
+        channel #(.CORNER(c), .SEED(SEED + 7 * c), .DELAY_A(DELAY), .DELAY_B(DELAY + OFFSET)) ch (
             .code(code_bus[c*10 +: 10]), .swap(swap[c]), .tone_mhz(tone_mhz), .amp_uv(amp_uv),
             .ci(ci[c]), .co(co[c]));
         lockctl dut (
