@@ -1391,7 +1391,13 @@ The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at 
 | load 20 codes off at 20 kHz, load while held | 28.54 ms | 0.57% | 20 kHz tt: code 617 at lock, expected 619 |
 | reset while locked at 20 kHz, relock | 25.17 ms | 0.51% | none |
 
-Every miss is a code two off at 10 or 20 kHz with a 50 mV tone, where that is 0.9% of f0. The
+The same bench with other noise seeds (`iverilog -g2012 -P lockctl_tb.SEED=101`, and 202, then
+`vvp`) gave `failures = 8` and `failures = 7`. Their misses are of the same kind, a code two or
+three off at lock at 10 or 20 kHz (at most 0.7% of f0), and with seed 202 a lock 40.38 ms after a
+load of code 0 at 10 kHz at tt, where the step first grows from one code and then narrows again.
+The bench holds loaded starts to the 40 ms that the plan sets from reset.
+
+Every miss at the default seed is a code two off at 10 or 20 kHz with a 50 mV tone, 0.9% of f0. The
 tracker before lock decides from 8 edges whose noise is about four codes' worth of phase, and the
 locked tracker's dead zone then holds the code for one or two of its 3.6 ms windows. These stay in
 the bench as misses.
