@@ -1373,9 +1373,10 @@ samples) LOCKED stays high, the mean code is within one code and every code's ze
 within 1% of the tone. The out-of-range cases run 100 ms and check that LOCKED never rises, that the
 code has not changed for the last 20 ms and that windows still end. Hold checks that the code and
 SWAP do not move for 20 ms while LOCK = 0 with the tone moved to 21 kHz, and the relock after it.
-Load checks CODE after a load 20 codes off, the relock, and a load while held. Reset checks CODE,
-LOCKED and SWAP during an asynchronous reset with the clocks and tone running, and the relock. The
-tones are 50 mV peak unless marked.
+Load checks CODE after a load of code 639 at 20 kHz, which lies 20 codes above the lock at tt, 130
+below it at ss_cold and 177 above it at ff_hot (the corners share CODE_IN), then the relock, and a
+load while held. Reset checks CODE, LOCKED and SWAP during an asynchronous reset with the clocks and
+tone running, and the relock. The tones are 50 mV peak unless marked.
 
 The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at commit 811fb8b:
 `failures = 6` of 322 checks, 71 s.
@@ -1388,7 +1389,7 @@ The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at 
 | 10, 20, 40 kHz from loaded codes 0 and 1023 | 39.09 ms | 0.76% | 10 kHz from 1023 ff_hot: code 238 at lock and mean 238.24, expected 240 |
 | no tone, 3 kHz, 45 kHz (100 mV) | no lock | | none; the code rests at 1023 (0 for no tone at ss_cold) |
 | hold, then release at 21 kHz | 18.77 ms | 0.48% | none |
-| load 20 codes off at 20 kHz, load while held | 28.54 ms | 0.57% | 20 kHz tt: code 617 at lock, expected 619 |
+| load of 639 at 20 kHz, load while held | 28.54 ms | 0.57% | 20 kHz tt: code 617 at lock, expected 619 |
 | reset while locked at 20 kHz, relock | 25.17 ms | 0.51% | none |
 
 The same bench with other noise seeds (`iverilog -g2012 -P lockctl_tb.SEED=101`, and 202, then
