@@ -301,7 +301,7 @@ module lockctl_tb #(
         set_tone(20.0e3, 0.05);
         do_reset();
         wait_ms(45.0);
-        // a stored code about 20 LSB off
+        // a stored code 20 codes above the lock at tt, and far from it at the other corners
         expected = code_for(0, 20.0e3);
         do_load(expected + 20);
         for (int c = 0; c < CORNERS; c++)
