@@ -1396,7 +1396,9 @@ The same bench with other noise seeds (`iverilog -g2012 -P lockctl_tb.SEED=101`,
 `vvp`) gave `failures = 8` and `failures = 7`. Their misses are of the same kind, a code two or
 three off at lock at 10 or 20 kHz (at most 0.7% of f0), and with seed 202 a lock 40.38 ms after a
 load of code 0 at 10 kHz at tt, where the step first grows from one code and then narrows again.
-The bench holds loaded starts to the 40 ms that the plan sets from reset.
+The bench holds loaded starts to the 40 ms that the plan sets from reset. From reset the slowest
+lock was 33.95 ms at the default seed, 39.14 ms at seed 101 and 34.20 ms at seed 202, each at about
+10 kHz, so the margin to 40 ms there is small.
 
 Every miss at the default seed is a code two off at 10 or 20 kHz with a 50 mV tone, 0.9% of f0. The
 tracker before lock decides from 8 edges whose noise is about four codes' worth of phase, and the
