@@ -1378,8 +1378,8 @@ below it at ss_cold and 177 above it at ff_hot (the corners share CODE_IN), then
 load while held. Reset checks CODE, LOCKED and SWAP during an asynchronous reset with the clocks and
 tone running, and the relock. The tones are 50 mV peak unless marked.
 
-The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at commit 811fb8b:
-`failures = 6` of 322 checks, 71 s.
+The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at commit fcf9b6b:
+`failures = 6` of 322 checks, 68 s.
 
 | Case | Lock time, worst corner | Worst zero-phase f0 error after lock | Checks failed |
 |---|---|---|---|
