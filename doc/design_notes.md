@@ -1411,8 +1411,9 @@ CODE, LOCKED and SWAP in reset and at every cycle of the 12 ms after it, past th
 through the first windows, on the kit's cell models with `-DFUNCTIONAL -DUNIT_DELAY=#1`. On the
 Yosys netlist above it gives `unknown_outputs = 0`, with CODE 512, LOCKED 0 and SWAP 0 in reset and
 the code run down to 0 at the end, as the RTL does. On a copy whose SWAP flop had no reset it gave
-`unknown_outputs = 1`. The flow's routed netlist did not exist when this
-was written, so the test has not run on it.
+`unknown_outputs = 1`. Two routed `6_final.v` netlists of earlier revisions of the logic, from
+runs of the stock flow and copied under `build/reset/`, also gave `unknown_outputs = 0` with the
+same outputs. The routed netlist of the revision recorded here has not been through the test.
 
 The planted fault `tests/faults/lockctl_swap_sign.patch` drops the inversion of the exchanged half's
 decisions. Applied with `patch -p1` to an exported copy, `benches/logic.sh` gave `failures = 45`:
