@@ -1434,6 +1434,7 @@ the two halves cancel and no case locks.
 | 12 counted periods once locked, with K = 4 and a dead zone of 4, or of 6 | 6 and 10 failures | no better | not kept |
 | First half dropping one edge only, tracker 4 or 6 periods a half | 11 and 6 failures, 40.59 ms at 10 kHz from 1023 at ss_cold with 6 | noise, and the longer windows cost lock time | not kept |
 | Growth by four times a window from a loaded code, tracker 6 periods a half, dead zone 6 or 4 | 7 failures each, 10 kHz from 1023 unlocked at ss_cold and ff_hot | the larger first steps overshoot and the longer tracker windows cost lock time | not kept |
+| A tie in the search repeats the step instead of halving it (seeds 11 and 101) | 11 and 8 failures, locks from reset up to 43.74 and 45.33 ms | near the tone ties are common, and each repeats a window | not kept; halving on a tie can shrink the step early in noise, which the tracker then walks |
 
 The accuracy at 10 kHz with a 50 mV tone is set by the edge noise, not by the logic's resolution:
 a sign right 95% of the time one code off needs about 90 edges there, 9 ms of tone. Decisions at
