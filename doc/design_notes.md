@@ -1322,10 +1322,9 @@ The runs, each on the extraction with `-j 1 --samples 0`: `signoff sim signoff/b
 carries CI, CO and that decision into CLK through two-flop synchronisers, and reads the decision one
 cycle after CI's edge is seen there. A window has two halves. SWAP is 0 in the first and 1 in the
 second, and the decisions of the second half are inverted. The first two periods of each half are
-dropped, since the exchange disturbs the coupled paths. Each half
-must reach its edges within a limit timed by CLK, its counted periods must not be shorter than the
-span allows, and the two paths' edge counts over the counted periods must agree within one edge.
-Otherwise the window is blind. After reset the logic waits 5 ms, then searches from code 512, then
+dropped, since the exchange disturbs the coupled paths. Each half must reach its edges within a
+limit timed by CLK, its counted periods must not be shorter than the span allows, and the two paths'
+edge counts over the counted periods must agree within one edge. Otherwise the window is blind. After reset the logic waits 5 ms, then searches from code 512, then
 tracks by one code a window.
 
 | Item | Value | Reason |
@@ -1336,7 +1335,7 @@ tracks by one code a window.
 | Tone period limits | 23 us to 110 us (43 kHz to 9.1 kHz) | 3 kHz, 45 kHz and noise alone give blind windows, about 8% outside the span |
 | Half limit | (2 + counted periods) x 110 us | a half that waits longer is blind |
 | Settling wait after reset | 5 ms | the plan's power-up and gate-drive allowance |
-| Wait after a step of 2^lg codes | 200 + 60 lg us | the drives' 0.39 ms time constant; see below |
+| Wait after a step of 2^lg codes | 200 + 60 lg us | with the drives' 0.39 ms time constant a fifth of a 128-code step and half of a 1-code step remain as the window opens, and the redundant search undoes the rare wrong sign for less time than full settling costs |
 | Wait after a load or a hold | 800 us | the wait of a full-span step |
 | First search step | 128 codes | the span's tones lie at codes 240 to 1000 over the corners |
 | Blind scan | steps of 128 codes towards mid-scale, back from the first end, resting at the second | no bit is taken from a blind window |
@@ -1387,7 +1386,7 @@ The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at 
 | 10 and 40 kHz at 200 mV from reset | 32.20 ms | 0.45% | none |
 | 10.0137 kHz from reset | 33.95 ms | 0.59% | none |
 | 10, 20, 40 kHz from loaded codes 0 and 1023 | 39.09 ms | 0.76% | 10 kHz from 1023 ff_hot: code 238 at lock and mean 238.24, expected 240 |
-| no tone, 3 kHz, 45 kHz (100 mV) | no lock | | none; the code rests at 1023 (0 for no tone at ss_cold) |
+| no tone, and 3 and 45 kHz at 100 mV | no lock | | none; the code rests at 1023 (0 for no tone at ss_cold) |
 | hold, then release at 21 kHz | 18.77 ms | 0.48% | none |
 | load of 639 at 20 kHz, load while held | 28.54 ms | 0.57% | 20 kHz tt: code 617 at lock, expected 619 |
 | reset while locked at 20 kHz, relock | 25.17 ms | 0.51% | none |
@@ -1423,12 +1422,12 @@ the two halves cancel and no case locks.
 
 | Attempt | Figures (`benches/logic.sh` or the same bench, every case) | Cause | Fix |
 |---|---|---|---|
-| Waits of 100 + 270 lg us, first step 256, 4 counted periods a half in the search and 8 in the tracker, K = 3 | 86 failures, 10 kHz from reset locked at 44 to 48 ms where it locked at all | waits to one code at every step, long windows, and a step that grew on three same-sign windows anywhere, so the tracker's step grew in noise and LOCKED fell | growth only from a load or a hold before the first reversal, shorter waits and windows |
+| Waits of 100 + 270 lg us, first step 256, 4 counted periods a half in the search and 8 in the tracker, K = 3 | 86 failures with the model's timeline fault below still in, 10 kHz from reset locked at 44 to 48 ms where it locked at all | waits to one code at every step, long windows, and a step that grew on three same-sign windows anywhere, so the tracker's step grew in noise and LOCKED fell | growth only from a load or a hold before the first reversal, shorter waits and windows |
 | Step growth on three unanimous windows of one sign, in the search too | 60 failures, ss_cold at 20 kHz cycling 511, 767, 1023 | a window taken while f0 still settled repeated the sign three times | as above |
 | Ties counted as reversals | lock at 238 for 240 (10.0137 kHz ff_hot) | a tie is common two codes off with 8 decisions | ties no longer count |
-| Model: the tone's timeline read anew after a wait | all corners timed out after a change of tone (load cases at 1023) | a fall time taken from the new origin lay seconds ahead | the period keeps the origin it started with |
-| Model: noise half period of 1 + 0.2 g | ff_hot stuck at 1023 in three later cases | a draw under -5 sigma gave a negative delay, which stopped the OUT path | the spread is held within half the period |
-| Edge counts: OUT fewer than IN only | 18 failures, the no-tone code moving at ss_cold | noise alone passed three windows in 100 ms and restarted the scan | the counts must agree both ways |
+| The model read the tone's timeline anew after a wait | all corners timed out after a change of tone (load cases at 1023) | a fall time taken from the new origin lay seconds ahead | the period keeps the origin it started with |
+| The model's noise half period was 1 + 0.2 g of its mean | ff_hot stuck at 1023 in three later cases | a draw under -5 sigma gave a negative delay, which stopped the OUT path | the spread is held within half the period |
+| Edge counts checked for fewer OUT edges only | 18 failures, the no-tone code moving at ss_cold | noise alone passed three windows in 100 ms and restarted the scan | the counts must agree both ways |
 | Lock only on K reversals between the same two codes | 19 failures, 14 case corners without lock in 40 ms | noise moves the pair often, and each move restarts the count | not kept |
 | K = 3, dead zone 8, 16 counted periods once locked | 10 failures | the dead zone held a code two off for the whole 10 ms | K = 4, dead zone 6 (6 failures) |
 | 12 counted periods once locked, with K = 4 and a dead zone of 4, or of 6 | 6 and 10 failures | no better | not kept |
@@ -1436,7 +1435,7 @@ the two halves cancel and no case locks.
 | Growth by four times a window from a loaded code, tracker 6 periods a half, dead zone 6 or 4 | 7 failures each, 10 kHz from 1023 unlocked at ss_cold and ff_hot | the larger first steps overshoot and the longer tracker windows cost lock time | not kept |
 | A tie in the search repeats the step instead of halving it (seeds 11 and 101) | 11 and 8 failures, locks from reset up to 43.74 and 45.33 ms | near the tone ties are common, and each repeats a window | not kept; halving on a tie can shrink the step early in noise, which the tracker then walks |
 
-The accuracy at 10 kHz with a 50 mV tone is set by the edge noise, not by the logic's resolution:
-a sign right 95% of the time one code off needs about 90 edges there, 9 ms of tone. Decisions at
+The edge noise, not the logic's resolution, sets the accuracy at 10 kHz with a 50 mV tone. A sign
+that is right 95% of the time one code off needs about 90 edges there, 9 ms of tone. Decisions at
 CI's falling edge as well would double them and cancel a comparator's offset, but the plan takes the
 sign at the rising edge only, and it was not tried.
