@@ -20,9 +20,13 @@ module channel #(
     localparam real FLOOR = 3.0e3;
     // 1.8 ms to 1% after a full-range step
     localparam real SETTLE_TAU = 1.8e-3 / 4.60517;
-    // 5 mV rms at IN, flat to 100 kHz, leaves 1.25 mV rms in the band-pass's noise bandwidth
-    localparam real NOISE_IN = 5.0e-3;
-    localparam real NOISE_OUT = 1.25e-3;
+    // The benches' noise at IN is 5 mV rms held for 1 us, 7.07 uV per root hertz to about
+    // 500 kHz. Each path sees it through its own noise bandwidth: the front end's gain stage, a
+    // pole near 50 kHz, on the IN path, and the band-pass's pi/2 times 4 kHz on the OUT path.
+    localparam real NOISE_DENSITY = 5.0e-3 * $sqrt(2.0e-6);
+    localparam real PATH_POLE = 50.0e3;
+    localparam real NOISE_IN = NOISE_DENSITY * $sqrt(PI / 2.0 * PATH_POLE);
+    localparam real NOISE_OUT = NOISE_DENSITY * $sqrt(PI / 2.0 * BANDWIDTH);
     localparam real OUT_SMALLEST = 1.0e-3;
 
     // tuning laws of the datasheet, per corner

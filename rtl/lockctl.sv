@@ -27,13 +27,13 @@ module lockctl (
     localparam int WAIT_FULL = WAIT_BASE + 10 * WAIT_BIT;
 
     // window shape, in tone periods per half
-    // the exchange disturbs the coupled paths, so the first periods of each half are dropped
-    localparam int SKIP = 2;
+    // the exchange switches the paths mid-period, so the first period of each half is dropped
+    localparam int SKIP = 1;
     localparam int COUNT_SEARCH = 2;
     localparam int COUNT_TRACK = 4;
     // Once locked, longer windows and a dead zone of 6 net decisions keep the code from wandering
-    // in the 6 degrees rms of edge noise that 5 mV at IN gives a 50 mV tone, against about
-    // 1.3 degrees a code at 10 kHz.
+    // in the 2.3 degrees rms of edge noise that 5 mV at IN leaves a 50 mV tone through the front
+    // end's 50 kHz pole, against about 1.3 degrees a code.
     localparam int COUNT_LOCKED = 16;
     localparam int DEAD_ZONE = 6;
     // a tone period must lie between 23 us (43 kHz) and 110 us (9.1 kHz), about 8% outside the
@@ -47,15 +47,15 @@ module lockctl (
     // 128 from mid-scale; a first step of 256 overshoots and costs windows.
     localparam logic [3:0] START_LG = 4'd7;
     localparam logic [3:0] SCAN_LG = 4'd7;
-    localparam logic [3:0] FOUND_LG = 4'd6;
+    localparam logic [3:0] FOUND_LG = 4'd7;
     localparam logic [3:0] TOP_LG = 4'd8;
     // From a loaded or held code the step doubles on each window after the first of one sign,
     // until the first reversal, so that a far start is left quickly; the search from reset
     // never grows.
     localparam logic [1:0] RUN_GROW = 2'd2;
-    // LOCKED needs four reversals at a step of one or two codes; with three, edge noise at a
-    // 50 mV tone let the tracker claim lock two codes off at 10 kHz more often
-    localparam logic [2:0] REVERSALS = 3'd4;
+    // LOCKED needs six reversals or ties of the one-code tracker. A tie counts, since with path
+    // offsets and little noise the tracker rests in the exchange's dead band and never reverses.
+    localparam logic [3:0] REVERSALS = 4'd6;
 
     typedef enum logic [1:0] {WAITING, COUNTING, DECIDING, HOLDING} state_t;
 
@@ -99,7 +99,8 @@ module lockctl (
     logic blind;
     logic [3:0] lg;
     logic [1:0] run;
-    logic [2:0] reversals;
+    logic [3:0] reversals;
+    logic [13:0] reversal_sum;
     logic previous_down, have_previous, expanding;
     logic seen, scanned, scan_down, scan_turned, scan_done;
 
@@ -123,6 +124,21 @@ module lockctl (
 
     // edge bookkeeping within a half
     logic last_edge, counted_edge, mismatch, timed_out;
+
+    // Each tone period on either path must lie within the span's limits and within a quarter of
+    // the one before, so that noise alone, whose edges come at random, gives blind windows.
+    logic [7:0] period, last_period, co_period, co_last_period;
+    logic irregular, odd_period, odd_co_period;
+    logic [1:0] co_edges;
+
+    function automatic logic odd(input logic [7:0] length, input logic [7:0] previous);
+        odd = (length < 8'(PERIOD_MIN)) || (length > 8'(PERIOD_MAX)) ||
+              ((previous != 8'd0) && ((length > previous + (previous >> 2)) ||
+                                      (length + (previous >> 2) < previous)));
+    endfunction
+
+    assign odd_period = odd(period, last_period);
+    assign odd_co_period = odd(co_period, co_last_period);
     assign counted_edge = ci_take && (edges >= 5'(SKIP));
     assign last_edge = ci_take && (edges + 5'd1 == 5'(SKIP) + count);
     // The two paths' edge counts over the counted span must agree within the one edge that can
@@ -135,7 +151,10 @@ module lockctl (
     logic tie, down, reversal, clear_next, at_end;
     logic [3:0] lg_now, lg_next, lg_move;
     logic [1:0] run_next;
-    logic [2:0] reversals_next;
+    logic [3:0] reversals_next;
+    logic [13:0] reversal_sum_next;
+    logic locking;
+    logic [9:0] centre;
     logic [9:0] code_next, scan_code;
 
     function automatic logic [9:0] shift_code(input logic [9:0] from, input logic to_lower,
@@ -179,11 +198,20 @@ module lockctl (
         end
         code_next = tie ? CODE : shift_code(CODE, down, lg_next);
         clear_next = (code_next > 10'd1) && (code_next < 10'd1022);
-        if (lg_next != 4'd0 || !clear_next) reversals_next = 3'd0;
+        if (lg_next != 4'd0 || !clear_next) reversals_next = 4'd0;
         // the reversal that halves a step of 2 into the tracker counts too
-        else if (!tie && reversal && lg_now <= 4'd1 && reversals != 3'd7)
-            reversals_next = reversals + 3'd1;
+        else if ((tie || reversal) && lg_now == 4'd0 && reversals != 4'd15)
+            reversals_next = reversals + 4'd1;
         else reversals_next = reversals;
+
+        // The codes where the tracker reversed straddle the tone, and their mean is nearer it
+        // than any one of them under edge noise, so the code takes that mean as LOCKED rises.
+        if (reversals_next == 4'd0) reversal_sum_next = '0;
+        else if (reversals_next != reversals && reversals < REVERSALS)
+            reversal_sum_next = reversal_sum + 14'(CODE);
+        else reversal_sum_next = reversal_sum;
+        locking = !LOCKED && (reversals_next >= REVERSALS);
+        centre = 10'((reversal_sum_next + 14'(REVERSALS / 2)) / 14'(REVERSALS));
 
         scan_code = shift_code(CODE, scan_down, SCAN_LG);
         at_end = (scan_code == 10'd0) || (scan_code == 10'd1023);
@@ -199,9 +227,16 @@ module lockctl (
             span <= '0;
             score <= '0;
             blind <= 1'b0;
+            period <= '0;
+            last_period <= '0;
+            co_period <= '0;
+            co_last_period <= '0;
+            co_edges <= '0;
+            irregular <= 1'b0;
             lg <= START_LG;
             run <= '0;
             reversals <= '0;
+            reversal_sum <= '0;
             previous_down <= 1'b0;
             have_previous <= 1'b0;
             expanding <= 1'b0;
@@ -220,6 +255,7 @@ module lockctl (
             lg <= 4'd0;
             run <= '0;
             reversals <= '0;
+            reversal_sum <= '0;
             have_previous <= 1'b0;
             expanding <= 1'b1;
             seen <= 1'b0;
@@ -233,6 +269,7 @@ module lockctl (
         end else if (!LOCK) begin
             state <= HOLDING;
             reversals <= '0;
+            reversal_sum <= '0;
             LOCKED <= 1'b0;
             SWAP <= 1'b0;
         end else begin
@@ -255,6 +292,12 @@ module lockctl (
                         span <= '0;
                         score <= '0;
                         blind <= 1'b0;
+                        period <= '0;
+                        last_period <= '0;
+                        co_period <= '0;
+                        co_last_period <= '0;
+                        co_edges <= '0;
+                        irregular <= 1'b0;
                         SWAP <= 1'b0;
                     end
                 end
@@ -264,6 +307,18 @@ module lockctl (
                     if (edges >= 5'(SKIP)) span <= span + 11'd1;
                     if (co_take && edges >= 5'(SKIP)) others <= others + 5'd1;
                     if (ci_take) edges <= edges + 5'd1;
+                    period <= ci_take ? 8'd0 : (period == 8'hff) ? period : period + 8'd1;
+                    // the first edge after a swap may be the exchange itself, so its period is not judged
+                    if (ci_take && edges >= 5'd2) begin
+                        if (odd_period) irregular <= 1'b1;
+                        last_period <= period;
+                    end
+                    co_period <= co_take ? 8'd0 : (co_period == 8'hff) ? co_period : co_period + 8'd1;
+                    if (co_take && co_edges != 2'd2) co_edges <= co_edges + 2'd1;
+                    if (co_take && co_edges == 2'd2) begin
+                        if (odd_co_period) irregular <= 1'b1;
+                        co_last_period <= co_period;
+                    end
                     // the decision reads inverted while the paths are exchanged
                     if (counted_edge) score <= score + ((decision_sync[1] ^ SWAP) ? 7'sd1 : -7'sd1);
 
@@ -271,13 +326,18 @@ module lockctl (
                         blind <= 1'b1;
                         state <= DECIDING;
                     end else if (last_edge) begin
-                        if (mismatch || span < span_min) blind <= 1'b1;
+                        if (mismatch || span < span_min || irregular || (odd_period && edges >= 5'd2)) blind <= 1'b1;
                         if (!SWAP) begin
                             SWAP <= 1'b1;
                             timer <= '0;
                             edges <= '0;
                             others <= '0;
                             span <= '0;
+                            period <= '0;
+                            last_period <= '0;
+                            co_period <= '0;
+                            co_last_period <= '0;
+                            co_edges <= '0;
                         end else state <= DECIDING;
                     end
                 end
@@ -292,7 +352,7 @@ module lockctl (
                         scan_done <= 1'b0;
                         // a later scan sets off the way this decision pointed
                         scan_down <= down;
-                        CODE <= code_next;
+                        CODE <= locking ? centre : code_next;
                         timer <= wait_for(lg_move);
                         lg <= lg_next;
                         run <= run_next;
@@ -302,11 +362,13 @@ module lockctl (
                             have_previous <= 1'b1;
                         end
                         reversals <= reversals_next;
+                        reversal_sum <= reversal_sum_next;
                         LOCKED <= (reversals_next >= REVERSALS) || (LOCKED && lg_next == 4'd0 && clear_next);
                     end else begin
                         // a blind window never moves a tracker that has seen the tone
                         LOCKED <= 1'b0;
                         reversals <= '0;
+                        reversal_sum <= '0;
                         have_previous <= 1'b0;
                         run <= '0;
                         if ((seen && lg == 4'd0) || scan_done) timer <= 13'(WAIT_BASE);
