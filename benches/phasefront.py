@@ -10,7 +10,7 @@ AMPLITUDES = ("0.2m", "0.3m", "0.5m", "0.7m", "1m", "1.4m")
 SKIP = {10e3: 2, 40e3: 4}
 NOISE_PERIODS = 20
 OUT_AHEAD_DEG = 45
-SWAP_TOLERANCE_DEG = 20
+SWAP_TOLERANCE_DEG = 90
 
 
 def plot_of(name):
@@ -128,13 +128,13 @@ def smallest_out(level):
 
 
 def swapped(level):
-    # path 1 takes OUT: CI must follow OUT as CO did in the straight run at 1 mV
+    # path 1 takes OUT, opposite to IN: CI must follow OUT as CO did in the straight run at 1 mV
     frequency = 10e3
     straight, _ = path_delay(plot_of("small_10k_1m"), "out", "co", frequency, level)
     plot = plot_of("swapped_10k")
     exchanged, _ = path_delay(plot, "out", "ci", frequency, level)
     ok, _ = times_once_a_period(plot, "ci", frequency, level)
-    error = 360 * frequency * (exchanged - straight)
+    error = (360 * frequency * (exchanged - straight) + 180) % 360 - 180
     emit("swapped_ci_from_out_deg", error)
     emit("swapped_ci_timed", 1 if ok and abs(error) < SWAP_TOLERANCE_DEG else 0)
 

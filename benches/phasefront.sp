@@ -66,8 +66,9 @@ foreach amplitude 0.2m 0.3m 0.5m 0.7m 1m 1.4m
   destroy all
 end
 
-* exchanged: OUT's 1 mV tone to path 1 and CI, IN to path 2 and CO
+* exchanged: OUT's 1 mV tone, opposite to IN, to path 1 and CI
 alterparam aout=1m
+alterparam lead=180
 alterparam fin=10k
 alterparam swapv=1
 reset

@@ -28,9 +28,10 @@ XTP4 ai straight g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 
 * path 1 gain stage, 4 uA tail from the 5 um NB diode at 5 uA
 XMT1 t1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak inversion, so the stage is a tanh about 70 mV wide that clips symmetrically
-XMA1 n1 g1 t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB1 p1 VCM t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* weak inversion, so the stage is a tanh about 70 mV wide
+* 320 um2 each, since an offset left in a clipping stage moves its crossings after the coupling
+XMA1 n1 g1 t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMB1 p1 VCM t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 400 kOhm loads, a gain near 25 and 1.6 V of differential swing
 XRA1 VDD n1 VSS sky130_fd_pr__res_high_po w=1 l=1260
 XRB1 VDD p1 VSS sky130_fd_pr__res_high_po w=1 l=1260
@@ -46,8 +47,8 @@ XK1 cp1 cn1 CI NB PB VDD VDDD VSS cmp
 
 * path 2, drawn as path 1
 XMT2 t2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 n2 g2 t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMB2 p2 VCM t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA2 n2 g2 t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMB2 p2 VCM t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XRA2 VDD n2 VSS sky130_fd_pr__res_high_po w=1 l=1260
 XRB2 VDD p2 VSS sky130_fd_pr__res_high_po w=1 l=1260
 XCL2 p2 n2 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
