@@ -1415,18 +1415,23 @@ sample 5 and none in the others, the swapped run timed in every sample, and the 
 | extra CI edges on noise | 0 | 0 | 0 | 0 to 1 |
 | current from VDD (uA) | 10.57 | 10.17 | 10.95 | 9.77 to 11.05 |
 
+Attempt 5 gave the gain pairs four times the area (w = 160, l = 8) on attempt 4 and was stopped
+after six mismatch samples at tt. The phase difference at 10 kHz went from -0.17, 0.19, 0.25, 0.08,
+-0.48 and -0.11 degree to -0.24, 0.34, 0.23, 0.14, -0.52 and -0.13 degree, and sample 5 read -0.73
+degree at 40 kHz against -0.68. Halving the gain pair's offset thus did not shrink the spread, so
+its offset is not what is left. It was not kept.
+
 A negative delay is a lead. At ff_hot the low poly and MIM raise the couplings' corner, so their lead
 at 10 kHz outweighs the lag of the pole and the comparator (reasoned from the corner, not simulated
 apart).
 
 ### Open
 
-The 40 kHz row misses in one sample of ten. The offset term that is left comes from the gain pair
-and from the comparator. Which of the two dominates was not simulated apart. If it is the gain pair,
-its offset survives the second coupling because a 50 mV tone already drives the pair into its tanh,
-and a degenerated pair would keep the stage linear over the tone, at the cost of gain, which the
-1 mV OUT row cannot spare with this comparator. If it is the comparator, more gain ahead of it, or a
-comparator pair and loads of larger area, would divide it further. The bench times a 50 mV tone in
+The 40 kHz row misses in one sample of ten. The offset term that is left does not follow the gain
+pair's area (attempt 5), which points at the comparator, its hysteresis band included, or at the
+second coupling's and the gain stage's loads. Which one was not simulated apart. More gain ahead of
+the comparator, or a comparator pair and loads of larger area with their speed kept, would divide a
+comparator offset further. The bench times a 50 mV tone in
 both paths only. Tones of 200 mV drive the gain pair deeper into clipping, where by the same reasoning
 less of its offset drops out. They were not benched. Extra edges on noise are counted over eighteen periods of one seed
 per run. The 300 Ohm source on OUT and the 2 kOhm on VCM are assumed values. The lock loop's own
