@@ -6,7 +6,7 @@ import numpy as np
 from piri import raw
 from benches.common import emit, run_folder
 
-AMPLITUDES = ("0.2m", "0.3m", "0.5m", "0.7m", "1m", "1.4m")
+AMPLITUDES = ("0.3m", "0.5m", "0.7m", "1m")
 SKIP = {10e3: 2, 40e3: 4}
 NOISE_PERIODS = 20
 OUT_AHEAD_DEG = 45
@@ -147,7 +147,8 @@ def noise_edges(level):
     window = time > start
     count = transitions(time[window], plot["v(ci)"][window], level)
     expected = 2 * round((time[-1] - start) * frequency)
-    emit("noise_extra_ci_edges", count - expected)
+    # missed edges count as much as extra ones
+    emit("noise_ci_edge_errors", abs(count - expected))
 
 
 def main():

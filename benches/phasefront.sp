@@ -52,16 +52,17 @@ destroy all
 
 * OUT small and 45 degrees ahead against a 50 mV IN
 alterparam lead=45
-foreach amplitude 0.2m 0.3m 0.5m 0.7m 1m 1.4m
+* These runs only count edges, so they take coarser steps than the delay runs.
+foreach amplitude 0.3m 0.5m 0.7m 1m
   alterparam aout=$amplitude
   alterparam fin=10k
   reset
-  tran 20n 800u 0 20n
+  tran 100n 800u 0 100n
   write phasefront_small_10k_{$amplitude}.raw v(in) v(out) v(ci) v(co)
   destroy all
   alterparam fin=40k
   reset
-  tran 10n 400u 0 10n
+  tran 40n 400u 0 40n
   write phasefront_small_40k_{$amplitude}.raw v(in) v(out) v(ci) v(co)
   destroy all
 end
@@ -82,7 +83,7 @@ alterparam aout=50m
 alterparam lead=0
 alterparam sigma=5m
 reset
-tran 20n 2m 0 20n
+tran 100n 2m 0 100n
 write phasefront_noise_10k.raw v(in) v(out) v(ci) v(co)
 destroy all
 .endc

@@ -29,4 +29,13 @@ XMIN ob o VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 XMQP Q ob VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQN Q ob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* wire load estimates
+C0 tail VSS 10f
+C1 x1 VSS 10f
+C2 x2 VSS 10f
+C3 y VSS 10f
+C4 o VSS 10f
+C5 ob VSS 10f
+C6 Q VSS 20f
+
 .ends cmp

@@ -58,4 +58,21 @@ XCN2 n2 cn2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XRN2 cn2 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=8000
 XK2 cp2 cn2 CO NB PB VDD VDDD VSS cmp
 
+* wire load estimates
+C0 ai VSS 20f
+C1 ao VSS 20f
+C2 g1 VSS 20f
+C3 g2 VSS 20f
+C4 n1 VSS 20f
+C5 p1 VSS 20f
+C6 n2 VSS 20f
+C7 p2 VSS 20f
+C8 cp1 VSS 20f
+C9 cn1 VSS 20f
+C10 cp2 VSS 20f
+C11 cn2 VSS 20f
+C12 straight VSS 10f
+C13 crossed VSS 10f
+C14 swapb VSS 10f
+
 .ends phasefront

@@ -1550,7 +1550,7 @@ couplings start settled, and the post script `benches/phasefront.py` skips the f
 | `delay_diff_40k_ns`, `phase_diff_40k_deg` | the same at 40 kHz, sixteen periods | as above |
 | `smallest_out_mv` | OUT at 1.4, 1, 0.7, 0.5, 0.3 and 0.2 mV, 45 degrees ahead of a 50 mV IN, at 10 and 40 kHz | the smallest amplitude down to which every run gave one rising edge of CO a period, each interval within 5% of the period |
 | `swapped_ci_timed` | SWAP high, OUT at 1 mV opposite to a 50 mV IN at 10 kHz | 1 when CI gives one edge a period and follows OUT within 90 degrees of CO's phase in the straight run |
-| `noise_extra_ci_edges` | a 50 mV tone at 10 kHz at IN with 5 mV rms of Gaussian noise held for 1 us (`trrandom`, seeded by signoff), twenty periods | transitions of CI in the last eighteen periods less 36 |
+| `noise_ci_edge_errors` | a 50 mV tone at 10 kHz at IN with 5 mV rms of Gaussian noise held for 1 us (`trrandom`, seeded by signoff), twenty periods | transitions of CI in the last eighteen periods less 36, as a magnitude |
 | `supply_ua` | the 10 kHz run of the first row | mean current from the cell's VDD |
 
 ### Attempts
