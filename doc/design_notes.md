@@ -1347,24 +1347,23 @@ synchroniser on CLK lies across the two groups and is not timed, like CI's. A 5%
 early and late. Read without it, the 753-cell database of the first SDC (below) gave 4.2497 ns of
 setup slack at slow in place of 4.2309 ns.
 
-The last run, `signoff run signoff/lockloop.toml -j 2` in a copy of the tree under `build/` that
-held the logic's latest RTL, bench and reset test, gave these figures on the flow's own extraction
-(OpenRCX). The worst setup path at both corners is the 5 ns bound on CO. The CLK paths keep about
-795 ns.
+The last run, `make reset` on the committed RTL, ran `flow/run.sh` into `build/flow` and the reset
+test on its routed netlist. It gave these figures on the flow's own extraction (OpenRCX). The worst
+setup path at both corners is the 5 ns bound on CO, and the CLK paths keep about 795 ns. The
+flow's synthesis maps the logic to 1,439 cells (12,198 um2), and the flow takes about 5 minutes.
 
 | Figure | Value |
 |---|---|
-| setup_slack_slow_ns | 4.2343 |
-| setup_slack_fast_ns | 4.7974 |
-| hold_slack_slow_ns | 0.4599 |
-| hold_slack_fast_ns | 0.1485 |
+| setup_slack_slow_ns | 4.1730 |
+| setup_slack_fast_ns | 4.7693 |
+| hold_slack_slow_ns | 0.4216 |
+| hold_slack_fast_ns | 0.1609 |
 | drc_violations | 0 |
 | antenna_violations | 0 |
+| unknown_outputs (reset test) | 0 |
 
-That RTL synthesises to 837 cells, and the flow takes about 5 minutes. The same run's reset test
-on the routed netlist gave `unknown_outputs = 0`. Its logic bench gave 18 failures, a figure of
-the logic's own, and its fault failed because the planted patch had no file yet. The RTL committed
-before it (753 cells) gave the same six figures.
+Earlier revisions of the logic, of 753 and 837 cells, gave setup slack within 0.07 ns and hold
+slack within 0.04 ns of these.
 
 The first SDC bounded CO with `set_max_delay` alone. The timer then counted the decision flop's D
 and the first CO synchroniser stage as unconstrained endpoints, though it timed the bound. An
@@ -1384,34 +1383,37 @@ with fill cells in the gaps at the end. Its six figures passed as well.
 `lockctl` (`rtl/lockctl.sv`) takes the phase sign at CI's own rising edge in a flop that samples CO,
 carries CI, CO and that decision into CLK through two-flop synchronisers, and reads the decision one
 cycle after CI's edge is seen there. A window has two halves. SWAP is 0 in the first and 1 in the
-second, and the decisions of the second half are inverted. The first two periods of each half are
-dropped, since the exchange disturbs the coupled paths. Each half must reach its edges within a
-limit timed by CLK, its counted periods must not be shorter than the span allows, and the two paths'
-edge counts over the counted periods must agree within one edge. Otherwise the window is blind. After reset the logic waits 5 ms, then searches from code 512, then
-tracks by one code a window.
+second, and the decisions of the second half are inverted. The first period of each half is
+dropped, since the exchange switches the paths in mid-period. Each half must reach its edges within a
+limit timed by CLK, its counted periods must not be shorter than the span allows, the two paths'
+edge counts over the counted periods must agree within one edge, and every period on either path,
+from the second edge of the half on, must lie within the span's limits and within a quarter of the
+period before it. Otherwise the window is blind. After reset the logic waits 5 ms, then searches
+from code 512, then tracks by one code a window. When LOCKED rises, the code takes the mean of the
+codes at the tracker's last six reversals or ties.
 
 | Item | Value | Reason |
 |---|---|---|
 | Window, search (step of 2 codes or more) | 2 counted periods a half, 4 decisions | far from lock the phase is large, and the redundant search undoes a wrong sign |
 | Window, tracker before lock | 4 counted periods a half, 8 decisions | lock time at 10 kHz |
-| Window, tracker once locked | 16 counted periods a half, 32 decisions, no move for a net score under 6 | 5 mV at IN gives a 50 mV tone about 6 degrees rms of edge noise, against about 1.3 degrees a code at 10 and 20 kHz |
-| Tone period limits | 23 us to 110 us (43 kHz to 9.1 kHz) | 3 kHz, 45 kHz and noise alone give blind windows, about 8% outside the span |
-| Half limit | (2 + counted periods) x 110 us | a half that waits longer is blind |
+| Window, tracker once locked | 16 counted periods a half, 32 decisions, no move for a net score under 6 | 5 mV at IN leaves a 50 mV tone about 2.3 degrees rms of edge noise through the front end's 50 kHz pole, against about 1.3 degrees a code |
+| Tone period limits | 23 us to 110 us (43 kHz to 9.1 kHz), each period within a quarter of the one before, on both paths | 3 kHz, 45 kHz and noise alone give blind windows, about 8% outside the span |
+| Half limit | (1 + counted periods) x 110 us | a half that waits longer is blind |
 | Settling wait after reset | 5 ms | the plan's power-up and gate-drive allowance |
 | Wait after a step of 2^lg codes | 200 + 60 lg us | with the drives' 0.39 ms time constant a fifth of a 128-code step and half of a 1-code step remain as the window opens, and the redundant search undoes the rare wrong sign for less time than full settling costs |
 | Wait after a load or a hold | 800 us | the wait of a full-span step |
 | First search step | 128 codes | the span's tones lie at codes 240 to 1000 over the corners |
 | Blind scan | steps of 128 codes towards mid-scale, back from the first end, resting at the second | no bit is taken from a blind window |
-| After the scan sees OUT | search on from a step of 64 | |
+| After the scan sees OUT | search on from a step of 128 | the scan's own step, which a reversal halves |
 | Growth from a loaded or held code | the step doubles on each window of one sign after the first, until the first reversal | a far loaded code is left quickly; the search from reset never grows |
-| K | 4 reversals at a step of 1 or 2 codes, code within 2 to 1021 | three let noise claim a lock two codes off at 10 kHz more often |
+| K | 6 reversals or ties at a step of one code, code within 2 to 1021 | a tie counts, since with the paths' offset and little noise the tracker rests in the exchange's dead band and never reverses |
+| Code at lock | the mean of the codes at those six reversals or ties | under edge noise the mean lies nearer the tone than any one code |
 
-A tie (net score 0) halves the search's step without a move. A blind window drops LOCKED and holds
+A tie (net score 0) halves the search's step without a move, and in the tracker it counts towards K. A blind window drops LOCKED and holds
 the code once the tracker has seen the tone; before that it scans. LOCK = 0 freezes the code and
 SWAP, drops LOCKED and aborts the window, and the tracker resumes from the held code as from a loaded
 one. LOAD (taken as synchronous to CLK) sets the code to CODE_IN and starts the tracker there. Reset
-sets CODE to 512 and LOCKED and SWAP to 0. Yosys (`synth`, then `dfflibmap` and `abc` on the tt
-Liberty) maps it to 694 cells, 5,667 um2.
+sets CODE to 512 and LOCKED and SWAP to 0.
 
 ### Channel model
 
@@ -1421,9 +1423,10 @@ laws of the datasheet with a floor of 3 kHz. f0 follows its target with a time c
 OUT against IN is the band-pass at 4 kHz bandwidth with unity gain at f0. Each path is a delay
 ahead of its comparator output, 300 ns for CI's path and 300 ns plus 130 ns (tt), -130 ns (ss_cold)
 or 65 ns (ff_hot) for CO's, which is up to 0.47 degree at 10 kHz, and SWAP exchanges the paths'
-inputs. The 5 mV rms at IN is taken as flat to 100 kHz, so OUT keeps 1.25 mV rms in the band-pass's
-noise bandwidth, and each edge moves by the noise over the slope of its signal, held within an
-eighth of a period. The OUT path gives no edge under 1 mV peak. With no tone the IN path toggles on
+inputs. The benches' 5 mV rms at IN is held for 1 us, 7.07 uV per root hertz to about 500 kHz. The IN
+path sees it through the front end's pole near 50 kHz (2.0 mV rms) and the OUT path through the
+band-pass (0.56 mV rms), and each edge moves by that noise over the slope of its signal, held within
+an eighth of a period. The OUT path gives no edge under 1 mV peak. With no tone the IN path toggles on
 noise every 3 to 15 us and the OUT path near f0 with 20% rms spread in its half periods.
 
 ### Bench and results
@@ -1440,46 +1443,40 @@ below it at ss_cold and 177 above it at ff_hot (the corners share CODE_IN), then
 load while held. Reset checks CODE, LOCKED and SWAP during an asynchronous reset with the clocks and
 tone running, and the relock. The tones are 50 mV peak unless marked.
 
-The run is `benches/logic.sh` (also `make logic`), on the behavioural model, at commit fcf9b6b:
-`failures = 6` of 322 checks, 68 s.
+The run is `benches/logic.sh` (also `make logic`), on the behavioural model: `failures = 0` of
+322 checks, 67 s. The table gives the worst corner of each group of cases. A code's offset is from
+the code nearest the tone.
 
-| Case | Lock time, worst corner | Worst zero-phase f0 error after lock | Checks failed |
-|---|---|---|---|
-| 10, 20, 40 kHz from reset | 32.40 ms | 0.76% | 10 kHz ff_hot: code 238 at lock and mean 238.86, expected 240; 20 kHz tt: mean 620.20, expected 619 |
-| 10 and 40 kHz at 200 mV from reset | 32.20 ms | 0.45% | none |
-| 10.0137 kHz from reset | 33.95 ms | 0.59% | none |
-| 10, 20, 40 kHz from loaded codes 0 and 1023 | 39.09 ms | 0.76% | 10 kHz from 1023 ff_hot: code 238 at lock and mean 238.24, expected 240 |
-| no tone, and 3 and 45 kHz at 100 mV | no lock | | none; the code rests at 1023 (0 for no tone at ss_cold) |
-| hold, then release at 21 kHz | 18.77 ms | 0.48% | none |
-| load of 639 at 20 kHz, load while held | 28.54 ms | 0.57% | 20 kHz tt: code 617 at lock, expected 619 |
-| reset while locked at 20 kHz, relock | 25.17 ms | 0.51% | none |
+| Case | Lock time | Code at lock, largest offset | Mean code after lock, largest offset | Worst zero-phase f0 error after lock |
+|---|---|---|---|---|
+| 10, 20, 40 kHz from reset | 34.50 ms | 1 | 0.64 | 0.51% |
+| 10 and 40 kHz at 200 mV from reset | 32.70 ms | 1 | 0.36 | 0.42% |
+| 10.0137 kHz from reset | 29.46 ms | 1 | 0.64 | 0.40% |
+| 10, 20, 40 kHz from loaded codes 0 and 1023 | 36.98 ms | 1 | 0.64 | 0.54% |
+| hold, then release at 21 kHz | 14.39 ms | 0 | 0.18 | 0.48% |
+| load of 639 at 20 kHz | 23.69 ms | 1 | 0.24 | 0.51% |
+| reset while locked at 20 kHz, relock | 27.22 ms | 0 | 0.38 | 0.51% |
 
-The same bench with other noise seeds (`iverilog -g2012 -P lockctl_tb.SEED=101`, and 202, then
-`vvp`) gave `failures = 8` and `failures = 7`. Their misses are of the same kind, a code two or
-three off at lock at 10 or 20 kHz (at most 0.7% of f0), and with seed 202 a lock 40.38 ms after a
-load of code 0 at 10 kHz at tt, where the step first grows from one code and then narrows again.
-The bench holds loaded starts to the 40 ms that the plan sets from reset. From reset the slowest
-lock was 33.95 ms at the default seed, 39.14 ms at seed 101 and 34.20 ms at seed 202, each at about
-10 kHz, so the margin to 40 ms there is small.
-
-Every miss at the default seed is a code two off at 10 or 20 kHz with a 50 mV tone, 0.9% of f0. The
-tracker before lock decides from 8 edges whose noise is about four codes' worth of phase, and the
-locked tracker's dead zone then holds the code for one or two of its 3.6 ms windows. These stay in
-the bench as misses.
+With no tone, 3 kHz and 45 kHz at 100 mV, LOCKED never rises, the code rests at 1023 at every
+corner and 38 to 70 windows end in the last 20 ms. The same bench with five other noise seeds
+(`iverilog -g2012 -P lockctl_tb.SEED=N`, then `vvp`, N = 101, 202, 303, 404 and 505) gave 1, 1, 0,
+0 and 0 failures. The two misses are far loaded starts at 10 kHz, a lock 40.39 ms after a load of
+1023 at ff_hot (seed 101) and none within the case after a load of 1023 at ss_cold (seed 202). The
+bench holds loaded starts to the 40 ms that the plan sets from reset. From reset the slowest lock
+over the six seeds was 35.10 ms, at 10 kHz.
 
 The reset test (`benches/reset.sh NETLIST`, `benches/reset_tb.sv`) holds RST_N low for 20 cycles
 with CLK and a 10 kHz tone running, OUT a quarter period ahead of IN and exchanged by SWAP. It reads
 CODE, LOCKED and SWAP in reset and at every cycle of the 12 ms after it, past the settling wait and
 through the first windows, on the kit's cell models with `-DFUNCTIONAL -DUNIT_DELAY=#1`. On the
-Yosys netlist above it gives `unknown_outputs = 0`, with CODE 512, LOCKED 0 and SWAP 0 in reset and
-the code run down to 0 at the end, as the RTL does. On a copy whose SWAP flop had no reset it gave
-`unknown_outputs = 1`. Two routed `6_final.v` netlists of earlier revisions of the logic, from
-runs of the stock flow and copied under `build/reset/`, also gave `unknown_outputs = 0` with the
-same outputs. The routed netlist of the revision recorded here has not been through the test.
+routed netlist of the stock flow (`make reset`, which runs `flow/run.sh` into `build/flow` first) it
+gives `unknown_outputs = 0`, with CODE 512, LOCKED 0 and SWAP 0 in reset. On a copy whose SWAP flop
+had no reset it gave `unknown_outputs = 1`.
 
 The planted fault `tests/faults/lockctl_swap_sign.patch` drops the inversion of the exchanged half's
-decisions. Applied with `patch -p1` to an exported copy, `benches/logic.sh` gave `failures = 45`:
-the two halves cancel and no case locks.
+decisions. Applied with `patch -p1` to an exported copy, `benches/logic.sh` gave `failures = 108`:
+the two halves cancel, each window ties, and the tracker claims a lock at whatever code the search
+halved down to.
 
 ### Failures met
 
@@ -1498,8 +1495,20 @@ the two halves cancel and no case locks.
 | Growth by four times a window from a loaded code, tracker 6 periods a half, dead zone 6 or 4 | 7 failures each, 10 kHz from 1023 unlocked at ss_cold and ff_hot | the larger first steps overshoot and the longer tracker windows cost lock time | not kept |
 | A tie in the search repeats the step instead of halving it (seeds 11 and 101) | 11 and 8 failures, locks from reset up to 43.74 and 45.33 ms | near the tone ties are common, and each repeats a window | not kept; halving on a tie can shrink the step early in noise, which the tracker then walks |
 
-The edge noise, not the logic's resolution, sets the accuracy at 10 kHz with a 50 mV tone. A sign
-that is right 95% of the time one code off needs about 90 edges there, 9 ms of tone. Decisions at
+The rows below follow the model's noise through the paths' bandwidths, each over the default seed
+and, where named, five or six seeds.
+
+| Attempt | Figures (`benches/logic.sh`, seeds 11, 101, 202, 303, 404, 505 where named) | Cause | Fix |
+|---|---|---|---|
+| The model's noise at IN taken through the front end's 50 kHz pole and OUT's through the band-pass, design as above | 4 failures: 10 kHz ff_hot two codes low at lock, two far loads at 10 kHz unlocked in 40 ms | the tracker claims lock on the code where its last reversal left it | the code at lock takes the mean of the reversal codes (2 failures, far loads only) |
+| The same with the paths' offsets and no noise | 20 kHz tt and ss_cold never lock | the tracker ties in the exchange's dead band and never reverses | ties count towards K |
+| First step after a scan of 128 codes, K = 3 or 4, ties counted, mean at lock | 1 to 2 failures a seed over five seeds: codes two high at lock at 20 kHz, far loads at 10 kHz over 40 ms | the first reversals, taken while the step was two codes, lie on the side the tracker came from | reversals count at a step of one code only |
+| One dropped period a half in place of two | lock from reset at most 32.1 ms against 37.9 ms, 0 or 1 failure a seed over five seeds | | kept |
+| K = 6, 8 and 5, and the tracker at 3, 6 and 8 counted periods a half | 0 to 3 failures a seed, K = 8 reaching 40.3 ms | longer tracking costs the far loads their time | K = 6, 4 periods |
+| No-tone windows | the code moved at ss_cold in 2 of 6 seeds | noise alone, with OUT near f0, passed a window now and then | every period on both paths judged against the span and the period before |
+| The period judged from the first edge of a half | every 40 kHz case blind | the exchange itself gives the first edge after it | periods judged from the second edge on |
+
+The edge noise, not the logic's resolution, sets the accuracy with a 50 mV tone. Decisions at
 CI's falling edge as well would double them and cancel a comparator's offset, but the plan takes the
 sign at the rising edge only, and it was not tried.
 
@@ -1548,7 +1557,7 @@ couplings start settled, and the post script `benches/phasefront.py` skips the f
 |---|---|---|
 | `delay_diff_10k_ns`, `phase_diff_10k_deg` | one 50 mV tone at 10 kHz into IN and OUT, eight periods | mean delay of CI's rising edges after IN's fitted rising crossing, less that of CO after OUT's, positive when CI is later |
 | `delay_diff_40k_ns`, `phase_diff_40k_deg` | the same at 40 kHz, sixteen periods | as above |
-| `smallest_out_mv` | OUT at 1.4, 1, 0.7, 0.5, 0.3 and 0.2 mV, 45 degrees ahead of a 50 mV IN, at 10 and 40 kHz | the smallest amplitude down to which every run gave one rising edge of CO a period, each interval within 5% of the period |
+| `smallest_out_mv` | OUT at 1, 0.7, 0.5 and 0.3 mV, 45 degrees ahead of a 50 mV IN, at 10 and 40 kHz, with steps of at most 100 ns and 40 ns | the smallest amplitude down to which every run gave one rising edge of CO a period, each interval within 5% of the period |
 | `swapped_ci_timed` | SWAP high, OUT at 1 mV opposite to a 50 mV IN at 10 kHz | 1 when CI gives one edge a period and follows OUT within 90 degrees of CO's phase in the straight run |
 | `noise_ci_edge_errors` | a 50 mV tone at 10 kHz at IN with 5 mV rms of Gaussian noise held for 1 us (`trrandom`, seeded by signoff), twenty periods | transitions of CI in the last eighteen periods less 36, as a magnitude |
 | `supply_ua` | the 10 kHz run of the first row | mean current from the cell's VDD |
@@ -1611,6 +1620,16 @@ its offset is not what is left. It was not kept.
 A negative delay is a lead. At ff_hot the low poly and MIM raise the couplings' corner, so their lead
 at 10 kHz outweighs the lag of the pole and the comparator (reasoned from the corner, not simulated
 apart).
+
+### Wire loads and bench length
+
+Both cells then took wire-load estimates, 10 to 20 fF on each inner net, as the channel's schematics
+carry. The edge-counting runs (smallest OUT and noise) took maximum steps of 100 ns at 10 kHz and
+40 ns at 40 kHz in place of 20 ns and 10 ns, and the smallest-OUT sweep dropped 0.2 mV and 1.4 mV,
+which took one run of the bench from 4.3 to 1.8 minutes. `signoff sim signoff/lockloop.toml
+phasefront --corner tt -j 4 --samples 10` then gave the same figures as attempt 4 within the
+digits shown, 0.478 degree at 10 kHz and 0.684 degree at 40 kHz in sample 5, the smallest OUT
+timed 0.3 mV nominal and 0.3 to 1 mV over the samples, no noise edge errors and 9.77 to 11.05 uA.
 
 ### Open
 
