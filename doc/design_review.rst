@@ -329,3 +329,72 @@ extraction, and the other figures from the design notes sections that each row n
        W2's coupling (design notes, The top of the range at the narrowest bandwidth)
      - ``model`` at every corner: f0 within 0.33%, 0.42% and 0.38%, bandwidth within 2.67%, 1.26% and
        3.87% at tt, ss_cold and ff_hot
+
+Review of the f0 lock loop plan
+-------------------------------
+
+The plan's lock-loop section was reviewed by working each case by hand from the channel's measured
+figures. The parts built so far are the phase front end, the lock logic with its bench and reset
+test, and the logic's flow. The loop closed in ngspice is not built yet, so each row that needs it
+names the pending item that holds it. Every figure comes from ``signoff run signoff/lockloop.toml``
+in the CI run of commit 7f4894f: the front end's on the schematic (ten mismatch samples at tt), the
+logic's from ``benches/logic.sh`` on the behavioural model of the channel, and the reset test's on
+the flow's routed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - LL1
+     - Comparators that time OUT against VCM see OUT's own offset of up to 25 mV, which moves its
+       edge 33 degrees at 10 kHz and locks the loop 12% to 14% off
+     - high
+     - ``phasefront`` couples IN and OUT to VCM through matched networks of 20 pF of MIM and 8 MOhm
+       of poly ahead of the exchange, and couples each gain stage again into its comparator
+       (design notes, Phase front end)
+     - ``phasefront`` with OUT 25 mV above VCM: the paths differ by at most 0.478 degree at 10 kHz
+       in 10 samples. At 40 kHz sample 5 reads 0.684 degree against 0.5, on the pending list.
+       Lock accuracy in the samples with the largest offset needs the lock bench (pending,
+       lock-accuracy)
+   * - LL2
+     - Far from lock OUT is 0.5 to 3.5 mV, comparators with hysteresis never toggle, and the search
+       takes its top bit from a static level
+     - high
+     - A gain of about 25 ahead of each comparator. A window is valid only when both paths give
+       their edges with regular periods, a blind window scans the span and never decides, and the
+       search halves its step only on a reversal or a tie
+     - ``phasefront``: the OUT path times 0.3 mV at tt and 0.5 mV at ss_cold and ff_hot, 0.3 to 1 mV
+       over the samples. ``logic`` from loaded codes 0 and 1023 at 10, 20 and 40 kHz: locked within
+       36.98 ms at every corner. Lock from reset on transistors is pending (lock-bench)
+   * - LL3
+     - Sign decisions on the 1 MHz clock leave a dead band one clock wide when the tone divides CLK
+     - high
+     - The decision flop is clocked by CI's own rising edge and samples CO. The code takes the mean
+       of the tracker's last six reversal codes as LOCKED rises
+     - ``logic`` at 10.000 kHz and 10.0137 kHz: zero-phase f0 within 0.51% and 0.40% of the tone
+       after lock at the worst corner. On transistors pending (lock-accuracy)
+   * - LL4
+     - Ten 1.8 ms waits leave nothing for power-up within 30 ms, a window taken while f0 settles
+       picks a wrong bit, and a transistor lock from reset at every corner costs 11 to 19 minutes
+       a corner in CI
+     - medium
+     - A 5 ms wait after reset, waits of 200 us plus 60 us a step bit, a redundant search that undoes
+       a wrong sign, and a 40 ms budget. Transistor lock benches from reset at tt and from a loaded
+       code elsewhere
+     - ``logic``: lock from reset within 34.50 ms, and within 35.10 ms over six noise seeds. The
+       ngspice lock benches and the model's lock record are pending (lock-bench, lock-record)
+   * - LL5
+     - LOCKED rises on a code parked at an end, stays high with no tone because a window never
+       ends, and rises on noise alone
+     - medium
+     - A CLK-timed limit on each half, edge counts that must agree, every period on both paths
+       judged against the span and the one before, LOCKED only after six reversals or ties with
+       the code within 2 to 1021, and a blind window drops LOCKED and holds the code
+     - ``logic`` with no tone, 3 kHz and 45 kHz at each corner: LOCKED never rises, the code rests at
+       1023, and 38 to 70 windows end in the last 20 ms. The planted slip
+       ``tests/faults/lockctl_swap_sign.patch`` gives 108 failures

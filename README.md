@@ -41,14 +41,23 @@ nodes' transconductance falls, and the lead rises with heat to match. In each CF
 gates the level-shift sources passes a low-pass of 8 MOhm and 20 pF, so that the bias lines' noise
 stays out of the band.
 
+Past the specification's rows, the parts of an f0 lock loop are built beside the channel. The
+phase front end `phasefront` couples IN and OUT to VCM through matched poly-MIM networks, exchanges
+its two paths on SWAP, amplifies each and times it with a comparator `cmp` whose last inverter runs
+on the logic's 1.8 V supply VDDD. The lock logic `lockctl` (`rtl/lockctl.sv`, sky130hd) takes the
+sign of OUT's phase against IN at CI's own edge, searches the 10-bit code of the chip's f0 DAC and
+then tracks it by one code a window, and raises LOCKED once the code has settled about the tone.
+The loop itself, closed in ngspice, is not built yet.
+
 ## Results
 
 Every row of `signoff/bpf.toml` runs on the Magic extraction of the drawn core (capacitance only),
 with bias and mid-rail around it as schematics. The figures come from the spec check of
-`signoff run signoff/bpf.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 9d59b76,
-whose circuits, decks and drawing are those of this commit (since then only the noise post names
-the lead cell's block): corners tt, ss_cold and ff_hot, 20 mismatch samples at tt for tune and ac,
-10 for thd. The tt column is the typical corner at
+`signoff run signoff/bpf.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 7f4894f,
+which added the lock loop's parts and left the channel's circuits, decks and drawing as they were:
+corners tt, ss_cold and ff_hot, 20 mismatch samples at tt for tune and ac, 10 for thd. Every figure
+of the channel there equals that of the CI run of 9d59b76, from which the datasheet's plots were
+drawn. The tt column is the typical corner at
 3.3 V and 27 C, and the worst column the worst of the three corners. The two model rows compare the
 Verilog-A model with the extracted core (section Model).
 
@@ -168,6 +177,41 @@ The planted drawing fault, met3 drops without their via2, is caught by LVS.
 
 ![drawn core](doc/core_layout.png)
 
+## Lock loop parts
+
+`signoff run signoff/lockloop.toml` judges the lock loop's parts built so far. It includes the
+locked `signoff/lockloop.limits.toml`, whose rows hold the logic's bench, its reset test and its
+flow. `benches/logic.sh` runs the self-checking bench of `lockctl` in Icarus around a behavioural
+model of the channel's phase against code (the f0 laws of the datasheet at tt, ss_cold and ff_hot,
+the two paths' offsets, the benches' noise through each path's bandwidth and the gate drives'
+settling). The reset bench routes the logic with the stock flow and runs its gate-level netlist in
+Icarus with the kit's cell models. `flow/run.sh` runs the stock OpenROAD flow on sky130hd with the
+slow and fast Liberty corners and a 5% derate. The phase front end's deck runs on the schematic at
+the three corners, with VDDD from each corner's own logic supply, and its path difference in ten
+mismatch samples at tt. The figures below come from that configuration in the CI run of 7f4894f, which exited 0 in 43.5
+minutes with `lockloop` ending SIGNOFF OPEN on the 40 kHz path difference alone.
+
+| Figure | Limit | Result |
+|---|---|---|
+| logic bench, failed checks of 322 | 0 | 0 |
+| outputs unknown after reset, routed netlist | 0 | 0 |
+| setup slack, slow and fast Liberty | at least 0 ns | 4.17 ns, 4.77 ns |
+| hold slack, slow and fast Liberty | at least 0 ns | 0.42 ns, 0.16 ns |
+| DRC and antenna violations of the routed logic | 0 | 0, 0 |
+| phasefront path difference at 10 kHz, 10 mismatch samples | at most 0.5 degree | 0.478 degree |
+| phasefront path difference at 40 kHz, 10 mismatch samples | at most 0.5 degree | 0.684 degree, missed in one sample |
+| smallest OUT tone that the OUT path times | at most 1 mV | 0.3 mV at tt, 0.5 mV at ss_cold and ff_hot |
+| CI edge errors on a 50 mV tone with 5 mV rms of noise | 0 | 0 at every corner |
+| phasefront current from VDD at tt | at most 20 uA | 10.6 uA |
+
+The first five rows are the locked ones, and the front end's are the project's own, from the plan's
+budgets. The planted slip `tests/faults/lockctl_swap_sign.patch`, which stops inverting the
+decisions of the exchanged half of each window, is caught by the logic bench. The 40 kHz path
+difference stays on the pending list with its six attempts (design notes, Phase front end). On the
+logic bench the code locks within 34.5 ms of reset at every corner and tone, and the zero-phase f0
+stays within 0.54% of the tone after lock (design notes, Lock logic). The lock bench that closes
+the loop in ngspice is not built yet.
+
 ## Ports
 
 | Pin | Direction | Meaning |
@@ -188,7 +232,9 @@ sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 with `
 figure. The Python packages (numpy, scipy, matplotlib,
 pytest and klayout, pinned in `requirements.txt`) are installed by make into `build/venv`. The
 drawing needs Magic, whose kit generators draw the devices, and the drawn core's checks need
-Magic and netgen, which signoff runs.
+Magic and netgen, which signoff runs. The lock logic needs Icarus Verilog (13), Yosys with its
+built-in slang front end, and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), whose sky130hd platform uses the kit's sky130_fd_sc_hd cells.
 
 | Command | Does |
 |---|---|
@@ -205,7 +251,10 @@ Magic and netgen, which signoff runs.
 | `make budget` | the f0 error budget from block runs and the ac bench at the corners and in 20 mismatch samples |
 | `make datasheet` | the datasheet's own sweeps on the extraction, then its plots and figures from the sign-off runs under `build/signoff` (about 45 minutes) |
 | `make thd-sweep` | THD at seven f0 settings from 10 to 40 kHz at ff_cold and ss_cold (`benches/thd_sweep.toml`), a record kept out of CI for its length |
-| `bash .ci/run` | the build, the tests and `signoff run` on every configuration in `signoff/`, as CI runs them, then prints `signoff/pending` |
+| `make logic` | the lock logic's self-checking bench in Icarus around a behavioural model of the channel (`benches/logic.sh`), printing `failures = N` |
+| `make flow` | `flow/run.sh`, the stock OpenROAD flow on `lockctl` into `build/flow`, printing slack at the slow and fast Liberty corners and the route's DRC and antenna violations |
+| `make reset` | the flow, then the reset test on its routed netlist with the kit's cell models in Icarus, printing `unknown_outputs = N` |
+| `bash .ci/run` | the build, the tests and `signoff run` on every configuration in `signoff/`, as CI runs them (`lockloop` on two cores beside the others), then prints `signoff/pending` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failure is on the pending list `signoff/pending`, which holds every row not yet met, with its
@@ -217,12 +266,14 @@ reason and best figure, and every part not built yet.
 
 | Path | Holds |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `lead`, `vcmgen`, `bias`, `bpf_core`, `bpf` |
-| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, its level-shift currents cfoa_bias, quad, lead, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations |
+| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `lead`, `vcmgen`, `bias`, `bpf_core`, `bpf`, and the lock loop's `cmp` and `phasefront` |
+| `rtl/` | the lock logic `lockctl.sv`, synthesisable SystemVerilog |
+| `flow/` | the logic's OpenROAD configuration, constraints and its one script `run.sh` |
+| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, its level-shift currents cfoa_bias, quad, lead, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations; the phase front end's deck `phasefront.sp`, and the lock logic's bench `lockctl_tb.sv` with its channel model `channel.sv` and the reset test `reset_tb.sv`, with their scripts |
 | `model/` | the Verilog-A model `bpf.va` |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit; the model fit and netlist reader (`model.py`) and the f0 error budget (`budget.py`) |
 | `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |
-| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), the locked limits `bpf.limits.toml` and `core.limits.toml`, `crossings.toml` (the project's own crossings), `pending` |
+| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), `lockloop.toml` (the lock logic's bench, reset test and flow, and the phase front end's rows), the locked limits `bpf.limits.toml`, `core.limits.toml` and `lockloop.limits.toml`, `crossings.toml` (the project's own crossings), `pending` |
 | `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
 | `tools/` | the main job's script and the datasheet's figure script |
 | `doc/` | datasheet, design review table, design notes, plots |

@@ -49,6 +49,7 @@ the bias and vcmgen blocks simulated from their schematics around it.
 | core | `signoff run signoff/core.toml`, the same CI run (DRC, LVS, extraction) | drawn core |
 | model | `make model-records`, which runs `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0` at tt, ss_cold and ff_hot and then the model alone | model, compared with the extracted core |
 | datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 9d59b76 | extracted, but schematic for the vcmgen block bench |
+| lock loop parts | `signoff run signoff/lockloop.toml -j 2`, the CI run of commit 7f4894f, whose channel figures equal those of 9d59b76 | schematic for the phase front end, behavioural channel model for the logic bench, the flow's routed netlist for the reset test |
 
 `make datasheet SIGNOFF=FOLDER` runs the datasheet's own runs into `build/datasheet/` and then
 `tools/datasheet.py`, which reads the raw files and logs of the sign-off and crossings output folders
@@ -386,6 +387,63 @@ CFOAs' own even order is not in it, so these dynamic ranges are high by up to th
 Its noise at 20 kHz at tt is 2.8% over the noise bench's on the extraction. The design notes,
 section Behavioural model, give the fit and its failures.
 
+## Lock loop parts
+
+The parts of an f0 lock loop are built beside the channel. The loop itself, which closes them around
+the channel in ngspice, is not built yet, so no figure below is of a lock on transistors.
+
+The phase front end `phasefront` turns the tones at IN and OUT into the logic levels CI and CO for
+the lock logic. Each input is coupled to VCM through 20 pF of MIM and 8 MOhm of poly, a corner near
+1 kHz, which removes its DC offset from VCM. Transmission gates exchange the two paths while SWAP is
+high. Each path amplifies about 25 times with a pole near 50 kHz, is coupled again, and ends in a
+comparator `cmp` with a small hysteresis whose last inverter runs on VDDD.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | input | the channel's input tone, about VCM, 50 to 200 mV peak |
+| OUT | input | the channel's output tone, about VCM, 1 to 200 mV peak, up to 25 mV of offset |
+| VCM | input | mid-rail, the couplings' reference |
+| SWAP | input, VDDD | low: IN to CI and OUT to CO; high: exchanged |
+| CI, CO | output, VDDD | path 1's and path 2's comparators, high while the input lies above VCM |
+| NB, PB | input | the bias cell's gate lines (PB is unused) |
+| VDD, VDDD, VSS | supply | 3.3 V, the logic's 1.8 V, ground |
+
+The figures come from the phasefront bench of `signoff run signoff/lockloop.toml` in the CI run
+of commit 7f4894f, on the schematic of both cells with estimated wire loads. The mismatch range
+is of ten samples at tt, and the ss_cold and ff_hot columns are without mismatch.
+
+| Figure | tt, 10 samples | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| phase difference of the paths at 10 kHz, 50 mV (degree) | -0.478 to 0.401 | -0.0001 | -0.00005 | -0.0002 | 0.5 |
+| phase difference of the paths at 40 kHz, 50 mV (degree) | -0.684 to 0.405 | -0.0008 | -0.0007 | -0.0008 | 0.5, missed in one sample |
+| smallest OUT tone timed at 10 and 40 kHz (mV peak) | 0.3 to 1 | 0.3 | 0.5 | 0.5 | 1 |
+| CI edge errors, 50 mV at 10 kHz with 5 mV rms of noise, 18 periods | 0 | 0 | 0 | 0 | 0 |
+| current from VDD (uA) | 9.77 to 11.05 | 10.58 | 10.17 | 10.95 | 20 at tt |
+
+From VDDD the cell draws switching current only (by design, not measured). Its inputs load IN and
+OUT with 8 MOhm in series with 20 pF.
+
+The lock logic `lockctl` is synthesisable SystemVerilog on sky130hd at 1.8 V, clocked at 1 MHz.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | 1 MHz from the chip |
+| RST_N | input | asynchronous reset, active low: CODE 512, LOCKED and SWAP low |
+| LOCK | input | 1 tracks, 0 holds the code with no dither |
+| LOAD, CODE_IN[9:0] | input | LOAD takes CODE_IN, and the tracker starts from it |
+| CI, CO | input | the phase front end's comparators |
+| CODE[9:0] | output | the code of the chip's f0 DAC, VC = 0.6 V + code (VDD/2 - 0.6 V)/1023 |
+| LOCKED | output | high once the code has settled about the tone |
+| SWAP | output | the exchange, to the phase front end |
+
+The loop needs of the chip's f0 DAC 10 bits, a monotonic law referred to VCM, and settling within
+0.1 ms. On its bench in Icarus around a behavioural model of the channel (`make logic`, 322 checks,
+none failed), lock from reset takes at most 34.5 ms over 10 to 40 kHz at 50 and 200 mV at the three
+corners, the zero-phase f0 stays within 0.54% of the tone after lock, and no tone, 3 kHz and 45 kHz
+never raise LOCKED. The stock OpenROAD flow routes it with no DRC or antenna violation, with setup
+slack of 4.17 ns and 4.77 ns and hold slack of 0.42 ns and 0.16 ns at the slow and fast Liberty
+corners with a 5% derate, and no output is unknown after reset on the routed netlist.
+
 ## Open items
 
 The pending list holds every row not yet met and every part not yet built.
@@ -393,7 +451,8 @@ The pending list holds every row not yet met and every part not yet built.
 | Item | State | Best figure |
 |---|---|---|
 | Row labels of the sign-off tool | the tool labels extracted rows as schematic | not a figure |
-| f0 lock loop | not built | not a figure |
+| Path difference of the phase front end at 40 kHz, 10 mismatch samples | missed in one sample | 0.684 degree against 0.5 |
+| f0 lock loop closed in ngspice, its rows and the model's lock record | not built | not a figure |
 
 Two stretch rows are missed and gate nothing. f0 lies 25.7% to 34.2% from its best-fit line in VC
 at the corners and 12.6% to 39.3% at the crossings, against 5%, because the law bends where the

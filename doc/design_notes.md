@@ -682,8 +682,12 @@ LVS's tolerance. On the extraction, one bench at one corner now takes 37 s (func
 The whole of `signoff run signoff/bpf.toml`, every row at three corners with the mismatch samples
 on the extraction, took 17 minutes with `-j 6`. With the tracking leads, the bias-line filters and the model's wider
 grid, `bash .ci/run` on a clean clone of commit 9d59b76 took 44.6 minutes, of which the spec check
-of `signoff/bpf.toml` took 32 minutes, over the 30 minutes that CI aims at. No run has yet split
-that time by bench.
+of `signoff/bpf.toml` took 32 minutes, over the 30 minutes that CI aims at. The run folders of the
+CI run of b63bbcb split it by bench. Each of the thd bench's thirteen runs (three corners and ten
+samples) took 9 to 19 minutes, and every other run under 7 minutes, so the spec check cannot end
+before its last thd sample. The lock loop's configuration then went on two cores beside the others
+(`.ci/run`), and `bash .ci/run` on a clean clone of 7f4894f, with it, took 43.5 minutes. Its spec
+check took 34 minutes there, beside bpf's 34 minutes.
 
 ## Each CFOA in a row of its own
 
@@ -1631,6 +1635,12 @@ phasefront --corner tt -j 4 --samples 10` then gave the same figures as attempt 
 digits shown, 0.478 degree at 10 kHz and 0.684 degree at 40 kHz in sample 5, the smallest OUT
 timed 0.3 mV nominal and 0.3 to 1 mV over the samples, no noise edge errors and 9.77 to 11.05 uA.
 
+Attempt 6 gave the comparator's tail sixteen times its area at the same W/L (w = 4, l = 16) and
+its output mirror four times (w = 2, l = 4), on the cells above. `signoff sim signoff/lockloop.toml
+phasefront --corner tt -j 2 --samples 10` gave 0.456 degree at 10 kHz, and at 40 kHz 0.640 degree in
+sample 5 with three samples of ten over 0.5 degree, against one before. The comparators' own
+currents thus move the paths' difference, but more area there spread it further. It was not kept.
+
 ### Open
 
 The 40 kHz row misses in one sample of ten. The offset term that is left does not follow the gain
@@ -1642,40 +1652,3 @@ both paths only. Tones of 200 mV drive the gain pair deeper into clipping, where
 less of its offset drops out. They were not benched. Extra edges on noise are counted over eighteen periods of one seed
 per run. The 300 Ohm source on OUT and the 2 kOhm on VCM are assumed values. The lock loop's own
 benches, with the logic, have not run on this cell.
-
-### Datasheet text
-
-The phase front end `phasefront` turns the tones at IN and OUT into the logic levels CI and CO for
-the lock logic. Each input is coupled to VCM through a poly-MIM network with a corner near 1 kHz,
-which removes its DC offset from VCM. Transmission gates exchange the two paths while SWAP is high.
-Each path amplifies about 25 times with a pole near 50 kHz, is coupled again, and ends in a
-comparator `cmp` with a small hysteresis whose last inverter runs on VDDD.
-
-| Pin | Direction | Function |
-|---|---|---|
-| IN | input | the channel's input tone, about VCM, 50 to 200 mV peak |
-| OUT | input | the channel's output tone, about VCM, 1 to 200 mV peak, up to 25 mV of offset |
-| VCM | input | mid-rail, the couplings' reference |
-| SWAP | input, VDDD | low: IN to CI and OUT to CO; high: exchanged |
-| CI | output, VDDD | path 1's comparator, high while its input lies above VCM |
-| CO | output, VDDD | path 2's comparator, high while its input lies above VCM |
-| NB, PB | input | the bias cell's gate lines (PB is unused) |
-| VDD | supply | 3.3 V |
-| VDDD | supply | the logic's 1.8 V |
-| VSS | supply | ground |
-
-The cell takes 10.6 uA from VDD at tt. From VDDD it draws switching current only (by design, not
-measured). Its inputs load IN and OUT with 8 MOhm in series with 20 pF.
-
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| phase difference of the paths at 10 kHz, 50 mV, 10 mismatch samples at tt (degree) | -0.48 to 0.41 | 0.00008 | -0.0002 | 0.5 |
-| phase difference of the paths at 40 kHz, 50 mV, 10 mismatch samples at tt (degree) | -0.68 to 0.43 | -0.0007 | -0.0007 | 0.5 |
-| smallest OUT tone timed at 10 and 40 kHz (mV peak) | 0.5 | 0.5 | 0.5 | 1 |
-| extra CI edges, 50 mV at 10 kHz with 5 mV rms of noise, 18 periods | 0 | 0 | 0 | 0 |
-| current from VDD (uA) | 10.57 | 10.17 | 10.95 | 20 at tt |
-
-The figures come from `signoff sim signoff/lockloop.toml phasefront --corner C -j 1 --samples 0`
-at each corner and `signoff sim signoff/lockloop.toml phasefront --corner tt -j 2 --samples 10` for
-the mismatch range, on the schematic of the cells of this section. The ss_cold and ff_hot columns
-are without mismatch. The 40 kHz row misses in one mismatch sample of ten.
