@@ -1,6 +1,4 @@
-# One corner a session: LIBERTY, CORNER, RESULTS and SDC come from the environment.
-# Prints the corner's worst setup and hold slack in ns; any failed read stops with an error.
-
+# one Liberty corner a session, as signoff reads it
 read_liberty $::env(LIBERTY)
 read_db $::env(RESULTS)/6_final.odb
 read_spef $::env(RESULTS)/6_final.spef
