@@ -333,7 +333,7 @@ extraction, and the other figures from the design notes sections that each row n
 Review of the f0 lock loop plan
 -------------------------------
 
-The plan's lock-loop section was reviewed by working each case by hand from the channel's measured
+The plan's review of its lock-loop section worked each case by hand from the channel's measured
 figures. The parts built so far are the phase front end, the lock logic with its bench and reset
 test, and the logic's flow. The loop closed in ngspice is not built yet, so each row that needs it
 names the pending item that holds it. Every figure comes from ``signoff run signoff/lockloop.toml``
