@@ -199,7 +199,7 @@ module lockctl (
         code_next = tie ? CODE : shift_code(CODE, down, lg_next);
         clear_next = (code_next > 10'd1) && (code_next < 10'd1022);
         if (lg_next != 4'd0 || !clear_next) reversals_next = 4'd0;
-        // the reversal that halves a step of 2 into the tracker counts too
+        // reversals and ties count only once the step is one code
         else if ((tie || reversal) && lg_now == 4'd0 && reversals != 4'd15)
             reversals_next = reversals + 4'd1;
         else reversals_next = reversals;
