@@ -49,7 +49,7 @@ setplot noise6
 let vcm_noise_uv = 1e6*onoise_total
 print vcm_noise_uv
 
-* a 2 uA step into VCM, overshoot against the settled change
+* a 2 uA step into VCM, overshoot against VCM 39 us after the step, before it has settled
 tran 5n 60u 15u 5n
 meas tran vcm_before find v(vcm) at=19.9u
 meas tran vcm_after find v(vcm) at=59u

@@ -31,8 +31,8 @@ it adds the rest of the k. The nMOS gates take VFP (VCM + VC) and the pMOS gates
 each through a poly line of about 40 MOhm in the cell `gatedrive`, and MIM dividers put 0.68 of
 the moving terminal's signal on the n gates and 0.60 on the p gates. R1's gates follow W2 and
 R2's follow OUT, so no coupling current flows into an X port. The tuning law then bends where
-the top part turns on, and the gate nets settle within 2 ms after power-up or a full-range step
-of VC. R0, the bandwidth quad `quad_narrow`, keeps plain gates on VBP and VBN.
+the top part turns on. At tt, ss_cold and ff_hot the gate nets settle within 2 ms after power-up
+or a full-range step of VC. R0, the bandwidth quad `quad_narrow`, keeps plain gates on VBP and VBN.
 
 Each capacitor's bottom plate returns to VSS through Rl, a triode nMOS of about 0.8 kOhm at tt in
 the cell `lead`, whose gate a replica sets so that its resistance follows 1/gm of a weak-inversion

@@ -315,12 +315,15 @@ bench drives each pin through 10 kOhm, and no other source resistance was simula
 bench at tt the four 10 kOhm resistors add under 0.01 uV to the output noise. The DACs must be
 referenced to the VCM pin, because the quads see VC as the difference from VCM. At tt the f0 law
 gives 45 kHz per volt of VC at 10 kHz, so an error of 10 mV in VC moves f0 there by about 4.5%.
-After a step of VC, f0 takes up to 1.9 ms to settle within 1%, whatever the DAC's own speed.
+After a step of VC, f0 takes up to 1.9 ms to settle within 1% at tt, ss_cold and ff_hot,
+whatever the DAC's own speed. With fast transistors against high poly and MIM the gate nets
+charge more slowly, and settling takes longer than at those corners.
 
 VCM loading. VCM is the far end of R2 and the return of the output load, of the front end and
 of the control DACs, so its output resistance is in series with R2. The plan's budget is at most
 5 kOhm. The vcmgen block bench (datasheet run, schematic of vcmgen and bias, loaded by 1 MOhm
-and 10 pF) gives the figures below. A 2 uA step into VCM overshoots by 1.2% to 2.0%.
+and 10 pF) gives the figures below. A 2 uA step into VCM overshoots by 1.2% to 2.0% of the
+change that VCM shows 39 us after the step, before VCM has settled.
 
 | Corner | VCM offset from VDD/2 | Output resistance at 20 kHz | VCM noise at 20 kHz |
 |---|---|---|---|
