@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 
-.PHONY: all venv test response layout layout-png model model-records signoff core crossings extracted thd-sweep datasheet budget ci clean logic
+.PHONY: all venv test response layout layout-png model model-records signoff core crossings span extracted thd-sweep datasheet budget ci clean logic
 
 all: venv layout model
 
@@ -44,6 +44,9 @@ signoff: venv layout model
 
 core: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/core.toml
+
+span: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/span.toml
 
 BENCH ?= thd
 CORNER ?= tt
