@@ -6,6 +6,7 @@
 .include ../cells/lead.spice
 .include ../cells/cfoa.spice
 .include ../cells/vcmgen.spice
+.include ../cells/leadbias.spice
 .include ../cells/bpf_core.spice
 .include ../cells/bpf.spice
 .csparam vddc={vdd}

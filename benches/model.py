@@ -83,6 +83,7 @@ def passive_parts(found):
 # the extraction's nets of each integrating branch, top plate on Z and bottom plate on its lead
 BRANCHES = {1: ("z1", "c1"), 2: ("z2", "c2")}
 LEAD_PREFIX = "xl_"
+LEAD_GATE = "LG"
 
 
 def branch_parts(core, found):
@@ -100,7 +101,7 @@ def branch_parts(core, found):
     plates = {bottom: k for k, (_, bottom) in BRANCHES.items()}
     for line in core:
         words = line.split()
-        if words[0][0] not in "cC" or any(net.startswith(LEAD_PREFIX) for net in words[1:3]):
+        if words[0][0] not in "cC" or any(net.startswith(LEAD_PREFIX) or net == LEAD_GATE for net in words[1:3]):
             continue
         for plate, other in (words[1:3], words[2:0:-1]):
             if plate not in plates:
@@ -114,9 +115,9 @@ def branch_parts(core, found):
             else:
                 lines.append(f"{words[0]} plate{k} 0 {words[3]}")
 
-    ports = {"C1B": "c1", "C2B": "c2", "PB": "PB", "VDD": "VDD", "VSS": "VSS"}
+    ports = {"C1B": "c1", "C2B": "c2", LEAD_GATE: LEAD_GATE, "PB": "PB", "VDD": "VDD", "VSS": "VSS"}
     try:
-        lead = model.carve(core, LEAD_PREFIX, ports, "lead_drawn")
+        lead = model.carve(core, LEAD_PREFIX, ports, "lead_drawn", own=(LEAD_GATE,))
     except model.NetlistError as error:
         sys.exit(f"the phase leads: {error}")
     return lead + "\n".join(lines) + "\n"

@@ -51,11 +51,12 @@ rvcmload vcmo vcm 1meg
 ivcmo 0 vcmo dc 0 ac 1
 
 * integrating branches from Z to ground, each MIM array over its drawn lead, the replica on the
-* follower's PB and a supply of its own
+* follower's PB and the steal line, both on a supply of their own
 vbranch1 branch1 0 dc {vdd/2} ac 1
 vbranch2 branch2 0 dc {vdd/2} ac 1
 vleadsupply vddl 0 {vdd}
-xlead plate1 plate2 pbv vddl 0 lead_drawn
+xleadbias nbv lgv vddl 0 leadbias
+xlead plate1 plate2 lgv pbv vddl 0 lead_drawn
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt bpf_core IN OUT VCM VREF VFP VFN VBP VBN NB PB VDD VSS
+.subckt bpf_core IN OUT VCM VREF VFP VFN VBP VBN NB PB LG VDD VSS
 
 * first integrator, Y on the quiet divider tap
 XA1 VREF X1 Z1 OUT NB PB VDD VSS cfoa
@@ -38,11 +38,10 @@ XR2F1 X2 r2f1 VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XR2F2 r2f1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=400
 
 * phase leads under C1 and C2
-* A triode nMOS from each capacitor's bottom plate to VSS, its gate from a replica, takes the place of
-* the 1.12 kOhm poly leads. Its resistance follows 1/gm, which rises with heat where the poly fell,
-* so the lead that keeps the drawn loop from ringing at ff_hot and ss_cold leaves the band at tt 4.8%
-* past its law, against 8.3% with the poly.
-XL c1 c2 PB VDD VSS lead
+* A triode nMOS from each capacitor's bottom plate to VSS, its gate from a replica, follows 1/gm of a
+* weak-inversion device and so rises with heat as the CFOAs' lag does. When slow and cold the replica
+* also follows the CFOAs' starved up shifts, where the lag outgrows 1/gm.
+XL c1 c2 LG PB VDD VSS lead
 
 * integrating capacitors, forty 25 um units each, top plate on Z, bottom plate on its lead
 * The unit is a quarter of the earlier 50 um one so that smaller capacitors can share its array.

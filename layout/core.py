@@ -8,7 +8,7 @@ from parts import (GAP, GAP_WELL, M1_WIDTH, M3_WIDTH, TRACK, TRACK_PITCH, Canvas
                    Resistor, Strip, snap)
 
 CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
-PORTS = "IN OUT VCM VREF VFP VFN VBP VBN NB PB VDD VSS".split()
+PORTS = "IN OUT VCM VREF VFP VFN VBP VBN NB PB LG VDD VSS".split()
 
 # widest finger, longest resistor segment, widest row
 FINGER_MAX = 40.0

@@ -98,16 +98,17 @@ def between(found: list[Device], first: str, second: str, kind: str) -> list[Dev
 ANONYMOUS = re.compile(r"net_\d")
 
 
-def carve(lines: list[str], prefix: str, ports: dict[str, str], name: str) -> str:
+def carve(lines: list[str], prefix: str, ports: dict[str, str], name: str, own: tuple[str, ...] = ()) -> str:
     """One drawn block cut from a flat extraction, as a subcircuit.
 
-    Its devices are those on a net named prefix + its own name, and those that unnamed nets of
-    the extraction (a segmented resistor's joints) chain to them. ports maps each port to the
-    net it has in the extraction. A capacitor from the block to any other net goes to VSS.
+    Its devices are those on a net named prefix + its own name or named in own (ports that only
+    this block's devices touch), and those that unnamed nets of the extraction (a segmented
+    resistor's joints) chain to them. ports maps each port to the net it has in the extraction.
+    A capacitor from the block to any other net goes to VSS.
     """
     nets = {net: port for port, net in ports.items()}
     found = [(line, device) for line in lines if line.split()[0][0] in "xX" for device in devices([line])]
-    inside = {net for _, device in found for net in device.nodes if net.startswith(prefix)}
+    inside = {net for _, device in found for net in device.nodes if net.startswith(prefix) or net in own}
     if not inside:
         raise NetlistError(f"no net of {prefix.rstrip('_')} in the extraction")
 

@@ -256,18 +256,18 @@ def test_nonlinear_tables_garbled():
 
 
 BRANCH_CORE = """\
-.subckt bpf_core Z1 Z2 VDD PB VSS
+.subckt bpf_core Z1 Z2 VDD LG PB VSS
 X1 z1 c1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X2 z1 c1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X3 z2 c2 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
-X4 c1 xl_lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1
-X5 VSS xl_lg c2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1
-X6 xl_lg xl_lg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-X7 xl_lg PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+X4 c1 LG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1
+X5 VSS LG c2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1
+X6 LG xl_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
+X7 LG PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 C1 c1 z1 500f
 C2 VSS c1 400f
 C3 c1 c2 10f
-C4 c1 xl_lg 15f
+C4 c1 LG 15f
 C5 z2 c1 20f
 C6 z1 VSS 1p
 .ends bpf_core
@@ -277,9 +277,10 @@ C6 z1 VSS 1p
 def test_branch_parts_keep_plates_and_lead():
     core = model.subcircuit(BRANCH_CORE, "bpf_core")
     body = branch_parts(core, model.devices(core)).splitlines()
-    assert body[0] == ".subckt lead_drawn C1B C2B PB VDD VSS"
-    assert "X5 VSS lg C2B VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1" in body
-    assert "C4 C1B lg 15f" in body
+    assert body[0] == ".subckt lead_drawn C1B C2B LG PB VDD VSS"
+    assert "X6 LG x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1" in body
+    assert "X5 VSS LG C2B VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1" in body
+    assert "C4 C1B LG 15f" in body
     units = [line for line in body if line.startswith("xcint")]
     assert units == [
         "xcint1_0 branch1 plate1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25",

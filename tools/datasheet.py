@@ -389,14 +389,14 @@ def print_settings(run, sweeps, thd):
         print(f"| {corner} | " + " | ".join(f"{value:.1f}" for _, _, value in points) + " |")
 
     print("\n## supply current by block (uA)\n")
-    print("| Corner | core | vcmgen | bias | total |")
-    print("|---|---|---|---|---|")
+    print("| Corner | core | vcmgen | bias | leadbias | total |")
+    print("|---|---|---|---|---|---|")
     for corner in CORNERS:
         folder = run_folder(run, "idd", "tt") if corner == "tt" else sweep_folder(sweeps, "idd", corner)
         idd = post(folder)
         print(
             f"| {corner} | {idd['idd_bpf_core_xcore_ua']:.1f} | {idd['idd_vcmgen_xvcm_ua']:.1f} | "
-            f"{idd['idd_bias_xbias_ua']:.1f} | {idd['idd_blocks_ua']:.1f} |"
+            f"{idd['idd_bias_xbias_ua']:.1f} | {idd['idd_leadbias_xlbias_ua']:.1f} | {idd['idd_blocks_ua']:.1f} |"
         )
 
     print("\n## f0 within 1% after power-up and full-range VC steps (ms)\n")
