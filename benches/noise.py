@@ -26,7 +26,7 @@ CFOA = {device: block for block, names in CFOA_BLOCKS.items() for device in name
 # the core's own devices and the blocks around it, by instance name
 CORE = [(r"xa\d", None), (r"xr\d", "quads"), (r"xr\df\d+", "floors"), (r"xg\d", "gate drives"),
         (r"xl", "phase leads"), (r"xc\du\d+", "integrating capacitors")]
-OUTSIDE = {"xbias": "bias", "xvcm": "vcmgen"}
+OUTSIDE = {"xbias": "bias", "xvcm": "vcmgen", "xlbias": "phase leads"}
 
 
 def block_of(label):

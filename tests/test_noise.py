@@ -203,6 +203,8 @@ def test_shares_by_device_keep_the_unplaced_and_add_up():
     ("xdut.xcore.xr0f1+xdut.xcore.xr0f2", "floors"),
     ("xdut.xbias.xmn2", "bias"),
     ("xdut.xvcm.xmky", "vcmgen"),
+    ("xdut.xlbias.xmut", "phase leads"),
+    ("xdut.xcore.xl.xml1", "phase leads"),
     ("rin", "bench"),
     ("unplaced xdut.xcore.x12 on OUT OUT OUT VDD", "unplaced"),
 ])
