@@ -119,15 +119,15 @@ so.
        that only conducts towards the top of the range. Its gates follow 0.68 (n) and 0.60 (p) of the
        moving terminal through the ``gatedrive`` cell.
      - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
-       worst of 10, 20 and 40 kHz -44.8 dB at tt, -42.4 dB at ss_cold, -44.3 dB at ff_hot,
+       worst of 10, 20 and 40 kHz -44.8 dB at tt, -42.9 dB at ss_cold, -44.3 dB at ff_hot,
        -42.5 dB in the worst of 10 samples at tt. At the crossings (schematic) -41.7 dB at ff_cold,
-       -45.8 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
+       -46.4 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
    * - RV2
      - The tone gain at ss_cold passes by 0.008 dB
      - high
      - Same fix as RV1
-     - ``func`` tone_gain_db: -0.14 dB at tt, -0.59 dB at ss_cold, +0.01 dB at ff_hot. At the
-       crossing ss_cold_hv -0.48 dB on the schematic. On the extraction, before the tracking leads,
+     - ``func`` tone_gain_db: -0.14 dB at tt, -0.64 dB at ss_cold, +0.01 dB at ff_hot. At the
+       crossing ss_cold_hv -0.53 dB on the schematic. On the extraction, before the tracking leads,
        -0.88 dB (``make extracted BENCH=func CORNER=ss_cold_hv``)
    * - RV3
      - At ff_cold only 2 of 13 tune points fall between 10 and 40 kHz and the post exits
@@ -160,21 +160,21 @@ so.
      - low
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
-     - ``idd``: 138.7 uA at tt, of which 80.8 uA in the core, 47.7 uA in vcmgen and 10.2 uA in bias. The
-       datasheet's idd runs on the extraction give 135.4 uA at ss_cold and 200.7 uA at ff_hot, with
-       the same split (``make datasheet``)
+     - ``idd``: 139.6 uA at tt, of which 80.8 uA in the core, 47.7 uA in vcmgen, 10.2 uA in bias and
+       0.8 uA in leadbias. The datasheet's idd runs on the extraction give 136.5 uA at ss_cold and
+       201.7 uA at ff_hot, with the same split (``make datasheet``)
    * - RV8
      - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
      - low
      - One block a file, and the decks share ``benches/fixture.sp`` and ``benches/trim.sp``
      - ``signoff run signoff/core.toml`` lists every child cell from its own file: LVS of ``bpf_core`` against ``cfoa``, ``quad``, ``quad_narrow`` and ``gatedrive``, each
-       from its own file, matches 314 devices as netgen combines them, and 12 ports
+       from its own file, matches 160 device instances as netgen combines them, and 13 ports
    * - GD1
      - Gate dividers coupled from X2 and returned to X1 put capacitive current on both X ports
      - high
      - R2's gate drive follows OUT and R1's follows W2. Every other plate is on VSS.
      - ``bw`` gain at the 2 kHz setting and bw_lo_hz: gain at f0 at the 2 kHz setting -0.39 dB at
-       tt, -0.03 dB at ss_cold and -0.22 dB at ff_hot, bw_lo_hz 1053 Hz at tt. The X nets' tracks
+       tt, -0.35 dB at ss_cold and -0.22 dB at ff_hot, bw_lo_hz 1053 Hz at tt. The X nets' tracks
        keep their neighbours free. The bandwidth law at tt reads 4.80% with the tracking leads
        (RX2)
    * - GD2
@@ -191,7 +191,7 @@ so.
      - medium
      - The func bench ramps the DAC pins with VDD. The gate lines are poly, 42 to 50 MOhm.
      - ``settle`` (extraction, ``signoff sim signoff/bpf.toml settle``), time to 1% of the final f0
-       after power-up and after full-range VC steps: at most 1.65 ms at tt, 1.86 ms at ss_cold and
+       after power-up and after full-range VC steps: at most 1.65 ms at tt, 1.85 ms at ss_cold and
        1.58 ms at ff_hot (datasheet runs)
    * - GD4
      - The 5 pF MIM unit was too large for the gate drive, and the cells kept wire estimates
@@ -262,8 +262,8 @@ Review of the drawn core, the model and the datasheet
 
 The third review took the drawn core's sign-off on a clean clone, its noise shares by net, the
 model off its grid and the README's commands. Each fix below names its covering run. The channel
-figures come from ``signoff run signoff/bpf.toml`` in the CI run of commit 9d59b76 on the
-extraction, and the other figures from the design notes sections that each row names.
+figures come from ``signoff run signoff/bpf.toml`` on commit cc96c0d on the extraction, and the
+other figures from the design notes sections that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,7 @@ extraction, and the other figures from the design notes sections that each row n
        rises with heat (design notes, Phase leads that track the CFOAs' lag). The plan's budgets of
        4% and 0.15 are not met, and the design notes give why no lead that follows temperature
        meets both
-     - ``law`` at tt: 4.80% (1036 Hz against 989 Hz), against 8.28% before. ``stab``: ring ratio 0.275 at ff_hot and 0.256 at ss_cold
+     - ``law`` at tt: 4.80% (1036 Hz against 989 Hz), against 8.28% before. ``stab``: ring ratio 0.275 at ff_hot and 0.088 at ss_cold
    * - RX3
      - Unfiltered bias lines carried 24% to 48% of the output noise power, and the noise was
        114 uV at ff_hot
@@ -327,8 +327,13 @@ extraction, and the other figures from the design notes sections that each row n
        and the schematic column is gone. The model bench's grid reaches VC = 1.55 V and
        VC0 = 0.8 V, and the model gained the Z and Y ports' falling conductance, X1's wiring and
        W2's coupling (design notes, The top of the range at the narrowest bandwidth)
-     - ``model`` at every corner: f0 within 0.33%, 0.42% and 0.38%, bandwidth within 2.67%, 1.26% and
-       3.87% at tt, ss_cold and ff_hot
+     - ``model`` at every corner: f0 within 0.33%, 0.42% and 0.38%, bandwidth within 2.65%, 0.59% and
+       3.96% at tt, ss_cold and ff_hot
+   * - SC1
+     - Slow and cold at 3.45 V the extracted loop rang at 0.94, and 40 kHz read +1.22 dB at ss_cold
+     - high
+     - ``leadbias`` raises the leads when the CFOAs' up shifts starve
+     - ``span``: ring 0.104, samples at most 0.239, gain within 0.52 dB
 
 Review of the f0 lock loop plan
 -------------------------------

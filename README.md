@@ -37,7 +37,11 @@ or a full-range step of VC. R0, the bandwidth quad `quad_narrow`, keeps plain ga
 Each capacitor's bottom plate returns to VSS through Rl, a triode nMOS of about 0.8 kOhm at tt in
 the cell `lead`, whose gate a replica sets so that its resistance follows 1/gm of a weak-inversion
 device. This phase lead cancels the CFOAs' excess phase, which grows with heat as their inner
-nodes' transconductance falls, and the lead rises with heat to match. In each CFOA the line that
+nodes' transconductance falls, and the lead rises with heat to match. When slow and cold the CFOAs'
+up shifts, whose current a cross-type replica sets, starve and lag more than 1/gm tells. The block
+`leadbias`, beside the bias block outside the core, copies that current and takes part of the
+leads' replica current through their gate LG when the copy falls short, which raises the leads by
+two fifths at ss_cold and leaves them as they are at tt and ff_hot. In each CFOA the line that
 gates the level-shift sources passes a low-pass of 8 MOhm and 20 pF, so that the bias lines' noise
 stays out of the band.
 
@@ -52,13 +56,10 @@ The loop itself, closed in ngspice, is not built yet.
 ## Results
 
 Every row of `signoff/bpf.toml` runs on the Magic extraction of the drawn core (capacitance only),
-with bias and mid-rail around it as schematics. The figures come from the spec check of
-`signoff run signoff/bpf.toml` in the CI run (`bash .ci/run` on a clean clone) of commit 7f4894f,
-which added the lock loop's parts and left the channel's circuits, decks and drawing as they were:
-corners tt, ss_cold and ff_hot, 20 mismatch samples at tt for tune and ac, 10 for thd. Every figure
-of the channel there equals that of the CI run of 9d59b76, from which the datasheet's plots were
-drawn. The tt column is the typical corner at
-3.3 V and 27 C, and the worst column the worst of the three corners. The two model rows compare the
+with bias, mid-rail and the lead bias around it as schematics. The figures come from the spec check
+of `signoff run signoff/bpf.toml -j 5` on commit cc96c0d: corners tt, ss_cold and ff_hot, 20
+mismatch samples at tt for tune and ac, 10 for thd. The tt column is the typical corner at 3.3 V
+and 27 C, and the worst column the worst of the three corners. The two model rows compare the
 Verilog-A model with the extracted core (section Model).
 
 | Figure | Limit | tt, extracted | Worst, extracted |
@@ -67,51 +68,58 @@ Verilog-A model with the extracted core (section Model).
 | f0 at VC = VDD/2 | at least 40 kHz | 65.7 kHz | 43.6 kHz, ss_cold |
 | f0 at VC = VDD/2, worst of 20 mismatch samples | at least 40 kHz | 65.1 kHz | tt only |
 | narrowest bandwidth, f0 = 20 kHz | at most 2 kHz | 1053 Hz | 1792 Hz, ff_hot |
-| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.2 kHz | 12.7 kHz, ss_cold |
+| widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.2 kHz | 12.8 kHz, ss_cold |
 | gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.39 dB | -0.39 dB, tt |
 | output noise, 1 kHz to 100 kHz | at most 150 uV | 83.7 uV | 107.7 uV, ff_hot |
-| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -44.8 dB | -42.4 dB, ss_cold |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -44.8 dB | -42.9 dB, ss_cold |
 | THD in the worst of 10 mismatch samples | at most -40 dB | -42.5 dB | tt only |
-| supply current at idle | at most 200 uA | 138.7 uA | tt only |
+| supply current at idle | at most 200 uA | 139.6 uA | tt only |
 | ring ratio after a kick | at most 0.3 | 0.050 | 0.275, ff_hot |
 | largest gain from 1 MHz to 100 MHz | at most -20 dB | -60.5 dB | -56.7 dB, ff_hot |
 | f0 against its law | at most 5% | 2.77% | tt only |
 | bandwidth against its law | at most 5% | 4.80% | tt only |
-| tone at f0 after power-up | -1 dB to +1 dB | -0.14 dB | -0.59 dB, ss_cold |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.14 dB | -0.64 dB, ss_cold |
 | f0 from a best-fit line in VC (stretch) | at most 5% | 30.7% | 34.2%, ff_hot |
 | output noise (stretch) | at most 90 uV | 83.7 uV | 107.7 uV, ff_hot, missed |
 | model f0 against the transistors, worst of a grid of VC and VC0 | at most 3% | 0.33% | 0.42%, ss_cold |
-| model bandwidth against the transistors, same grid | at most 5% | 2.67% | 3.87%, ff_hot |
+| model bandwidth against the transistors, same grid | at most 5% | 2.65% | 3.96%, ff_hot |
 
 Every binding row is met on the extraction at the three corners and in mismatch, and `signoff run
-signoff/bpf.toml` ends SIGNOFF PASS. The ring-down at ff_hot (0.025 to spare) and at ss_cold
-(0.256) and the bandwidth law (0.2 points to spare) have the least margin, since the phase lead
-trades the one against the other. The plan's tighter budgets for these, 4% and 0.15, are not met,
-and the design notes give why no lead that follows temperature meets both (Phase leads that track
-the CFOAs' lag). Two stretch rows are missed. The f0 line bends where the top pairs of the f0 quads
-turn on, and the noise at ff_hot is held by the Z mirrors. The project's own configuration
-`signoff/crossings.toml` adds five crossings of the specification's ranges (ss_hot, ff_cold,
-ff_hot_lv, ss_cold_hv and ss_hot_low) on the schematic, each with the rows that it threatens. The
-design notes give every channel figure at each crossing, under Crossings.
+signoff/bpf.toml` ends SIGNOFF PASS. The ring-down at ff_hot (0.025 to spare) and the bandwidth law
+(0.2 points to spare) have the least margin, since the phase lead trades the one against the other.
+The plan's tighter budgets for these, 4% and 0.15, are not met, and the design notes give why no
+lead that follows temperature meets both (Phase leads that track the CFOAs' lag). Two stretch rows
+are missed. The f0 line bends where the top pairs of the f0 quads turn on, and the noise at ff_hot
+is held by the Z mirrors. The project's own configuration `signoff/crossings.toml` adds five
+crossings of the specification's ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv and ss_hot_low) on
+the schematic, each with the rows that it threatens. The design notes give every channel figure at
+each crossing, under Crossings.
+
+`signoff/span.toml`, also on the extraction and ending SIGNOFF PASS in a run of commit cc96c0d,
+holds the top of the range. At ss, 3.45 V, -40 C with poly and MIM high, where VC = VDD/2 takes f0
+to about 62 kHz, the ring ratio is 0.104, and 0.036 to 0.239 over 10 mismatch samples. With VC0
+held at the 2, 4 and 8 kHz settings found at 20 kHz, the gain at f0 at 10 kHz and 40 kHz is within
+-0.40 dB to +0.52 dB at tt, ss_cold, ff_hot and that crossing, worst at ff_hot (design notes, The
+top of the range when slow and cold).
 
 ### Noise
 
 The noise post names each extracted device by the schematic device it matched and adds the shares
 by block. The table gives each block's noise and its share of the output noise power at each
-corner (noise bench of the same CI run, extracted).
+corner (noise bench of the same run, extracted).
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | total | 83.7 uV | 66.9 uV | 107.7 uV |
 | Z mirrors | 67.9 uV, 65.7% | 52.2 uV, 61.0% | 87.5 uV, 66.1% |
 | bias sources | 28.4 uV, 11.5% | 24.5 uV, 13.4% | 37.5 uV, 12.1% |
-| quads | 23.1 uV, 7.6% | 19.6 uV, 8.5% | 27.0 uV, 6.3% |
+| quads | 23.1 uV, 7.6% | 19.5 uV, 8.5% | 27.0 uV, 6.3% |
 | followers | 16.8 uV, 4.0% | 15.9 uV, 5.7% | 24.4 uV, 5.2% |
 | mid-rail buffer | 18.0 uV, 4.6% | 14.7 uV, 4.8% | 22.2 uV, 4.2% |
 | bias lines | 12.6 uV, 2.3% | 10.8 uV, 2.6% | 15.1 uV, 2.0% |
 | floors | 12.3 uV, 2.2% | 9.3 uV, 1.9% | 16.3 uV, 2.3% |
 | bias cell | 11.8 uV, 2.0% | 9.6 uV, 2.0% | 14.5 uV, 1.8% |
-| phase leads, gate drives, bench | 1.8 uV | 1.4 uV | 2.3 uV |
+| phase leads, gate drives, bench | 1.8 uV | 1.6 uV | 2.3 uV |
 
 The four devices of the lower Z mirrors hold the largest shares, 19.7 to 21.4 uV each at tt. The
 bias lines, filtered, hold 2.0% to 2.6% of the power. The bias sources, the PB-gated devices that
@@ -126,12 +134,12 @@ from a table over its control, the CFOA port terms, the output noise and the qua
 cubic current terms. `make model` compiles it with OpenVAF. The sign-off bench `model`
 (`benches/model.py`) fits it at each corner from block runs: the two drawn CFOAs cut out of the
 extraction, the schematic quads with their gate drives, the floors copied from the extraction, and
-each MIM array with its lead cell and replica cut from the extraction and read as a series lead and
-capacitor. It then runs the model and the extracted channel on a grid of VC from 1.0 to 1.55 V and
+each MIM array with its lead cell and replica cut from the extraction, the lead bias on their gate,
+read as a series lead and capacitor. It then runs the model and the extracted channel on a grid of VC from 1.0 to 1.55 V and
 VC0 from 0.8 to 1.25 V, whose corner at VC = 1.55 V and VC0 = 0.8 V holds the highest Q, and prints
 the worst f0 and bandwidth errors.
 `make model-records` runs the long records on the model alone, the whole f0 grid in VC and the
-dynamic range at 10, 20 and 40 kHz (61.9 dB to 65.8 dB over the corners). The planted slip
+dynamic range at 10, 20 and 40 kHz (62.6 dB to 65.8 dB over the corners). The planted slip
 `tests/faults/quad_top_pmos_long.patch`, the top pMOS pair of the f0 quad at ten times its length,
 moves the model's quad tables and its f0 at the top of the range by 2.8% (a run on the model and
 grid before the tracking leads), and `f0_high` catches it.
@@ -162,9 +170,10 @@ of forty 25 um units each. The gate drives' 164 mm of poly stand beside them as 
 lines, each bent into one snake of forty 102.5 um segments, and each element takes the first row
 with room. Each CFOA's bias-line filter, 8 mm of poly and sixteen MIM units, follows the CFOA's own
 elements in its rows and takes no part in their ordering. The cell `lead`, the two triode leads
-and their replica, follows the gate drives in the shared rows. The core measures 742.0 um by 769.0 um (570,600 um2).
+and their replica, follows the gate drives in the shared rows, and its gate LG is a port of the
+core, because the lead bias outside the core acts on it. The core measures 742.0 um by 769.0 um (570,600 um2).
 
-The figures below come from `signoff run signoff/core.toml` in the same CI run, on the same extraction. DRC finds no
+The figures below come from `signoff run signoff/core.toml -j 4` on the same commit, on the same extraction. DRC finds no
 error in the KLayout deck or in Magic's full rules, LVS matches the layout to the schematic, and
 the extraction adds 13.1 pF of wiring capacitance.
 The planted drawing fault, met3 drops without their via2, is caught by LVS.
@@ -246,6 +255,7 @@ built-in slang front end, and OpenROAD with OpenROAD-flow-scripts under `$FLOW_H
 | `make core` | `signoff run signoff/core.toml`, DRC, LVS and extraction of the drawn core, with its rows on the extraction |
 | `make extracted BENCH=tune CORNER=ss_hot` | one channel bench at one corner on the extraction, including the crossings ss_hot and ss_cold_hv (`benches/extracted.toml`) |
 | `make crossings` | `signoff run signoff/crossings.toml`, the crossings of the specification's ranges |
+| `make span` | `signoff run signoff/span.toml`, the ring when slow, cold and at high supply and the gain at f0 at both ends of the span, on the extraction |
 | `make model` | compiles the Verilog-A model, `build/model/bpf.osdi` (part of `make all`) |
 | `make model-records` | fits the model at tt, ss_cold and ff_hot and writes its f0 grid and dynamic range to `build/model-records.txt`, a record kept out of CI for its length |
 | `make budget` | the f0 error budget from block runs and the ac bench at the corners and in 20 mismatch samples |
@@ -266,14 +276,14 @@ reason and best figure, and every part not built yet.
 
 | Path | Holds |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `lead`, `vcmgen`, `bias`, `bpf_core`, `bpf`, and the lock loop's `cmp` and `phasefront` |
+| `cells/` | one hand-written SPICE subcircuit a block: `quad`, `gatedrive`, `quad_narrow`, `cfoa`, `lead`, `leadbias`, `vcmgen`, `bias`, `bpf_core`, `bpf`, and the lock loop's `cmp` and `phasefront` |
 | `rtl/` | the lock logic `lockctl.sv`, synthesisable SystemVerilog |
 | `flow/` | the logic's OpenROAD configuration, constraints and its one script `run.sh` |
-| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle) and of the blocks (cfoa, its level-shift currents cfoa_bias, quad, lead, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations; the phase front end's deck `phasefront.sp`, and the lock logic's bench `lockctl_tb.sv` with its channel model `channel.sv` and the reset test `reset_tb.sv`, with their scripts |
+| `benches/` | ngspice decks of the channel (tune, bw, ac, noise, thd, idd, law, func, stab, settle, span) and of the blocks (cfoa, its level-shift currents cfoa_bias, quad, lead, vcmgen), with the scripts that read their raw files, the shared fixture, the trim search and the tone setting that thd and thd_sweep share; the model bench and its block decks; the budget's and the datasheet's own decks and configurations; the phase front end's deck `phasefront.sp`, and the lock logic's bench `lockctl_tb.sv` with its channel model `channel.sv` and the reset test `reset_tb.sv`, with their scripts |
 | `model/` | the Verilog-A model `bpf.va` |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit; the model fit and netlist reader (`model.py`) and the f0 error budget (`budget.py`) |
 | `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |
-| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), `lockloop.toml` (the lock logic's bench, reset test and flow, and the phase front end's rows), the locked limits `bpf.limits.toml`, `core.limits.toml` and `lockloop.limits.toml`, `crossings.toml` (the project's own crossings), `pending` |
+| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), `lockloop.toml` (the lock logic's bench, reset test and flow, and the phase front end's rows), the locked limits `bpf.limits.toml`, `core.limits.toml` and `lockloop.limits.toml`, `crossings.toml` (the project's own crossings), `span.toml` (the top of the range on the extraction), `pending` |
 | `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
 | `tools/` | the main job's script and the datasheet's figure script |
 | `doc/` | datasheet, design review table, design notes, plots |

@@ -20,14 +20,17 @@ g5v0d10v5 transistor or a kit resistor or capacitor.
                         Z2 -- C2 -- Rl,  W2 --> R1
 ```
 
-The transfer function is H(s) = (s/(R0 C1)) / (s^2 + s/(R0 C1) + 1/(C1 C2 R1 R2)), so
-f0 = 1/(2 pi sqrt(C1 C2 R1 R2)) and the -3 dB bandwidth is 1/(2 pi R0 C1). C1 and C2 are 50 pF
-each, drawn as forty 25 um MIM units. R1F, R2F and R0F are res_high_po floors of 0.8 MOhm, 0.8 MOhm
-and 3.5 MOhm, which keep the loop alive and damped with the quads off. Rl is the phase lead
-under each capacitor's bottom plate, a triode nMOS of the cell `lead` whose gate a replica sets, so
-that it follows 1/gm of a weak-inversion device (801 Ohm at tt, 974 Ohm at ff_hot and 644 Ohm at
-ss_cold, from `signoff sim signoff/bpf.toml lead --corner C -j 1 --samples 0` on the schematic). The bias block mirrors the 5 uA IBIAS current
-into the gate lines NB and PB of the CFOAs and the mid-rail buffer, and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
+The transfer function is H(s) = (s/(R0 C1)) / (s^2 + s/(R0 C1) + 1/(C1 C2 R1 R2)), so f0 = 1/(2 pi
+sqrt(C1 C2 R1 R2)) and the -3 dB bandwidth is 1/(2 pi R0 C1). C1 and C2 are 50 pF each, drawn as
+forty 25 um MIM units. R1F, R2F and R0F are res_high_po floors of 0.8 MOhm, 0.8 MOhm and 3.5 MOhm,
+which keep the loop alive and damped with the quads off. Rl is the phase lead under each
+capacitor's bottom plate, a triode nMOS of the cell `lead` whose gate a replica sets, so that it
+follows 1/gm of a weak-inversion device. When slow and cold the CFOAs' up shifts starve, and the
+block `leadbias` then takes part of the replica's current through the leads' gate LG, which raises
+the leads further. The leads are 801 Ohm at tt, 974 Ohm at ff_hot and 891 Ohm at ss_cold (`signoff
+sim signoff/bpf.toml lead --corner C -j 1 --samples 0`, schematic). The bias block mirrors the 5 uA
+IBIAS current into the gate lines NB and PB of the CFOAs, the mid-rail buffer and the lead bias,
+and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
 
 The f0 quads R1 and R2 each have a main part, two nMOS and two pMOS with their wells at VCM, and
 a top part, two nMOS on VSS and two pMOS in an n-well at VDD, which the body effect holds off until
@@ -44,18 +47,20 @@ the bias and vcmgen blocks simulated from their schematics around it.
 
 | Run | Command | View |
 |---|---|---|
-| sign-off | `signoff run signoff/bpf.toml`, the CI run of commit 9d59b76, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
-| crossings | `signoff run signoff/crossings.toml`, the same CI run | schematic |
-| core | `signoff run signoff/core.toml`, the same CI run (DRC, LVS, extraction) | drawn core |
-| model | `make model-records`, which runs `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0` at tt, ss_cold and ff_hot and then the model alone | model, compared with the extracted core |
-| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 9d59b76 | extracted, but schematic for the vcmgen block bench |
+| sign-off | `signoff run signoff/bpf.toml -j 5` on commit cc96c0d, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
+| crossings | `signoff run signoff/crossings.toml -j 3` on the same commit | schematic |
+| span | `signoff run signoff/span.toml -j 4` on the same commit, with 10 mismatch samples at ss_cold_hv for stab | extracted |
+| core | `signoff run signoff/core.toml -j 4` on the same commit (DRC, LVS, extraction) | drawn core |
+| model | `make model-records`, which runs `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0` at tt, ss_cold and ff_hot and then the model alone, on the same commit | model, compared with the extracted core |
+| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit cc96c0d | extracted, but schematic for the vcmgen block bench |
 | lock loop parts | `signoff run signoff/lockloop.toml -j 2`, the CI run of commit 7f4894f, whose channel figures equal those of 9d59b76 | schematic for the phase front end, behavioural channel model for the logic bench, the flow's routed netlist for the reset test |
 
 `make datasheet SIGNOFF=FOLDER` runs the datasheet's own runs into `build/datasheet/` and then
 `tools/datasheet.py`, which reads the raw files and logs of the sign-off and crossings output folders
 under FOLDER (by default `build/signoff`, which `make signoff` and `make crossings` fill) and of its
 own runs. It draws the four plots below and prints the figures of the tables here, the fitted laws
-included, to `build/datasheet/datasheet.txt`. This edition read the CI output of commit 9d59b76.
+included, to `build/datasheet/datasheet.txt`. This edition read the output of the runs above on commit
+cc96c0d.
 
 The sign-off tool labels the rows of the sign-off run "met on the schematic", although that
 configuration simulates the extraction of the core. The pending list carries this as a tool row.
@@ -75,7 +80,7 @@ The corners of the specification and the crossings of its ranges are these.
 
 ## Pins
 
-The cell `bpf` holds the core, the bias block and the mid-rail generator.
+The cell `bpf` holds the core, the bias block, the lead bias and the mid-rail generator.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -142,7 +147,7 @@ VC0 = 0.7 V, is 0.76 kHz to 1.79 kHz over the corners (sign-off run). A setting 
 | Corner | Run | k0 (kHz/V) | V0 (V) | Valid from VC0 | Largest error |
 |---|---|---|---|---|---|
 | tt | datasheet, extracted | 9.15 | 1.630 | 1.045 V | 0.7% |
-| ss_cold | datasheet, extracted | 10.52 | 1.942 | 1.177 V | 0.5% |
+| ss_cold | datasheet, extracted | 10.50 | 1.935 | 1.177 V | 0.5% |
 | ff_hot | datasheet, extracted | 8.17 | 1.290 | 0.886 V | 1.6% |
 
 The trim searches of the sign-off run (extracted) found the controls below for the
@@ -152,13 +157,13 @@ that VC.
 | Corner | VC for 10 kHz | VC for 20 kHz | VC for 40 kHz | VC0 for 2 kHz | VC0 for 4 kHz | VC0 for 8 kHz |
 |---|---|---|---|---|---|---|
 | tt | 1.012 V | 1.233 V | 1.447 V | 0.890 V | 1.034 V | 1.251 V |
-| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.033 V | 1.159 V | 1.352 V |
+| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.027 V | 1.156 V | 1.349 V |
 | ff_hot | 0.861 V | 1.095 V | 1.317 V | 0.728 V | 0.892 V | 1.131 V |
 
 The law bench checks each law against the quad equation at tt, with each quad's own resistance
 measured in the same deck. On the extraction f0 keeps within 2.77% of its law and the bandwidth
 within 4.80% (each at most 5%). The bandwidth's margin is small, because the phase lead that keeps
-the loop from ringing up at ff_hot and ss_cold widens the band at tt.
+the loop from ringing up at ff_hot widens the band at tt.
 
 ![f0 against VC and bandwidth against VC0](datasheet_laws.png)
 
@@ -181,24 +186,24 @@ Typ is the tt figure without mismatch.
 | f0, lowest setting, 20 mismatch samples | VC = 0.7 V, tt | at most 10 kHz | 3.949 kHz | 3.994 kHz | 4.079 kHz | sample 20 |
 | f0, highest setting, 20 mismatch samples | VC = VDD/2, tt | at least 40 kHz | 65.12 kHz | 65.66 kHz | 66.95 kHz | sample 14 |
 | f0 against a best-fit line in VC (stretch) | 10 to 40 kHz | at most 5% | 25.7% | 30.7% | 34.2% | ff_hot |
-| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 756 Hz | 1053 Hz | 1792 Hz | ff_hot |
-| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.70 kHz | 15.17 kHz | 17.37 kHz | ss_cold |
-| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.23% | 0.25% | ss_cold |
-| Gain at f0 | bandwidth 2, 4 and 8 kHz, f0 = 20 kHz, worst of the three | -1 dB to +1 dB | -0.39 dB | -0.39 dB | -0.03 dB | tt |
+| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 827 Hz | 1053 Hz | 1792 Hz | ff_hot |
+| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.76 kHz | 15.17 kHz | 17.37 kHz | ss_cold |
+| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.23% | 0.28% | ss_cold |
+| Gain at f0 | bandwidth 2, 4 and 8 kHz, f0 = 20 kHz, worst of the three | -1 dB to +1 dB | -0.39 dB | -0.39 dB | -0.22 dB | tt |
 | Gain at f0, 20 mismatch samples | nominal controls, tt | -1 dB to +1 dB | -0.17 dB | -0.13 dB, mean | -0.11 dB | sample 20 |
 | Output noise | 1 to 100 kHz, f0 = 20 kHz, bandwidth 4 kHz | at most 150 uV | 66.9 uV | 83.7 uV | 107.7 uV | ff_hot |
 | Output noise (stretch) | as above | at most 90 uV | 66.9 uV | 83.7 uV | 107.7 uV | ff_hot, missed |
-| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -44.8 dB | -44.8 dB | -42.4 dB | ss_cold |
+| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -44.8 dB | -44.8 dB | -42.9 dB | ss_cold |
 | THD, 10 mismatch samples | as above, tt | at most -40 dB | -45.2 dB | -44.8 dB | -42.5 dB | sample 1 |
-| Supply current at idle | tt only | at most 200 uA | | 138.7 uA | | tt |
+| Supply current at idle | tt only | at most 200 uA | | 139.6 uA | | tt |
 | f0 against its law | tt only, three VC settings | at most 5% | | 2.77% | | tt |
 | Bandwidth against its law | tt only, three VC0 settings | at most 5% | | 4.80% | | tt |
-| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.59 dB | -0.14 dB | +0.01 dB | ss_cold |
+| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.64 dB | -0.14 dB | +0.01 dB | ss_cold |
 | Rejection of the f0/10 tone | as above | at least 20 dB | 30.5 dB | 31.1 dB | 31.1 dB | ff_hot |
 | Ring ratio after a kick | VC = VDD/2, VC0 = 0.7 V, envelope at 2 ms over 1 ms | at most 0.3 | 0.050 | 0.050 | 0.275 | ff_hot |
-| Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.6 dB | -60.5 dB | -56.7 dB | ff_hot |
+| Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.4 dB | -60.5 dB | -56.7 dB | ff_hot |
 | Model f0 against the transistors, worst of a 4 by 4 grid of VC and VC0 | every corner, sign-off run | at most 3% | 0.33% | 0.33% | 0.42% | ss_cold |
-| Model bandwidth against the transistors, same grid | every corner, sign-off run | at most 5% | 1.26% | 2.67% | 3.87% | ff_hot |
+| Model bandwidth against the transistors, same grid | every corner, sign-off run | at most 5% | 0.59% | 2.65% | 3.96% | ff_hot |
 | Untrimmed f0 spread, sigma over mean (reported) | nominal controls, tt, 20 samples | none | | 0.54% | | |
 | Untrimmed output offset from VCM, mean -/+ 3 sigma (reported) | nominal controls, tt, 20 samples | none | -28.2 mV | | +24.4 mV | |
 
@@ -220,11 +225,21 @@ the row that the crossing threatens.
 | Narrowest bandwidth | at most 2 kHz | 1032 Hz | | | | |
 | Widest bandwidth | at least 8 kHz | 9.48 kHz | | | | |
 | f0 shift with VC0 | at most 5% | 0.34% | | | | |
-| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.38 dB | -0.34 dB | | -0.13 dB | |
-| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -45.8 dB | -46.1 dB |
-| Tone at f0 after power-up | -1 dB to +1 dB | | +0.07 dB | | -0.48 dB | |
+| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.38 dB | -0.44 dB | | -0.45 dB | |
+| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -46.4 dB | -46.1 dB |
+| Tone at f0 after power-up | -1 dB to +1 dB | | +0.04 dB | | -0.53 dB | |
 | Rejection of the f0/10 tone | at least 20 dB | | | 30.7 dB | | |
 | f0 against a best-fit line in VC (stretch) | at most 5% | 33.4% | 12.6% | 35.8% | 21.3% | 39.3% |
+
+At the top of the range the project's span configuration gives these figures (span run,
+extracted). The gain row holds VC0 at each of the 2, 4 and 8 kHz settings found at f0 = 20 kHz
+while VC takes f0 to 10 kHz and to 40 kHz, and reads the worst of the six.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | ss_cold_hv |
+|---|---|---|---|---|---|
+| Gain at f0, f0 = 10 and 40 kHz | -1 dB to +1 dB | -0.38 dB | -0.31 dB | +0.52 dB | -0.40 dB |
+| Ring ratio after a kick, VC = VDD/2, VC0 = 0.7 V | at most 0.3 | | | | 0.104 |
+| Ring ratio, 10 mismatch samples | below 1 | | | | 0.036 to 0.239 |
 
 ## Frequency response
 
@@ -254,16 +269,16 @@ They run the thd bench's own setting, so they agree with the sign-off run at 10,
 | f0 | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 10 kHz | -48.1 dB | -44.7 dB | -44.3 dB |
-| 15 kHz | -48.5 dB | -44.0 dB | -46.4 dB |
-| 20 kHz | -48.2 dB | -43.7 dB | -45.1 dB |
-| 25 kHz | -45.4 dB | -42.4 dB | -43.2 dB |
-| 30 kHz | -44.1 dB | -42.2 dB | -43.0 dB |
-| 35 kHz | -44.3 dB | -42.3 dB | -43.7 dB |
-| 40 kHz | -44.8 dB | -42.4 dB | -44.4 dB |
+| 15 kHz | -48.5 dB | -44.1 dB | -46.4 dB |
+| 20 kHz | -48.2 dB | -43.9 dB | -45.1 dB |
+| 25 kHz | -45.4 dB | -42.6 dB | -43.2 dB |
+| 30 kHz | -44.1 dB | -42.6 dB | -43.0 dB |
+| 35 kHz | -44.3 dB | -42.7 dB | -43.7 dB |
+| 40 kHz | -44.8 dB | -42.9 dB | -44.4 dB |
 
 The worst THD lies between the thd bench's settings, at 30 kHz at each corner, where the top parts
-of R1 and R2 have turned on, 0.2 dB to 1.3 dB above the worst of 10, 20 and 40 kHz. The worst
-figure over the range is -42.2 dB, at 30 kHz at ss_cold. In mismatch the worst sample at tt reads
+of R1 and R2 have turned on, 0.4 dB to 1.3 dB above the worst of 10, 20 and 40 kHz. The worst
+figure over the range is -42.6 dB, at 30 kHz at ss_cold. In mismatch the worst sample at tt reads
 -42.5 dB at 10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold
 (crossings run, schematic).
 
@@ -279,15 +294,16 @@ ss_cold_hv and ss_hot_low (schematic), each at the thd bench's 10, 20 and 40 kHz
 The idd bench averages the supply current from 2.5 ms to 3 ms after power-up and splits it by
 block. The limit of 200 uA binds at tt only.
 
-| Corner | Run | Core | vcmgen | bias | Total |
-|---|---|---|---|---|---|
-| tt | sign-off, extracted | 80.8 uA | 47.7 uA | 10.2 uA | 138.7 uA |
-| ss_cold | datasheet, extracted | 83.3 uA | 41.9 uA | 10.1 uA | 135.4 uA |
-| ff_hot | datasheet, extracted | 136.4 uA | 54.1 uA | 10.2 uA | 200.7 uA |
+| Corner | Run | Core | vcmgen | bias | leadbias | Total |
+|---|---|---|---|---|---|---|
+| tt | sign-off, extracted | 80.8 uA | 47.7 uA | 10.2 uA | 0.8 uA | 139.6 uA |
+| ss_cold | datasheet, extracted | 83.3 uA | 41.9 uA | 10.1 uA | 1.1 uA | 136.5 uA |
+| ff_hot | datasheet, extracted | 136.4 uA | 54.1 uA | 10.2 uA | 0.9 uA | 201.7 uA |
 
-At ff_hot the current is 0.7 uA over 200 uA, where the limit does not bind. The lead's replica
-draws 1.15 uA at every corner, and its datasheet run at ff_hot ends with the row judged there as
-missed, since the datasheet's configuration judges the idd row at each corner it runs.
+At ff_hot the current is 1.7 uA over 200 uA, where the limit does not bind. The lead's replica
+draws 1.15 uA at every corner and the lead bias 0.8 uA to 1.1 uA. The datasheet's idd run at
+ff_hot ends with the row judged there as missed, since the datasheet's configuration judges the
+idd row at each corner it runs.
 
 ## Start-up and settling
 
@@ -300,7 +316,7 @@ plan's budget is 5 ms at every corner.
 | Event | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | power-up, VC = 0.7 V | 1.65 ms | 1.84 ms | 1.58 ms |
-| VC from 0.7 V to VDD/2 | 1.29 ms | 1.86 ms | 0.92 ms |
+| VC from 0.7 V to VDD/2 | 1.29 ms | 1.85 ms | 0.92 ms |
 | VC from VDD/2 to 0.7 V | 1.65 ms | 1.59 ms | 1.48 ms |
 
 These are the datasheet's settle runs (extracted). The time is set by the gate nets of R1 and R2,
@@ -351,8 +367,8 @@ Magic's full rules, LVS matches 314 devices and 12 ports, and the extraction add
 wiring capacitance (core run). Antenna rules were not run, and the density rules are not
 applied to this cell. Each CFOA has a row of its own, the quads' main pairs of R1 and R2
 are interdigitated with dummies at both ends, C1 and C2 are arrays of forty 25 um units each, and
-the gate drives' 164 mm of poly stand beside them as forty snaked lines. The bias and vcmgen
-blocks are not drawn.
+the gate drives' 164 mm of poly stand beside them as forty snaked lines. The bias, vcmgen and
+leadbias blocks are not drawn, and the leads' gate LG is a port of the core for leadbias.
 
 ![drawn core](core_layout.png)
 
@@ -368,7 +384,7 @@ of the two drawn CFOAs cut from the extraction, of the schematic quads with thei
 of the passive parts copied from the extraction, with the extracted wiring capacitance added. It
 is not valid outside 0.5 V to 1.8 V of VC and VC0, where its tables end.
 
-The model follows the extracted core within 0.42% in f0 and 3.87% in bandwidth over VC of 1.0 to
+The model follows the extracted core within 0.42% in f0 and 3.96% in bandwidth over VC of 1.0 to
 1.55 V and VC0 of 0.8 to 1.25 V at tt, ss_cold and ff_hot (sign-off run, table above). The
 records below come from the model alone at VC0 = 1.03 V (model run). The dynamic range is the
 output's rms at the input level that gives -40 dB THD, over the output noise from 1 kHz to 100 kHz.
@@ -378,9 +394,9 @@ output's rms at the input level that gives -40 dB THD, over the output noise fro
 | tt | 10 kHz | 3.95 kHz | 88.2 uV | 214 mV | 63.8 dB |
 | tt | 20 kHz | 3.96 kHz | 86.1 uV | 308 mV | 65.8 dB |
 | tt | 40 kHz | 3.95 kHz | 93.8 uV | 437 mV | 64.1 dB |
-| ss_cold | 10 kHz | 2.04 kHz | 95.1 uV | 252 mV | 63.1 dB |
-| ss_cold | 20 kHz | 2.00 kHz | 95.4 uV | 378 mV | 64.5 dB |
-| ss_cold | 40 kHz | 1.73 kHz | 119.6 uV | 674 mV | 61.9 dB |
+| ss_cold | 10 kHz | 2.05 kHz | 94.7 uV | 254 mV | 63.1 dB |
+| ss_cold | 20 kHz | 2.07 kHz | 93.8 uV | 384 mV | 64.6 dB |
+| ss_cold | 40 kHz | 2.02 kHz | 109.2 uV | 683 mV | 62.6 dB |
 | ff_hot | 10 kHz | 6.34 kHz | 89.8 uV | 212 mV | 64.0 dB |
 | ff_hot | 20 kHz | 6.31 kHz | 87.8 uV | 281 mV | 65.8 dB |
 | ff_hot | 40 kHz | 6.12 kHz | 97.3 uV | 339 mV | 64.1 dB |

@@ -909,6 +909,106 @@ plan budget (4% and 0.15) is met. THD on the same drawing (`signoff sim signoff/
 tt -j 3 --samples 10` and `--corner ss_cold -j 1 --samples 0`) reads -44.8 dB at tt, -42.5 dB in the
 worst of 10 mismatch samples, and -42.4 dB at ss_cold at 40 kHz.
 
+## The top of the range when slow and cold
+
+At ss, 3.45 V, -40 C with poly and MIM high, VC = VDD/2 takes f0 to about 62 kHz, and the
+extracted loop rang at 0.938 at the stab row's setting. Its mismatch samples read 0.50 to 1.19,
+and sample 3 grew. Holding VC0 at the 2 kHz setting of 20 kHz while VC took f0 to 40 kHz read
++1.22 dB at ss_cold, +0.90 dB at that crossing, +0.52 dB at ff_hot and -0.38 dB at tt (gain as the
+bw bench reads it, V(OUT) over the source). The bw bench trims at 20 kHz only, and the stab row ran
+at tt, ss_cold and ff_hot, so neither saw it. `signoff/span.toml` now holds these cases as rows on
+the extraction. Its span bench searches f0 on the sign of OUT's phase at the target, one AC point a
+step, and the bandwidth on a sweep from 12 kHz to 34 kHz, and its post checks every setting on a
+full sweep. These figures come from `signoff run signoff/span.toml -j 7` on the core of commit
+7e851b7.
+
+The cause lies in the CFOAs' up shifts. The Y and Z followers' nodes a and aw take their current
+from a replica that sets an nMOS Vgs across a pMOS, so that the x and w stages keep their own
+current. The cfoa_bias bench (`signoff sim signoff/bpf.toml cfoa_bias --corner C`, schematic) puts
+that current at 2.27 uA at tt, 0.18 uA at ss_cold and 12.2 uA at ff_hot, so a and aw lag most when
+slow and cold, where the leads, which follow 1/gm, fall to 644 Ohm. A copy of the crossing's stab
+run with XMSA and XMSAW three times wider in both CFOAs rang at 0.30. Copies with the leads'
+extracted width scaled show what the leads need there.
+
+| Leads' width | Ring, ss, 3.45 V, -40 C | Gain, 2 kHz setting at 40 kHz, ss_cold |
+|---|---|---|
+| as drawn | 0.938 | +1.22 dB |
+| 0.85 times | 0.343 | |
+| 0.80 times | 0.226 | |
+| 0.77 times | 0.225 in sample 3 | +0.17 dB |
+| 0.70 times | 0.082 | |
+| 0.67 times | 0.074 in sample 3 | -0.49 dB |
+| 0.59 times | | -1.14 dB |
+
+So the leads must rise by about a third when slow and cold and stay as they are at tt and ff_hot,
+where the law at tt and the ring at ff_hot hold them. Four attempts followed, each with the lead
+bench on the schematic and then, where it was drawn, `signoff sim signoff/bpf.toml law --corner
+tt` and `stab --corner ff_hot` on the extraction.
+
+| Attempt | Change | Leads at tt, ff_hot, ss_cold | law_bw_tt | Ring at ff_hot |
+|---|---|---|---|---|
+| 1 | a copy of the up-shift current and a steal from the replica, inside the cell `lead` | 801, 974, 904 Ohm | 5.29% | 0.263 |
+| 2 | half the replica's current from a bias line that falls when slow and cold | 770, 905, 816 Ohm | not drawn | |
+| 3 | one steal device in `lead`, its gate line from a block outside the core | 801, 974, 891 Ohm | 5.02% | 0.265 |
+| 4, kept | the copy and the steal in the block `leadbias` outside the core, on the leads' gate LG | 801, 974, 891 Ohm | 4.80% | 0.275 |
+
+In attempt 1 the lead cell's pMOS ring no longer fitted the fifth row and moved into the quads'
+row, and every channel below was packed anew. With the leads 4% and 8% wider that drawing read
+4.92% with a ring of 0.41 and 4.58% with 0.62, worse than the earlier core on the line that the
+section above describes. In attempt 2 two 2 um halves carried 0.67 uA and 0.53 uA against the
+1.15 uA of one 4 um device, and the line stood 21 mV to 30 mV from PB. In attempt 3 the added
+finger moved risers and tracks about Z1 and Z2 (W2 onto Z1 from 24.9 fF to 17.2 fF, Z1 onto Z2
+from 19.2 fF to 26.4 fF).
+
+Attempt 4 is the cell `leadbias`, a schematic beside bias and vcmgen. A copy of the up-shift
+replica at its densities (XMUN, XMUB, XMUA) meets a threshold of 0.42 uA from NB, and 1.2 times
+what it falls short is taken from the leads' replica at LG. The copy can carry 0.92 uA at tt, 5.2 uA
+at ff_hot and 0.07 uA at ss_cold, so nothing is taken at tt and ff_hot, and 0.36 uA of the replica's
+1.15 uA at ss_cold. LG becomes a port of `bpf_core`. The drawing is the earlier one on every layer
+(the XOR of the two GDS files is empty), with one more label, so the extraction at tt and ff_hot is
+unchanged. The lead bench gives 801 Ohm at tt, 974 Ohm at ff_hot, 891 Ohm at ss_cold and 888 Ohm at
+ss, 3.45 V, -40 C, and off the corners 841 Ohm at tt, -40 C and 735 Ohm at ff, 3.45 V, -40 C, where
+the copy also falls short.
+
+The kept leads give these figures on the extraction, from `signoff run` of each configuration on
+the circuits of commit cc96c0d.
+
+| Figure | Limit | Before | After |
+|---|---|---|---|
+| ring, ss, 3.45 V, -40 C | at most 0.3 | 0.938 | 0.104 |
+| ring over 10 samples there | below 1 | 0.50 to 1.19 | 0.036 to 0.239 |
+| gain over the span, tt | -1 dB to +1 dB | -0.38 dB | -0.38 dB |
+| gain over the span, ss_cold | -1 dB to +1 dB | +1.22 dB | -0.31 dB (-0.10 dB at 40 kHz) |
+| gain over the span, ff_hot | -1 dB to +1 dB | +0.52 dB | +0.52 dB |
+| gain over the span, ss, 3.45 V, -40 C | -1 dB to +1 dB | +0.90 dB | -0.40 dB |
+| law_bw_tt | at most 5% | 4.80% | 4.80% |
+| ring, ff_hot | at most 0.3 | 0.275 | 0.275 |
+| ring, ss_cold | at most 0.3 | 0.256 | 0.088 |
+| gain at f0, 2, 4 and 8 kHz at 20 kHz, ss_cold | -1 dB to +1 dB | -0.03 dB | -0.35 dB |
+| narrowest bandwidth, ss_cold | at most 2 kHz | 756 Hz | 827 Hz |
+| THD, ss_cold | at most -40 dB | -42.4 dB | -42.9 dB |
+| tone after power-up, ss_cold | -1 dB to +1 dB | -0.59 dB | -0.64 dB |
+| supply current, tt | at most 200 uA | 138.7 uA | 139.6 uA |
+
+The before column comes from the span run above for the first six rows and from the CI run of
+9d59b76 for the rest. On the schematic the crossings
+run reads a gain at f0 of -0.45 dB at ss, 3.45 V, -40 C and -0.44 dB at ff, 3.45 V, -40 C (before
+-0.13 dB and -0.34 dB), and a tone gain of -0.53 dB and +0.04 dB (before -0.48 dB and +0.07 dB).
+Once outside CI, `signoff sim` of the span bench read -0.37 dB as its worst and +0.12 dB at 40 kHz
+at ss, 3.15 V, -40 C with poly and MIM low. With 8 mismatch samples at ss_cold (`signoff sim
+signoff/span.toml span --corner ss_cold --samples 8`) the 2 kHz setting at 40 kHz reads -0.72 dB to
++0.38 dB, against +0.87 dB to +1.37 dB on the earlier core, where seven of the eight read over +1 dB.
+The same samples read as low as -0.93 dB at 10 kHz (sample 2), which was -0.80 dB on the earlier
+core. That sample is low at both ends of the span and much less so at the wider settings (-0.25 dB
+at 4 kHz), which points to a loss at a Z node that the 20 kHz trim counts as R0's. It was not traced
+further, and it is the least margin of the span in mismatch. The leadbias block adds 0.9 uA at tt.
+The model bench cuts the lead cell with LG as a port of its own and runs leadbias beside it, and
+its fitted lead (rlead) reads 893 Ohm at ss_cold against 646 Ohm before, with 800 Ohm at tt and
+970 Ohm at ff_hot as before. At ff_hot its worst bandwidth error reads 3.96% against 3.87% from the
+same bench on the earlier core. The transistors' figures of its grid are the same there to 0.01 Hz,
+and the model's moved by up to 2 Hz, because the fitted W loads (cw1, cw2) came out 3.6 fF lower
+with leadbias in the block deck.
+
 ## Supply current on the extraction
 
 The idd post found each block's supply terminals by walking the netlist, and stopped at the first
@@ -1051,7 +1151,8 @@ port setups of `benches/model_cfoa.sp` with the W load it has in the channel. Th
 quads, with their gate drives, run over the table's points in `benches/model_blocks.sp`. R1's
 copy sits at X1's DC level, R2's at VCM, and each gets a 100 mV tone for the nonlinear terms. The
 floors and the MIM arrays are copied device by device from the extraction into the same deck, and
-the lead cell is cut from it as the CFOAs are, its replica fed from the deck's own PB. Each MIM
+the lead cell is cut from it as the CFOAs are, its replica fed from the deck's own PB and its gate
+LG from a leadbias block on the deck's own NB. Each MIM
 array stands on its lead from a source at Z's DC level to ground, with the extracted wiring of its
 bottom plate, and the model takes that branch at 20 kHz as a series resistance (rlead, the mean of
 the two) and capacitance (cint1 and cint2). The wiring capacitance of the Z, X1, X2, W2 and OUT nets
@@ -1147,8 +1248,8 @@ are not in the tables.
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
 reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The figures below come from its
-steps run on commit 9d59b76, the core with the tracking leads and the bias-line filters, the model
-fitted to its extraction. First f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
+steps run on commit cc96c0d, the core with the tracking leads, the bias-line filters and the lead
+bias, the model fitted to its extraction. First f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 
 | VC | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -1156,15 +1257,15 @@ fitted to its extraction. First f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 | 0.8 V | 4.63 kHz | 3.26 kHz | 8.06 kHz |
 | 0.9 V | 6.39 kHz | 3.80 kHz | 11.31 kHz |
 | 1.0 V | 9.52 kHz | 5.59 kHz | 15.30 kHz |
-| 1.1 V | 13.64 kHz | 8.72 kHz | 20.23 kHz |
+| 1.1 V | 13.64 kHz | 8.71 kHz | 20.23 kHz |
 | 1.2 V | 18.25 kHz | 13.12 kHz | 27.54 kHz |
 | 1.3 V | 24.16 kHz | 18.22 kHz | 37.94 kHz |
 | 1.4 V | 33.96 kHz | 24.19 kHz | 49.56 kHz |
 | 1.5 V | 46.81 kHz | 33.50 kHz | 60.61 kHz |
-| VDD/2 | 65.54 kHz | 43.53 kHz | 81.98 kHz |
+| VDD/2 | 65.54 kHz | 43.52 kHz | 81.98 kHz |
 
 Outside the grid that the model bench judges, the model's f0 at VC = 0.7 V and VDD/2 is within
-0.3% of the tune bench's on the extraction in the CI run of the same commit (3.99, 3.18 and
+0.3% of the tune bench's on the extraction in the sign-off run of the same commit (3.99, 3.18 and
 6.00 kHz, and 65.7, 43.6 and 82.0 kHz). The dynamic range below is the output's rms at -40 dB THD
 over the output noise.
 
@@ -1173,20 +1274,20 @@ over the output noise.
 | tt | 10 kHz | 1.012 V | 3.95 kHz | 88.2 uV | -50.5 dB | 214 mV | 63.8 dB |
 | tt | 20 kHz | 1.233 V | 3.96 kHz | 86.1 uV | -51.5 dB | 308 mV | 65.8 dB |
 | tt | 40 kHz | 1.448 V | 3.95 kHz | 93.8 uV | -51.8 dB | 437 mV | 64.1 dB |
-| ss_cold | 10 kHz | 1.131 V | 2.04 kHz | 95.1 uV | -49.9 dB | 252 mV | 63.1 dB |
-| ss_cold | 20 kHz | 1.332 V | 2.00 kHz | 95.4 uV | -49.6 dB | 378 mV | 64.5 dB |
-| ss_cold | 40 kHz | 1.551 V | 1.73 kHz | 119.6 uV | -49.9 dB | 674 mV | 61.9 dB |
+| ss_cold | 10 kHz | 1.131 V | 2.05 kHz | 94.7 uV | -50.0 dB | 254 mV | 63.1 dB |
+| ss_cold | 20 kHz | 1.332 V | 2.07 kHz | 93.8 uV | -49.9 dB | 384 mV | 64.6 dB |
+| ss_cold | 40 kHz | 1.551 V | 2.02 kHz | 109.2 uV | -50.7 dB | 683 mV | 62.6 dB |
 | ff_hot | 10 kHz | 0.863 V | 6.34 kHz | 89.8 uV | -52.5 dB | 212 mV | 64.0 dB |
 | ff_hot | 20 kHz | 1.096 V | 6.31 kHz | 87.8 uV | -53.9 dB | 281 mV | 65.8 dB |
 | ff_hot | 40 kHz | 1.318 V | 6.12 kHz | 97.3 uV | -52.9 dB | 339 mV | 64.1 dB |
 
 The model's noise at 20 kHz at tt, 86.1 uV, is 2.8% over the noise bench's 83.7 uV on the
-extraction at the same f0 and a 4 kHz bandwidth (CI run). At ss_cold the bandwidth narrows from
-2.04 kHz at 10 kHz to 1.73 kHz at 40 kHz, where the earlier core with the poly leads widened it to
-2.41 kHz. The tracking lead stands lowest at ss_cold, 644 Ohm, so the CFOAs' lag there is no longer
-over-compensated at the top of the range, as the ring ratio of 0.256 at ss_cold also shows. The
+extraction at the same f0 and a 4 kHz bandwidth (sign-off run). At ss_cold the bandwidth stays
+within 2.02 kHz to 2.07 kHz from 10 kHz to 40 kHz. The tracking leads without the lead bias, 644 Ohm
+there, let it narrow to 1.73 kHz at 40 kHz, and the earlier core with the poly leads widened it to
+2.41 kHz. The
 model's distortion is lower than the transistors'. The thd bench on the extraction at tt gives
--48.1, -48.2 and -44.8 dB at 10, 20 and 40 kHz (CI run), where the model gives -50.5, -51.5 and
+-48.1, -48.2 and -44.8 dB at 10, 20 and 40 kHz (sign-off run), where the model gives -50.5, -51.5 and
 -51.8 dB. The model's even order comes from the quad tables alone, and the rest comes from the
 CFOAs' class-AB followers and mirrors, which the model keeps linear. The dynamic range above is
 therefore a few dB high at 40 kHz. The noise and THD columns are not gated by any row.
