@@ -119,15 +119,15 @@ so.
        that only conducts towards the top of the range. Its gates follow 0.68 (n) and 0.60 (p) of the
        moving terminal through the ``gatedrive`` cell.
      - ``thd`` at tt, ss_cold, ff_hot and 10 samples at tt, and ``thd`` at the five crossings:
-       worst of 10, 20 and 40 kHz -44.8 dB at tt, -42.9 dB at ss_cold, -44.3 dB at ff_hot,
+       worst of 10, 20 and 40 kHz -44.8 dB at tt, -42.8 dB at ss_cold, -44.3 dB at ff_hot,
        -42.5 dB in the worst of 10 samples at tt. At the crossings (schematic) -41.7 dB at ff_cold,
-       -46.4 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
+       -46.3 dB at ss_cold_hv, -44.9 dB at ff_hot_lv and -46.1 dB at ss_hot_low
    * - RV2
      - The tone gain at ss_cold passes by 0.008 dB
      - high
      - Same fix as RV1
-     - ``func`` tone_gain_db: -0.14 dB at tt, -0.64 dB at ss_cold, +0.01 dB at ff_hot. At the
-       crossing ss_cold_hv -0.53 dB on the schematic. On the extraction, before the tracking leads,
+     - ``func`` tone_gain_db: -0.14 dB at tt, -0.63 dB at ss_cold, +0.01 dB at ff_hot. At the
+       crossing ss_cold_hv -0.52 dB on the schematic. On the extraction, before the tracking leads,
        -0.88 dB (``make extracted BENCH=func CORNER=ss_cold_hv``)
    * - RV3
      - At ff_cold only 2 of 13 tune points fall between 10 and 40 kHz and the post exits
@@ -160,8 +160,8 @@ so.
      - low
      - The idd bench averages from 2.5 to 3 ms after power-up, fails unless the 2 to 2.5 ms window
        agrees within 1%, and prints each block's current
-     - ``idd``: 139.6 uA at tt, of which 80.8 uA in the core, 47.7 uA in vcmgen, 10.2 uA in bias and
-       0.8 uA in leadbias. The datasheet's idd runs on the extraction give 136.5 uA at ss_cold and
+     - ``idd``: 139.7 uA at tt, of which 80.8 uA in the core, 47.7 uA in vcmgen, 10.2 uA in bias and
+       0.9 uA in leadbias. The datasheet's idd runs on the extraction give 136.6 uA at ss_cold and
        201.7 uA at ff_hot, with the same split (``make datasheet``)
    * - RV8
      - A patch leftover was committed, and ``quad_narrow`` shared a file with ``quad``
@@ -262,7 +262,7 @@ Review of the drawn core, the model and the datasheet
 
 The third review took the drawn core's sign-off on a clean clone, its noise shares by net, the
 model off its grid and the README's commands. Each fix below names its covering run. The channel
-figures come from ``signoff run signoff/bpf.toml`` on commit cc96c0d on the extraction, and the
+figures come from ``signoff run signoff/bpf.toml`` on commit 3c06c5c on the extraction, and the
 other figures from the design notes sections that each row names.
 
 .. list-table::
@@ -292,7 +292,7 @@ other figures from the design notes sections that each row names.
        rises with heat (design notes, Phase leads that track the CFOAs' lag). The plan's budgets of
        4% and 0.15 are not met, and the design notes give why no lead that follows temperature
        meets both
-     - ``law`` at tt: 4.80% (1036 Hz against 989 Hz), against 8.28% before. ``stab``: ring ratio 0.275 at ff_hot and 0.088 at ss_cold
+     - ``law`` at tt: 4.80% (1036 Hz against 989 Hz), against 8.28% before. ``stab``: ring ratio 0.275 at ff_hot and 0.108 at ss_cold
    * - RX3
      - Unfiltered bias lines carried 24% to 48% of the output noise power, and the noise was
        114 uV at ff_hot
@@ -327,13 +327,18 @@ other figures from the design notes sections that each row names.
        and the schematic column is gone. The model bench's grid reaches VC = 1.55 V and
        VC0 = 0.8 V, and the model gained the Z and Y ports' falling conductance, X1's wiring and
        W2's coupling (design notes, The top of the range at the narrowest bandwidth)
-     - ``model`` at every corner: f0 within 0.33%, 0.42% and 0.38%, bandwidth within 2.65%, 0.59% and
+     - ``model`` at every corner: f0 within 0.33%, 0.42% and 0.38%, bandwidth within 2.65%, 0.70% and
        3.96% at tt, ss_cold and ff_hot
    * - SC1
      - Slow and cold at 3.45 V the extracted loop rang at 0.94, and 40 kHz read +1.22 dB at ss_cold
      - high
      - ``leadbias`` raises the leads when the CFOAs' up shifts starve
-     - ``span``: ring 0.104, samples at most 0.239, gain within 0.52 dB
+     - ``span``: ring 0.158, samples at most 0.287, gain within 0.52 dB at the corners
+   * - SC2
+     - Typical or fast and cold, ``leadbias`` raised the leads and 40 kHz fell to -1.48 dB
+     - medium
+     - Threshold between the cold up-shift currents of tt and ss
+     - ``span``: 40 kHz -0.64 to +0.17 dB in mismatch, 10 kHz pending
 
 Review of the f0 lock loop plan
 -------------------------------

@@ -41,9 +41,9 @@ nodes' transconductance falls, and the lead rises with heat to match. When slow 
 up shifts, whose current a cross-type replica sets, starve and lag more than 1/gm tells. The block
 `leadbias`, beside the bias block outside the core, copies that current and takes part of the
 leads' replica current through their gate LG when the copy falls short, which raises the leads by
-two fifths at ss_cold and leaves them as they are at tt and ff_hot. In each CFOA the line that
-gates the level-shift sources passes a low-pass of 8 MOhm and 20 pF, so that the bias lines' noise
-stays out of the band.
+a third when slow and cold. At tt, at ff_hot and with typical or fast transistors when cold it
+leaves them as they are. In each CFOA the line that gates the level-shift sources passes a
+low-pass of 8 MOhm and 20 pF, so that the bias lines' noise stays out of the band.
 
 Past the specification's rows, the parts of an f0 lock loop are built beside the channel. The
 phase front end `phasefront` couples IN and OUT to VCM through matched poly-MIM networks, exchanges
@@ -57,7 +57,7 @@ The loop itself, closed in ngspice, is not built yet.
 
 Every row of `signoff/bpf.toml` runs on the Magic extraction of the drawn core (capacitance only),
 with bias, mid-rail and the lead bias around it as schematics. The figures come from the spec check
-of `signoff run signoff/bpf.toml -j 5` on commit cc96c0d: corners tt, ss_cold and ff_hot, 20
+of `signoff run signoff/bpf.toml -j 4` on commit 3c06c5c: corners tt, ss_cold and ff_hot, 20
 mismatch samples at tt for tune and ac, 10 for thd. The tt column is the typical corner at 3.3 V
 and 27 C, and the worst column the worst of the three corners. The two model rows compare the
 Verilog-A model with the extracted core (section Model).
@@ -71,14 +71,14 @@ Verilog-A model with the extracted core (section Model).
 | widest bandwidth, f0 = 20 kHz | at least 8 kHz | 15.2 kHz | 12.8 kHz, ss_cold |
 | gain at f0, bandwidth at 2, 4 and 8 kHz | -1 dB to +1 dB | -0.39 dB | -0.39 dB, tt |
 | output noise, 1 kHz to 100 kHz | at most 150 uV | 83.7 uV | 107.7 uV, ff_hot |
-| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -44.8 dB | -42.9 dB, ss_cold |
+| THD, 100 mV peak, worst of f0 = 10, 20 and 40 kHz | at most -40 dB | -44.8 dB | -42.8 dB, ss_cold |
 | THD in the worst of 10 mismatch samples | at most -40 dB | -42.5 dB | tt only |
-| supply current at idle | at most 200 uA | 139.6 uA | tt only |
+| supply current at idle | at most 200 uA | 139.7 uA | tt only |
 | ring ratio after a kick | at most 0.3 | 0.050 | 0.275, ff_hot |
 | largest gain from 1 MHz to 100 MHz | at most -20 dB | -60.5 dB | -56.7 dB, ff_hot |
 | f0 against its law | at most 5% | 2.77% | tt only |
 | bandwidth against its law | at most 5% | 4.80% | tt only |
-| tone at f0 after power-up | -1 dB to +1 dB | -0.14 dB | -0.64 dB, ss_cold |
+| tone at f0 after power-up | -1 dB to +1 dB | -0.14 dB | -0.63 dB, ss_cold |
 | f0 from a best-fit line in VC (stretch) | at most 5% | 30.7% | 34.2%, ff_hot |
 | output noise (stretch) | at most 90 uV | 83.7 uV | 107.7 uV, ff_hot, missed |
 | model f0 against the transistors, worst of a grid of VC and VC0 | at most 3% | 0.33% | 0.42%, ss_cold |
@@ -95,12 +95,15 @@ crossings of the specification's ranges (ss_hot, ff_cold, ff_hot_lv, ss_cold_hv 
 the schematic, each with the rows that it threatens. The design notes give every channel figure at
 each crossing, under Crossings.
 
-`signoff/span.toml`, also on the extraction and ending SIGNOFF PASS in a run of commit cc96c0d,
-holds the top of the range. At ss, 3.45 V, -40 C with poly and MIM high, where VC = VDD/2 takes f0
-to about 62 kHz, the ring ratio is 0.104, and 0.036 to 0.239 over 10 mismatch samples. With VC0
-held at the 2, 4 and 8 kHz settings found at 20 kHz, the gain at f0 at 10 kHz and 40 kHz is within
--0.40 dB to +0.52 dB at tt, ss_cold, ff_hot and that crossing, worst at ff_hot (design notes, The
-top of the range when slow and cold).
+`signoff/span.toml`, also on the extraction, holds the top of the range and the span's ends when
+cold. At ss, 3.45 V, -40 C with poly and MIM high, where VC = VDD/2 takes f0 to about 62 kHz, the
+ring ratio is 0.158, and 0.091 to 0.287 over 10 mismatch samples. With VC0 held at the 2, 4 and 8
+kHz settings found at 20 kHz, the gain at f0 at 10 kHz and 40 kHz is within -0.51 dB to +0.52 dB
+at tt, ss_cold, ff_hot, that crossing, tt at -40 C and ff at 3.45 V and -40 C, worst at ff_hot. In
+8 mismatch samples at tt, -40 C and at ss, 3.45 V, -40 C it reaches -1.21 dB at 10 kHz with the
+2 kHz setting, so that configuration's run of commit 3c06c5c ends SIGNOFF OPEN on this row, which
+`signoff/pending` lists. There a DC offset from CFOA2 lies across R0, whose n pair is near
+threshold, and turns the signal into a loss (design notes, Gain at 10 kHz in mismatch).
 
 ### Noise
 
@@ -139,7 +142,7 @@ read as a series lead and capacitor. It then runs the model and the extracted ch
 VC0 from 0.8 to 1.25 V, whose corner at VC = 1.55 V and VC0 = 0.8 V holds the highest Q, and prints
 the worst f0 and bandwidth errors.
 `make model-records` runs the long records on the model alone, the whole f0 grid in VC and the
-dynamic range at 10, 20 and 40 kHz (62.6 dB to 65.8 dB over the corners). The planted slip
+dynamic range at 10, 20 and 40 kHz (62.5 dB to 65.8 dB over the corners). The planted slip
 `tests/faults/quad_top_pmos_long.patch`, the top pMOS pair of the f0 quad at ten times its length,
 moves the model's quad tables and its f0 at the top of the range by 2.8% (a run on the model and
 grid before the tracking leads), and `f0_high` catches it.
@@ -283,7 +286,7 @@ reason and best figure, and every part not built yet.
 | `model/` | the Verilog-A model `bpf.va` |
 | `piri/` | the measurement package: raw-file reader, f0, bandwidth, gain, integrated noise, THD, line fit; the model fit and netlist reader (`model.py`) and the f0 error budget (`budget.py`) |
 | `layout/` | the core's drawing script `core.py`, its parts in `parts.py`, and `render.py`, which draws the PNG |
-| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), `lockloop.toml` (the lock logic's bench, reset test and flow, and the phase front end's rows), the locked limits `bpf.limits.toml`, `core.limits.toml` and `lockloop.limits.toml`, `crossings.toml` (the project's own crossings), `span.toml` (the top of the range on the extraction), `pending` |
+| `signoff/` | `bpf.toml` (the specification's rows), `core.toml` (DRC, LVS and extraction of the drawn core, with its rows on the extraction), `lockloop.toml` (the lock logic's bench, reset test and flow, and the phase front end's rows), the locked limits `bpf.limits.toml`, `core.limits.toml` and `lockloop.limits.toml`, `crossings.toml` (the project's own crossings), `span.toml` (the top of the range and the span's ends when cold, on the extraction), `pending` |
 | `tests/` | pytest cases; `cases/` holds the decks that ngspice runs at test time to write their raw files, `faults/` the planted faults |
 | `tools/` | the main job's script and the datasheet's figure script |
 | `doc/` | datasheet, design review table, design notes, plots |

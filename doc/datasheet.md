@@ -27,7 +27,7 @@ which keep the loop alive and damped with the quads off. Rl is the phase lead un
 capacitor's bottom plate, a triode nMOS of the cell `lead` whose gate a replica sets, so that it
 follows 1/gm of a weak-inversion device. When slow and cold the CFOAs' up shifts starve, and the
 block `leadbias` then takes part of the replica's current through the leads' gate LG, which raises
-the leads further. The leads are 801 Ohm at tt, 974 Ohm at ff_hot and 891 Ohm at ss_cold (`signoff
+the leads further. The leads are 801 Ohm at tt, 974 Ohm at ff_hot and 843 Ohm at ss_cold (`signoff
 sim signoff/bpf.toml lead --corner C -j 1 --samples 0`, schematic). The bias block mirrors the 5 uA
 IBIAS current into the gate lines NB and PB of the CFOAs, the mid-rail buffer and the lead bias,
 and the vcmgen block buffers a res_high_po mid-rail divider onto VCM.
@@ -47,12 +47,12 @@ the bias and vcmgen blocks simulated from their schematics around it.
 
 | Run | Command | View |
 |---|---|---|
-| sign-off | `signoff run signoff/bpf.toml -j 5` on commit cc96c0d, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
+| sign-off | `signoff run signoff/bpf.toml -j 4` on commit 3c06c5c, with 20 mismatch samples at tt for tune and ac and 10 for thd | extracted |
 | crossings | `signoff run signoff/crossings.toml -j 3` on the same commit | schematic |
-| span | `signoff run signoff/span.toml -j 4` on the same commit, with 10 mismatch samples at ss_cold_hv for stab | extracted |
-| core | `signoff run signoff/core.toml -j 4` on the same commit (DRC, LVS, extraction) | drawn core |
+| span | `signoff run signoff/span.toml -j 4` on the same commit, with 10 mismatch samples at ss_cold_hv for stab and 8 at tt_cold and ss_cold_hv for span | extracted |
+| core | `signoff run signoff/core.toml -j 3` on the same commit (DRC, LVS, extraction) | drawn core |
 | model | `make model-records`, which runs `signoff sim signoff/bpf.toml model --corner C -j 1 --samples 0` at tt, ss_cold and ff_hot and then the model alone, on the same commit | model, compared with the extracted core |
-| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit cc96c0d | extracted, but schematic for the vcmgen block bench |
+| datasheet | `make datasheet`, each run `signoff sim benches/datasheet.toml BENCH --corner C -j 1 --samples 0` on the cells and benches of commit 3c06c5c | extracted, but schematic for the vcmgen block bench |
 | lock loop parts | `signoff run signoff/lockloop.toml -j 2`, the CI run of commit 7f4894f, whose channel figures equal those of 9d59b76 | schematic for the phase front end, behavioural channel model for the logic bench, the flow's routed netlist for the reset test |
 
 `make datasheet SIGNOFF=FOLDER` runs the datasheet's own runs into `build/datasheet/` and then
@@ -60,7 +60,7 @@ the bias and vcmgen blocks simulated from their schematics around it.
 under FOLDER (by default `build/signoff`, which `make signoff` and `make crossings` fill) and of its
 own runs. It draws the four plots below and prints the figures of the tables here, the fitted laws
 included, to `build/datasheet/datasheet.txt`. This edition read the output of the runs above on commit
-cc96c0d.
+3c06c5c.
 
 The sign-off tool labels the rows of the sign-off run "met on the schematic", although that
 configuration simulates the extraction of the core. The pending list carries this as a tool row.
@@ -77,6 +77,7 @@ The corners of the specification and the crossings of its ranges are these.
 | ff_hot_lv (crossing) | ff | 3.15 V | 105 C | low |
 | ss_cold_hv (crossing) | ss | 3.45 V | -40 C | high |
 | ss_hot_low (crossing) | ss | 3.15 V | 105 C | low |
+| tt_cold (span) | tt | 3.3 V | -40 C | typical |
 
 ## Pins
 
@@ -142,12 +143,12 @@ BW = k0 (2 VC0 - V0),
 fitted in relative error to the points of the datasheet's bw_sweep run (twelve equal VC0 steps
 from 0.7 V to VDD/2 with f0 trimmed to 20 kHz at the nominal VC0) whose bandwidth is at least
 3 kHz. Below 3 kHz R0 turns on gradually beside its floor, and the narrowest bandwidth, at
-VC0 = 0.7 V, is 0.76 kHz to 1.79 kHz over the corners (sign-off run). A setting near 2 kHz is therefore best found by a trim.
+VC0 = 0.7 V, is 0.81 kHz to 1.79 kHz over the corners (sign-off run). A setting near 2 kHz is therefore best found by a trim.
 
 | Corner | Run | k0 (kHz/V) | V0 (V) | Valid from VC0 | Largest error |
 |---|---|---|---|---|---|
 | tt | datasheet, extracted | 9.15 | 1.630 | 1.045 V | 0.7% |
-| ss_cold | datasheet, extracted | 10.50 | 1.935 | 1.177 V | 0.5% |
+| ss_cold | datasheet, extracted | 10.51 | 1.936 | 1.177 V | 0.5% |
 | ff_hot | datasheet, extracted | 8.17 | 1.290 | 0.886 V | 1.6% |
 
 The trim searches of the sign-off run (extracted) found the controls below for the
@@ -157,7 +158,7 @@ that VC.
 | Corner | VC for 10 kHz | VC for 20 kHz | VC for 40 kHz | VC0 for 2 kHz | VC0 for 4 kHz | VC0 for 8 kHz |
 |---|---|---|---|---|---|---|
 | tt | 1.012 V | 1.233 V | 1.447 V | 0.890 V | 1.034 V | 1.251 V |
-| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.027 V | 1.156 V | 1.349 V |
+| ss_cold | 1.131 V | 1.332 V | 1.549 V | 1.028 V | 1.157 V | 1.350 V |
 | ff_hot | 0.861 V | 1.095 V | 1.317 V | 0.728 V | 0.892 V | 1.131 V |
 
 The law bench checks each law against the quad equation at tt, with each quad's own resistance
@@ -186,24 +187,24 @@ Typ is the tt figure without mismatch.
 | f0, lowest setting, 20 mismatch samples | VC = 0.7 V, tt | at most 10 kHz | 3.949 kHz | 3.994 kHz | 4.079 kHz | sample 20 |
 | f0, highest setting, 20 mismatch samples | VC = VDD/2, tt | at least 40 kHz | 65.12 kHz | 65.66 kHz | 66.95 kHz | sample 14 |
 | f0 against a best-fit line in VC (stretch) | 10 to 40 kHz | at most 5% | 25.7% | 30.7% | 34.2% | ff_hot |
-| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 827 Hz | 1053 Hz | 1792 Hz | ff_hot |
-| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.76 kHz | 15.17 kHz | 17.37 kHz | ss_cold |
-| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.23% | 0.28% | ss_cold |
+| Narrowest bandwidth | VC0 = 0.7 V, f0 = 20 kHz | at most 2 kHz | 813 Hz | 1053 Hz | 1792 Hz | ff_hot |
+| Widest bandwidth | VC0 = VDD/2, f0 = 20 kHz | at least 8 kHz | 12.75 kHz | 15.17 kHz | 17.37 kHz | ss_cold |
+| f0 shift with VC0 | 2 to 8 kHz, f0 = 20 kHz | at most 5% | 0.16% | 0.23% | 0.27% | ss_cold |
 | Gain at f0 | bandwidth 2, 4 and 8 kHz, f0 = 20 kHz, worst of the three | -1 dB to +1 dB | -0.39 dB | -0.39 dB | -0.22 dB | tt |
 | Gain at f0, 20 mismatch samples | nominal controls, tt | -1 dB to +1 dB | -0.17 dB | -0.13 dB, mean | -0.11 dB | sample 20 |
 | Output noise | 1 to 100 kHz, f0 = 20 kHz, bandwidth 4 kHz | at most 150 uV | 66.9 uV | 83.7 uV | 107.7 uV | ff_hot |
 | Output noise (stretch) | as above | at most 90 uV | 66.9 uV | 83.7 uV | 107.7 uV | ff_hot, missed |
-| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -44.8 dB | -44.8 dB | -42.9 dB | ss_cold |
+| THD | 100 mV peak at f0, worst of 10, 20 and 40 kHz, bandwidth 4 kHz | at most -40 dB | -44.8 dB | -44.8 dB | -42.8 dB | ss_cold |
 | THD, 10 mismatch samples | as above, tt | at most -40 dB | -45.2 dB | -44.8 dB | -42.5 dB | sample 1 |
-| Supply current at idle | tt only | at most 200 uA | | 139.6 uA | | tt |
+| Supply current at idle | tt only | at most 200 uA | | 139.7 uA | | tt |
 | f0 against its law | tt only, three VC settings | at most 5% | | 2.77% | | tt |
 | Bandwidth against its law | tt only, three VC0 settings | at most 5% | | 4.80% | | tt |
-| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.64 dB | -0.14 dB | +0.01 dB | ss_cold |
+| Tone at f0 after power-up | 50 mV at f0 with 50 mV at f0/10, nominal controls | -1 dB to +1 dB | -0.63 dB | -0.14 dB | +0.01 dB | ss_cold |
 | Rejection of the f0/10 tone | as above | at least 20 dB | 30.5 dB | 31.1 dB | 31.1 dB | ff_hot |
 | Ring ratio after a kick | VC = VDD/2, VC0 = 0.7 V, envelope at 2 ms over 1 ms | at most 0.3 | 0.050 | 0.050 | 0.275 | ff_hot |
 | Largest gain from 1 MHz to 100 MHz | VC = VDD/2, VC0 = 0.7 V | at most -20 dB | -61.4 dB | -60.5 dB | -56.7 dB | ff_hot |
 | Model f0 against the transistors, worst of a 4 by 4 grid of VC and VC0 | every corner, sign-off run | at most 3% | 0.33% | 0.33% | 0.42% | ss_cold |
-| Model bandwidth against the transistors, same grid | every corner, sign-off run | at most 5% | 0.59% | 2.65% | 3.96% | ff_hot |
+| Model bandwidth against the transistors, same grid | every corner, sign-off run | at most 5% | 0.70% | 2.65% | 3.96% | ff_hot |
 | Untrimmed f0 spread, sigma over mean (reported) | nominal controls, tt, 20 samples | none | | 0.54% | | |
 | Untrimmed output offset from VCM, mean -/+ 3 sigma (reported) | nominal controls, tt, 20 samples | none | -28.2 mV | | +24.4 mV | |
 
@@ -225,21 +226,25 @@ the row that the crossing threatens.
 | Narrowest bandwidth | at most 2 kHz | 1032 Hz | | | | |
 | Widest bandwidth | at least 8 kHz | 9.48 kHz | | | | |
 | f0 shift with VC0 | at most 5% | 0.34% | | | | |
-| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.38 dB | -0.44 dB | | -0.45 dB | |
-| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -46.4 dB | -46.1 dB |
-| Tone at f0 after power-up | -1 dB to +1 dB | | +0.04 dB | | -0.53 dB | |
+| Gain at f0, bandwidth 2, 4 and 8 kHz | -1 dB to +1 dB | -0.38 dB | -0.34 dB | | -0.39 dB | |
+| THD, worst of 10, 20 and 40 kHz | at most -40 dB | | -41.7 dB | -44.9 dB | -46.3 dB | -46.1 dB |
+| Tone at f0 after power-up | -1 dB to +1 dB | | +0.07 dB | | -0.52 dB | |
 | Rejection of the f0/10 tone | at least 20 dB | | | 30.7 dB | | |
 | f0 against a best-fit line in VC (stretch) | at most 5% | 33.4% | 12.6% | 35.8% | 21.3% | 39.3% |
 
-At the top of the range the project's span configuration gives these figures (span run,
+At the ends of the span the project's span configuration gives these figures (span run,
 extracted). The gain row holds VC0 at each of the 2, 4 and 8 kHz settings found at f0 = 20 kHz
 while VC takes f0 to 10 kHz and to 40 kHz, and reads the worst of the six.
 
-| Parameter | Limit | tt | ss_cold | ff_hot | ss_cold_hv |
-|---|---|---|---|---|---|
-| Gain at f0, f0 = 10 and 40 kHz | -1 dB to +1 dB | -0.38 dB | -0.31 dB | +0.52 dB | -0.40 dB |
-| Ring ratio after a kick, VC = VDD/2, VC0 = 0.7 V | at most 0.3 | | | | 0.104 |
-| Ring ratio, 10 mismatch samples | below 1 | | | | 0.036 to 0.239 |
+| Parameter | Limit | tt | ss_cold | ff_hot | ss_cold_hv | tt_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Gain at f0, f0 = 10 and 40 kHz | -1 dB to +1 dB | -0.38 dB | -0.29 dB | +0.52 dB | -0.27 dB | -0.36 dB | -0.51 dB |
+| Gain at f0, 8 mismatch samples | -1 dB to +1 dB | | | | -0.87 dB to +0.17 dB | -1.21 dB to +0.15 dB, missed | |
+| Ring ratio after a kick, VC = VDD/2, VC0 = 0.7 V | at most 0.3 | | | | 0.158 | | |
+| Ring ratio, 10 mismatch samples | below 1 | | | | 0.091 to 0.287 | | |
+
+The mismatch row misses in one sample at tt_cold, at 10 kHz with the 2 kHz setting, and is on the
+pending list. Its worst at 40 kHz is -0.64 dB.
 
 ## Frequency response
 
@@ -271,14 +276,14 @@ They run the thd bench's own setting, so they agree with the sign-off run at 10,
 | 10 kHz | -48.1 dB | -44.7 dB | -44.3 dB |
 | 15 kHz | -48.5 dB | -44.1 dB | -46.4 dB |
 | 20 kHz | -48.2 dB | -43.9 dB | -45.1 dB |
-| 25 kHz | -45.4 dB | -42.6 dB | -43.2 dB |
-| 30 kHz | -44.1 dB | -42.6 dB | -43.0 dB |
-| 35 kHz | -44.3 dB | -42.7 dB | -43.7 dB |
-| 40 kHz | -44.8 dB | -42.9 dB | -44.4 dB |
+| 25 kHz | -45.4 dB | -42.5 dB | -43.2 dB |
+| 30 kHz | -44.1 dB | -42.5 dB | -43.0 dB |
+| 35 kHz | -44.3 dB | -42.6 dB | -43.7 dB |
+| 40 kHz | -44.8 dB | -42.8 dB | -44.4 dB |
 
-The worst THD lies between the thd bench's settings, at 30 kHz at each corner, where the top parts
-of R1 and R2 have turned on, 0.4 dB to 1.3 dB above the worst of 10, 20 and 40 kHz. The worst
-figure over the range is -42.6 dB, at 30 kHz at ss_cold. In mismatch the worst sample at tt reads
+The worst THD lies between the thd bench's settings, at 30 kHz at each corner and also at 25 kHz at
+ss_cold, where the top parts of R1 and R2 have turned on, 0.3 dB to 1.3 dB above the worst of 10,
+20 and 40 kHz. The worst figure over the range is -42.5 dB, at 25 kHz and 30 kHz at ss_cold. In mismatch the worst sample at tt reads
 -42.5 dB at 10 kHz (sign-off run). At the crossings the worst is -41.7 dB, at 10 kHz at ff_cold
 (crossings run, schematic).
 
@@ -296,12 +301,12 @@ block. The limit of 200 uA binds at tt only.
 
 | Corner | Run | Core | vcmgen | bias | leadbias | Total |
 |---|---|---|---|---|---|---|
-| tt | sign-off, extracted | 80.8 uA | 47.7 uA | 10.2 uA | 0.8 uA | 139.6 uA |
-| ss_cold | datasheet, extracted | 83.3 uA | 41.9 uA | 10.1 uA | 1.1 uA | 136.5 uA |
+| tt | sign-off, extracted | 80.8 uA | 47.7 uA | 10.2 uA | 0.9 uA | 139.7 uA |
+| ss_cold | datasheet, extracted | 83.3 uA | 41.9 uA | 10.1 uA | 1.2 uA | 136.6 uA |
 | ff_hot | datasheet, extracted | 136.4 uA | 54.1 uA | 10.2 uA | 0.9 uA | 201.7 uA |
 
 At ff_hot the current is 1.7 uA over 200 uA, where the limit does not bind. The lead's replica
-draws 1.15 uA at every corner and the lead bias 0.8 uA to 1.1 uA. The datasheet's idd run at
+draws 1.15 uA at every corner and the lead bias 0.9 uA to 1.2 uA. The datasheet's idd run at
 ff_hot ends with the row judged there as missed, since the datasheet's configuration judges the
 idd row at each corner it runs.
 
@@ -353,7 +358,10 @@ beyond the benches' own was simulated. VCM settles within 1 mV about 1.1 ms afte
 ramp at ss_cold (design notes, Mid-rail start-up, schematic).
 
 Input. IN sits at VCM for DC. The benches drive it from 1 kOhm, which adds to R0 in the bandwidth
-law. The untrimmed output offset from VCM is -28.2 mV to +24.4 mV (mean -/+ 3 sigma of 20 samples
+law. At the narrowest settings R0's conductance follows the signal, so a DC voltage across R0 moves
+the gain at f0. In one mismatch sample at tt, -40 C, with the 2 kHz setting at 10 kHz, shifting
+IN's DC by 17.8 mV either way moved the gain by 0.9 dB to 1.0 dB (design notes, Gain at 10 kHz in
+mismatch). The untrimmed output offset from VCM is -28.2 mV to +24.4 mV (mean -/+ 3 sigma of 20 samples
 at tt, sign-off run, extracted).
 
 Bias. IBIAS takes 5 uA into an nMOS diode to VSS. The pin carries no block current, since the
@@ -394,9 +402,9 @@ output's rms at the input level that gives -40 dB THD, over the output noise fro
 | tt | 10 kHz | 3.95 kHz | 88.2 uV | 214 mV | 63.8 dB |
 | tt | 20 kHz | 3.96 kHz | 86.1 uV | 308 mV | 65.8 dB |
 | tt | 40 kHz | 3.95 kHz | 93.8 uV | 437 mV | 64.1 dB |
-| ss_cold | 10 kHz | 2.05 kHz | 94.7 uV | 254 mV | 63.1 dB |
-| ss_cold | 20 kHz | 2.07 kHz | 93.8 uV | 384 mV | 64.6 dB |
-| ss_cold | 40 kHz | 2.02 kHz | 109.2 uV | 683 mV | 62.6 dB |
+| ss_cold | 10 kHz | 2.05 kHz | 94.8 uV | 254 mV | 63.1 dB |
+| ss_cold | 20 kHz | 2.05 kHz | 94.1 uV | 383 mV | 64.6 dB |
+| ss_cold | 40 kHz | 1.96 kHz | 111.0 uV | 682 mV | 62.5 dB |
 | ff_hot | 10 kHz | 6.34 kHz | 89.8 uV | 212 mV | 64.0 dB |
 | ff_hot | 20 kHz | 6.31 kHz | 87.8 uV | 281 mV | 65.8 dB |
 | ff_hot | 40 kHz | 6.12 kHz | 97.3 uV | 339 mV | 64.1 dB |

@@ -968,7 +968,7 @@ at ff_hot and 0.07 uA at ss_cold, so nothing is taken at tt and ff_hot, and 0.36
 (the XOR of the two GDS files is empty), with one more label, so the extraction at tt and ff_hot is
 unchanged. The lead bench gives 801 Ohm at tt, 974 Ohm at ff_hot, 891 Ohm at ss_cold and 888 Ohm at
 ss, 3.45 V, -40 C, and off the corners 841 Ohm at tt, -40 C and 735 Ohm at ff, 3.45 V, -40 C, where
-the copy also falls short.
+the copy also falls short. The next section moves the copy and the threshold for that reason.
 
 The kept leads give these figures on the extraction, from `signoff run` of each configuration on
 the circuits of commit cc96c0d.
@@ -1008,6 +1008,127 @@ its fitted lead (rlead) reads 893 Ohm at ss_cold against 646 Ohm before, with 80
 same bench on the earlier core. The transistors' figures of its grid are the same there to 0.01 Hz,
 and the model's moved by up to 2 Hz, because the fitted W loads (cw1, cw2) came out 3.6 fF lower
 with leadbias in the block deck.
+
+## The lead bias with typical and fast transistors when cold
+
+The lead bias above took current from the replica whenever the CFOAs' up shifts carried less than
+about 1.3 uA. With typical and fast transistors at -40 C the copy fell short as well, and the lead
+bench put the leads at 841 Ohm at tt, -40 C and 735 Ohm at ff, 3.45 V, -40 C, against 643 Ohm and
+642 Ohm with the steal device removed. The CFOAs' lag there does not outgrow 1/gm, so the raised
+leads cancelled more than the lag and the peak at the top of the range fell below unity at the
+narrowest setting. The span rows read only tt at 27 C, ss_cold, ff_hot and ss, 3.45 V, -40 C, and
+no run put typical transistors at -40 C. `signoff/span.toml` now adds the corners tt_cold (tt,
+3.3 V, -40 C) and ff_cold (ff, 3.45 V, -40 C, poly and MIM low, as in the crossings) to the row
+gain_span, and the row gain_span_cold_mismatch, the span gain in 8 fixed-seed samples at tt_cold
+and ss_cold_hv, each trimmed by the span bench on its own.
+
+The cfoa_bias bench (`signoff sim signoff/bpf.toml cfoa_bias --corner C`, with `--at temp=-40` for
+the cold cases, schematic) gives the up-shift current the copy follows.
+
+| Corner | Up-shift current |
+|---|---|
+| tt | 2.27 uA |
+| tt, -40 C | 0.43 uA |
+| ff, 3.45 V, -40 C | 1.00 uA |
+| ss_cold | 0.18 uA |
+
+So the threshold must lie between 0.18 uA and 0.43 uA of up-shift current, where the earlier one
+lay near 1 uA. The copy XMUA is now 220 um wide, about 1.2 times the up-shift current, against a
+threshold of 0.46 uA from NB, and the shortfall is taken from the replica at twice its value.
+The copy's diode and sink, the threshold device and both mirrors have twice their former width and
+length, which keeps the block's own spread below what it was. Copy widths of 160 um to 240 um with
+gains of 1.5 to 3 were compared on a block deck of one CFOA, the bias, the lead and the lead bias,
+which was not kept. At 200 um the leads at ss_cold came to 882 Ohm with a gain of 2 and at 240 um
+to 862 Ohm with 2.5, and every width of 200 um or more left the leads at tt, -40 C untouched. 220
+um with a gain of 2 puts the leads at ss_cold at about 0.76 times their width as it reads, beside
+the 0.77 times at which the earlier section found the ring at 0.225 and the gain at +0.17 dB.
+
+The lead bench (`signoff sim signoff/bpf.toml lead --corner C -j 1`, schematic) gives these leads.
+
+| Case | Before | After |
+|---|---|---|
+| tt | 801 Ohm | 801 Ohm |
+| ff_hot | 974 Ohm | 974 Ohm |
+| ss_cold | 891 Ohm | 843 Ohm |
+| ss, 3.45 V, -40 C | 888 Ohm | 841 Ohm |
+| tt, -40 C | 841 Ohm | 643 Ohm |
+| ff, 3.45 V, -40 C | 735 Ohm | 642 Ohm |
+| ss_cold, 20 samples | 771 to 1050 Ohm, sigma 63 Ohm | 733 to 981 Ohm, sigma 60 Ohm |
+| tt, -40 C, 20 samples | 730 to 993 Ohm, sigma 60 Ohm | 582 to 686 Ohm, sigma 28 Ohm |
+
+Nothing is taken at tt, -40 C in any of the 20 samples (at most 0.07 nA). The figures on the
+extraction come from `signoff run signoff/span.toml -j 4` on the circuits of commit 3c06c5c, and
+those before from `signoff sim signoff/span.toml span --corner C` of the same deck on commit
+5d9b940. The gain is read at 40 kHz with the 2 kHz setting, the end of the span that the leads
+move.
+
+| Figure | Limit | Before | After |
+|---|---|---|---|
+| gain at 40 kHz, tt_cold | -1 dB to +1 dB | -0.88 dB | +0.01 dB |
+| gain at 40 kHz, ff_cold | -1 dB to +1 dB | -0.79 dB | -0.43 dB |
+| gain at 40 kHz, tt_cold, 8 samples | -1 dB to +1 dB | -1.48 dB to -0.59 dB | -0.41 dB to +0.14 dB |
+| gain at 40 kHz, ss_cold_hv, 8 samples | -1 dB to +1 dB | -1.02 dB to +0.07 dB | -0.64 dB to +0.17 dB |
+| gain over the span, ss_cold | -1 dB to +1 dB | -0.31 dB | -0.29 dB |
+| gain over the span, ss, 3.45 V, -40 C | -1 dB to +1 dB | -0.40 dB | -0.27 dB |
+| ring, ss, 3.45 V, -40 C | at most 0.3 | 0.104 | 0.158 |
+| ring over 10 samples there | below 1 | 0.036 to 0.239 | 0.091 to 0.287 |
+
+The ring figures and the span gains at ss_cold and ss, 3.45 V, -40 C before are those of the
+section above. At tt and ff_hot the leads are as they
+were, and `signoff run signoff/bpf.toml -j 4` on 3c06c5c reads law_bw_tt at 4.80% and the ring at
+ff_hot at 0.275 as before. At ss_cold it reads the ring at 0.108 (0.088 before), THD at -42.8 dB
+and the tone after power-up at -0.63 dB. `signoff run signoff/crossings.toml -j 3` on the same
+circuits reads the gain at f0 at -0.34 dB at ff_cold and -0.39 dB at ss_cold_hv, against -0.44 dB and
+-0.45 dB with the earlier lead bias. The stretch noise at ff_hot (107.7 uV) and the f0 line (34.2%
+at ff_hot, 12.6% to 39.3% at the crossings) are where they were, and the phase front end's deck
+holds neither the leads nor their bias. The model bench's fitted lead at ss_cold is 845 Ohm, and its
+bandwidth error there 0.70%. The lead bias draws 0.93 uA at tt, and the supply current reads
+139.7 uA.
+
+### Gain at 10 kHz in mismatch
+
+The row gain_span_cold_mismatch still misses. Sample 2 at tt_cold reads -1.21 dB at 10 kHz with the
+2 kHz setting, where it read -1.30 dB with the earlier lead bias, and sample 2 at ss_cold_hv reads
+-0.87 dB there. The leads hardly reach 10 kHz, since their conductance term grows with the square of
+the frequency. An operating point of each tt_cold sample's deck from that run, at its own 2 kHz and
+10 kHz settings, gives the DC voltage across R0, from IN at VCM to Z1.
+
+| Run | Across R0 | X2 against VCM | Gain at 10 kHz |
+|---|---|---|---|
+| nominal | +2.1 mV | -2.1 mV | -0.36 dB |
+| sample 1 | -6.1 mV | +5.6 mV | +0.01 dB |
+| sample 2 | +17.8 mV | -13.9 mV | -1.21 dB |
+| sample 3 | +7.9 mV | -9.4 mV | -0.61 dB |
+| sample 4 | -3.4 mV | +5.2 mV | -0.10 dB |
+| sample 5 | +12.1 mV | -12.7 mV | -0.83 dB |
+| sample 6 | +6.4 mV | -6.0 mV | -0.61 dB |
+| sample 7 | -9.0 mV | +9.9 mV | +0.15 dB |
+| sample 8 | +9.2 mV | -7.0 mV | -0.74 dB |
+
+A line through the nine runs falls 0.049 dB for each millivolt from -0.28 dB at none. Shifting
+IN's DC in sample 2's deck by -17.8 mV gave -0.21 dB, and by +17.8 mV -2.08 dB. At the narrowest setting, cold, R0 is
+its n pair near threshold (the p pair is off, and 1.3 times its width moved nothing), with gates
+and body held at VCM + VC0 and VCM. Its conductance then follows the signal that IN and Z1 carry
+together, and the DC voltage across it turns that into a current in phase with Z1, a loss or a
+gain by its sign. The voltage is mostly X2's, the Z-current error of CFOA2 through R2, which is
+largest at 10 kHz, where R2 is largest.
+
+Three attempts followed. Each changed device sizes in a copy of sample 2's extracted netlist, the
+third in CFOA2 alone. The first two also ran the crossings bw bench at ss_hot on the schematic, and
+the last two were drawn, in both CFOAs for the third, and run with `signoff sim signoff/bpf.toml
+law --corner tt` and `stab --corner ff_hot` on their extraction.
+
+| Attempt | Change | Sample 2 at 10 kHz | Other rows |
+|---|---|---|---|
+| 1 | R0's n pair twice as long | -0.46 dB | widest bandwidth at ss_hot 7.47 kHz against 8 kHz |
+| 2 | R0's n pair 1.5 times as long, drawn | -0.79 dB | widest bandwidth at ss_hot 8.14 kHz, law_bw_tt 4.42%, ring at ff_hot 0.499 |
+| 3 | the Z mirrors (XMP1, XMP2, XMN1, XMN2) and XMNS, XMNO at twice W and L, drawn | offset 11.9 mV, -0.85 dB at the same settings | law_bw_tt 3.83%, ring at ff_hot 1.00 |
+
+A weaker R0 narrows the stab row's setting (VC0 = 0.7 V) and slows its decay, and the mirror
+nodes' gate capacitance lags the loop at ff_hot, as the bias-line filter's section found for noise.
+With XMNS and XMNO alone at twice W and L the offset was 17.0 mV. The row stays in
+`signoff/pending` with -1.21 dB. A gate drive for R0 that follows the signal, as R1 and R2 have,
+would hold its conductance against the signal. It is a new element of the core and was not tried.
 
 ## Supply current on the extraction
 
@@ -1248,7 +1369,7 @@ are not in the tables.
 (`benches/model_records.py`) over VC from 0.6 V to VDD/2 in 25 mV steps at VC0 = 1.03 V, and at
 10, 20 and 40 kHz for the output noise from 1 kHz to 100 kHz and the input level at which THD
 reaches -40 dB. The whole f0 grid is in `build/model-records.txt`. The figures below come from its
-steps run on commit cc96c0d, the core with the tracking leads, the bias-line filters and the lead
+steps run on commit 3c06c5c, the core with the tracking leads, the bias-line filters and the lead
 bias, the model fitted to its extraction. First f0 against VC at VC0 = 1.03 V in steps of 0.1 V.
 
 | VC | tt | ss_cold | ff_hot |
@@ -1274,16 +1395,16 @@ over the output noise.
 | tt | 10 kHz | 1.012 V | 3.95 kHz | 88.2 uV | -50.5 dB | 214 mV | 63.8 dB |
 | tt | 20 kHz | 1.233 V | 3.96 kHz | 86.1 uV | -51.5 dB | 308 mV | 65.8 dB |
 | tt | 40 kHz | 1.448 V | 3.95 kHz | 93.8 uV | -51.8 dB | 437 mV | 64.1 dB |
-| ss_cold | 10 kHz | 1.131 V | 2.05 kHz | 94.7 uV | -50.0 dB | 254 mV | 63.1 dB |
-| ss_cold | 20 kHz | 1.332 V | 2.07 kHz | 93.8 uV | -49.9 dB | 384 mV | 64.6 dB |
-| ss_cold | 40 kHz | 1.551 V | 2.02 kHz | 109.2 uV | -50.7 dB | 683 mV | 62.6 dB |
+| ss_cold | 10 kHz | 1.131 V | 2.05 kHz | 94.8 uV | -50.0 dB | 254 mV | 63.1 dB |
+| ss_cold | 20 kHz | 1.332 V | 2.05 kHz | 94.1 uV | -49.9 dB | 383 mV | 64.6 dB |
+| ss_cold | 40 kHz | 1.551 V | 1.96 kHz | 111.0 uV | -50.6 dB | 682 mV | 62.5 dB |
 | ff_hot | 10 kHz | 0.863 V | 6.34 kHz | 89.8 uV | -52.5 dB | 212 mV | 64.0 dB |
 | ff_hot | 20 kHz | 1.096 V | 6.31 kHz | 87.8 uV | -53.9 dB | 281 mV | 65.8 dB |
 | ff_hot | 40 kHz | 1.318 V | 6.12 kHz | 97.3 uV | -52.9 dB | 339 mV | 64.1 dB |
 
 The model's noise at 20 kHz at tt, 86.1 uV, is 2.8% over the noise bench's 83.7 uV on the
 extraction at the same f0 and a 4 kHz bandwidth (sign-off run). At ss_cold the bandwidth stays
-within 2.02 kHz to 2.07 kHz from 10 kHz to 40 kHz. The tracking leads without the lead bias, 644 Ohm
+within 1.96 kHz to 2.05 kHz from 10 kHz to 40 kHz. The tracking leads without the lead bias, 644 Ohm
 there, let it narrow to 1.73 kHz at 40 kHz, and the earlier core with the poly leads widened it to
 2.41 kHz. The
 model's distortion is lower than the transistors'. The thd bench on the extraction at tt gives
