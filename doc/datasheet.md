@@ -239,7 +239,7 @@ while VC takes f0 to 10 kHz and to 40 kHz, and reads the worst of the six.
 | Parameter | Limit | tt | ss_cold | ff_hot | ss_cold_hv | tt_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
 | Gain at f0, f0 = 10 and 40 kHz | -1 dB to +1 dB | -0.38 dB | -0.29 dB | +0.52 dB | -0.27 dB | -0.36 dB | -0.51 dB |
-| Gain at f0, 8 mismatch samples | -1 dB to +1 dB | | | | -0.87 dB to +0.17 dB | -1.21 dB to +0.15 dB, missed | |
+| Gain at f0, 8 mismatch samples | -1 dB to +1 dB | | | | -0.87 dB to -0.12 dB | -1.21 dB to +0.15 dB, missed | |
 | Ring ratio after a kick, VC = VDD/2, VC0 = 0.7 V | at most 0.3 | | | | 0.158 | | |
 | Ring ratio, 10 mismatch samples | below 1 | | | | 0.091 to 0.287 | | |
 
