@@ -70,7 +70,7 @@ thd-sweep: venv
 # one bench at one corner each (make -j 2 datasheet runs two at a time).
 SIGNOFF ?= build/signoff
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),bw_sweep-$(corner) thd_sweep-$(corner) settle-$(corner) vcmgen-$(corner)) idd-ss_cold idd-ff_hot
+DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),bw_sweep-$(corner) thd_sweep-$(corner) settle-$(corner) vcmgen-$(corner)) supply-ss_cold supply-ff_hot
 DATASHEET_SOURCES := $(wildcard cells/*.spice benches/*.sp benches/*.py benches/datasheet.toml layout/*.py)
 
 build/datasheet/%.done: $(DATASHEET_SOURCES) | venv layout

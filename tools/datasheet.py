@@ -392,7 +392,7 @@ def print_settings(run, sweeps, thd):
     print("| Corner | core | vcmgen | bias | leadbias | total |")
     print("|---|---|---|---|---|---|")
     for corner in CORNERS:
-        folder = run_folder(run, "idd", "tt") if corner == "tt" else sweep_folder(sweeps, "idd", corner)
+        folder = run_folder(run, "idd", "tt") if corner == "tt" else sweep_folder(sweeps, "supply", corner)
         idd = post(folder)
         print(
             f"| {corner} | {idd['idd_bpf_core_xcore_ua']:.1f} | {idd['idd_vcmgen_xvcm_ua']:.1f} | "

@@ -306,9 +306,9 @@ block. The limit of 200 uA binds at tt only.
 | ff_hot | datasheet, extracted | 136.4 uA | 54.1 uA | 10.2 uA | 0.9 uA | 201.7 uA |
 
 At ff_hot the current is 1.7 uA over 200 uA, where the limit does not bind. The lead's replica
-draws 1.15 uA at every corner and the lead bias 0.9 uA to 1.2 uA. The datasheet's idd run at
-ff_hot ends with the row judged there as missed, since the datasheet's configuration judges the
-idd row at each corner it runs.
+draws 1.15 uA at every corner and the lead bias 0.9 uA to 1.2 uA. The ss_cold and ff_hot figures
+come from the datasheet's bench `supply`, a copy of the idd bench that carries no row, so that
+the typical-only limit is not judged at corners where it does not bind.
 
 ## Start-up and settling
 
