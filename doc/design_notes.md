@@ -1073,6 +1073,10 @@ move.
 | ring, ss, 3.45 V, -40 C | at most 0.3 | 0.104 | 0.158 |
 | ring over 10 samples there | below 1 | 0.036 to 0.239 | 0.091 to 0.287 |
 
+With typical transistors at 3.45 V and -40 C, `signoff sim signoff/span.toml span --corner tt_cold
+--at vdd=3.45 -j 1 --samples 0` on commit 8ca8a61, whose circuits are those of 3c06c5c, reads the
+gain at 40 kHz at -0.04 dB and the span gain at -0.36 dB, set by 10 kHz on the 2 kHz setting.
+
 The ring figures and the span gains at ss_cold and ss, 3.45 V, -40 C before are those of the
 section above. At tt and ff_hot the leads are as they
 were, and `signoff run signoff/bpf.toml -j 4` on 3c06c5c reads law_bw_tt at 4.80% and the ring at
